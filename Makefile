@@ -1,0 +1,34 @@
+BUILD ?= build
+PYTHON ?= python3
+VENV := $(BUILD)/venv
+CORNER ?= tt
+
+.DEFAULT_GOAL := all
+
+-include $(wildcard mk/*.mk)
+
+.PHONY: all whole check unit signoff rdc-sweep venv
+
+all: cosim
+
+$(VENV)/bin/python:
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install --quiet pytest
+
+venv: $(VENV)/bin/python
+
+# the main job: calibrate from EN, then a 3.7 GHz tone
+whole: cosim
+	signoff sim signoff/jolcg.toml whole --corner $(CORNER)
+
+unit: venv
+	$(VENV)/bin/python -m pytest -q tests
+
+signoff: cosim
+	signoff run signoff/jolcg.toml
+
+check: cosim unit logic-test signoff
+
+# dc resistance of l1 and l3 against the trimmed gm, kept in doc/
+rdc-sweep: cosim
+	$(PYTHON) benches/rdc_sweep.py > doc/rdc_sweep.txt

@@ -1,0 +1,44 @@
+BUILD ?= build
+
+LOGIC_RTL   := rtl/cal_fsm.sv
+COSIM_RTL   := rtl/cal_fsm.sv rtl/cal_cosim.sv
+LOGIC_BENCH := tests/logic/cal_fsm_tb.sv
+LOGIC_DIR   := $(BUILD)/logic
+COSIM_DIR   := $(BUILD)/cosim
+COSIM_LIB   := $(COSIM_DIR)/cal_cosim.so
+
+.PHONY: cosim logic-test logic-lint logic-synth
+
+# cosimulation library for d_cosim
+# vlnggen names its output after the first .v file it is given, so with .sv
+# sources alone it writes a file named ".so", which is renamed here.
+cosim: $(COSIM_LIB)
+
+$(COSIM_LIB): $(COSIM_RTL)
+	rm -rf $(COSIM_DIR)/work
+	mkdir -p $(COSIM_DIR)/work
+	cd $(COSIM_DIR)/work && ngspice vlnggen -- --top-module cal_cosim \
+	  $(abspath $(COSIM_RTL)) < /dev/null > vlnggen.log 2>&1 \
+	  || { cat vlnggen.log; exit 1; }
+	test -f $(COSIM_DIR)/work/.so || { cat $(COSIM_DIR)/work/vlnggen.log; exit 1; }
+	mv $(COSIM_DIR)/work/.so $@
+
+# self-checking bench
+logic-test: logic-lint $(LOGIC_DIR)/cal_fsm_tb.vvp
+	vvp -n $(LOGIC_DIR)/cal_fsm_tb.vvp > $(LOGIC_DIR)/cal_fsm_tb.log 2>&1; \
+	  status=$$?; cat $(LOGIC_DIR)/cal_fsm_tb.log; \
+	  test $$status -eq 0 && tail -n 1 $(LOGIC_DIR)/cal_fsm_tb.log | grep -Eq '^[0-9]+ passed, 0 failed$$'
+
+$(LOGIC_DIR)/cal_fsm_tb.vvp: $(LOGIC_RTL) $(LOGIC_BENCH)
+	mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ -s cal_fsm_tb $(LOGIC_RTL) $(LOGIC_BENCH)
+
+logic-lint:
+	verilator --lint-only -Wall --top-module cal_cosim $(COSIM_RTL)
+
+# synthesis check
+# abc hangs where TERM is unset or dumb and TMPDIR is long.
+logic-synth:
+	mkdir -p $(LOGIC_DIR)
+	TMPDIR=/tmp TERM=xterm yosys -q -l $(LOGIC_DIR)/synth.log -p \
+	  'read_slang $(LOGIC_RTL); synth -top cal_fsm; select -assert-none t:$$_DLATCH* t:$$dlatch t:$$adlatch; stat'

@@ -1,0 +1,196 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import measure  # noqa: E402
+
+
+# settling
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 10e-6, 20001)
+    signal = 1e-3 * (1 - np.exp(-time / 1e-6))
+    # within 2% after ln(50) time constants
+    assert measure.settle_time(time, signal, 0, final=1e-3) == pytest.approx(1e-6 * math.log(50), rel=1e-3)
+
+
+def test_settle_time_counts_from_start():
+    time = np.linspace(0, 10e-6, 20001)
+    signal = np.where(time < 3e-6, 0.0, 1.0)
+    assert measure.settle_time(time, signal, 1e-6) == pytest.approx(2e-6, abs=1e-9)
+
+
+def test_settle_time_sees_a_late_excursion_of_either_sign():
+    time = np.linspace(0, 10e-6, 10001)
+    for sign in (1, -1):
+        signal = np.ones_like(time)
+        signal[(time > 6e-6) & (time < 6.5e-6)] = 1 + sign * 0.1
+        assert measure.settle_time(time, signal, 0) == pytest.approx(6.5e-6, abs=2e-9)
+
+
+def test_settle_time_fails_when_never_settled():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, time, 0, final=5)
+
+
+def test_settle_time_rejects_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time([], [], 0)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time([0, 1, 2], [1, float("nan"), 1], 0)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time([0, 1, 2], [1, 1], 0)
+
+
+def test_code_final_time_and_code():
+    time = np.arange(0, 10, 1.0)
+    bit0 = np.array([0, 1.8, 1.8, 0, 0, 0, 1.8, 1.8, 1.8, 1.8])
+    bit1 = np.array([0, 0, 1.8, 1.8, 1.8, 1.8, 1.8, 1.8, 1.8, 1.8])
+    assert measure.code_final_time(time, [bit0, bit1], 0.5, 0.9) == pytest.approx(5.5)
+    assert measure.code_at_end([bit0, bit1], 0.9) == 3
+    assert measure.code_at_end([bit1, bit0], 0.9) == 3
+    assert measure.code_at_end([bit0, 0 * bit0], 0.9) == 1
+
+
+def test_code_at_end_fails_on_a_middle_level():
+    with pytest.raises(measure.MeasureError):
+        measure.code_at_end([np.array([0.0, 0.85])], 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.code_at_end([], 0.9)
+
+
+# band figures
+
+def test_band_extreme_picks_the_worst_inside_the_band_in_either_order():
+    frequency = np.linspace(1e9, 5e9, 41)
+    rising = np.linspace(0, 40, 41)
+    assert measure.band_extreme(frequency, rising, 3.2e9, 4.2e9, "min") == pytest.approx(22)
+    assert measure.band_extreme(frequency, rising, 3.2e9, 4.2e9, "max") == pytest.approx(32)
+    falling = rising[::-1]
+    assert measure.band_extreme(frequency, falling, 3.2e9, 4.2e9, "min") == pytest.approx(8)
+    assert measure.band_extreme(frequency, falling, 3.2e9, 4.2e9, "max") == pytest.approx(18)
+
+
+def test_band_extreme_fails_outside_the_sweep():
+    frequency = np.linspace(1e9, 4e9, 31)
+    with pytest.raises(measure.MeasureError):
+        measure.band_extreme(frequency, frequency, 3.2e9, 4.2e9, "min")
+    with pytest.raises(measure.MeasureError):
+        measure.band_extreme(frequency, frequency[:-1], 1e9, 2e9, "min")
+    with pytest.raises(measure.MeasureError):
+        measure.band_extreme(frequency, frequency, 1e9, 2e9, "least")
+
+
+def test_mu_of_a_matched_attenuator_and_of_an_active_two_port():
+    # a matched 6 dB pad: S11 = S22 = 0, S21 = S12 = 0.5, mu = 1 / 0.25
+    assert measure.mu_edwards_sinsky([0], [0.5], [0.5], [0])[0] == pytest.approx(4.0)
+    # a unilateral amplifier: mu = 1 / |S22|, whatever S11 and S21
+    assert measure.mu_edwards_sinsky([0.3], [0], [4], [0.5])[0] == pytest.approx(2.0)
+    # an output reflection above 1 is unstable
+    assert measure.mu_edwards_sinsky([0.3], [0], [4], [1.2])[0] < 1
+
+
+def test_mu_rejects_unequal_lengths_and_nan():
+    with pytest.raises(measure.MeasureError):
+        measure.mu_edwards_sinsky([0, 0], [0.5], [0.5], [0])
+    with pytest.raises(measure.MeasureError):
+        measure.mu_edwards_sinsky([float("nan")], [0.5], [0.5], [0])
+
+
+def test_worst_in_both_orders():
+    assert measure.worst([3.0, 1.0, 2.0], "min") == 1.0
+    assert measure.worst([1.0, 3.0, 2.0], "min") == 1.0
+    assert measure.worst([3.0, 1.0], "max") == 3.0
+    assert measure.worst([1.0, 3.0], "max") == 3.0
+    with pytest.raises(measure.MeasureError):
+        measure.worst([], "min")
+    with pytest.raises(measure.MeasureError):
+        measure.worst([1.0, float("nan")], "max")
+
+
+# tones and gain
+
+def test_tone_amplitude_on_an_uneven_grid_with_an_offset():
+    rng = np.random.default_rng(7)
+    time = np.sort(np.concatenate([[0, 5e-9], rng.uniform(0, 5e-9, 4000)]))
+    signal = 0.9 + 0.012 * np.sin(2 * np.pi * 3.7e9 * time + 0.4) + 0.003 * np.sin(2 * np.pi * 7.4e9 * time)
+    assert measure.tone_amplitude(time, signal, 3.7e9, 0, 5e-9) == pytest.approx(0.012, rel=2e-3)
+
+
+def test_tone_amplitude_needs_periods_and_a_window_inside():
+    time = np.linspace(0, 1e-9, 1000)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(time, np.sin(time), 3.7e9, 0, 0.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(time, np.sin(time), 3.7e9, 0, 2e-9)
+
+
+def test_transducer_gain():
+    # a matched through: the load sees half the source's voltage, 0 dB
+    assert measure.transducer_gain_db(1.0, 0.5) == pytest.approx(0.0, abs=1e-12)
+    # twice the voltage is +6 dB, not +3 dB, and a loss is negative
+    assert measure.transducer_gain_db(1.0, 1.0) == pytest.approx(6.0206, abs=1e-3)
+    assert measure.transducer_gain_db(1.0, 0.25) == pytest.approx(-6.0206, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.transducer_gain_db(0.0, 1.0)
+
+
+# noise and gm
+
+def test_noise_figure_of_a_matched_pad():
+    # a resistive 3 dB pad at T0 has a noise figure of 3 dB; here the noise
+    # densities are such that the circuit adds as much as the source
+    source = 1e-9
+    assert measure.noise_figure_db(source * math.sqrt(2), source, measure.T0) == pytest.approx(3.0103, abs=1e-3)
+    # a noiseless circuit has 0 dB at any temperature
+    assert measure.noise_figure_db(source, source, 398.15) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_noise_figure_scales_the_source_to_t0():
+    # the same added noise counts 398/290 times more when the source is simulated hot
+    source = 1e-9
+    hot = measure.noise_figure_db(source * math.sqrt(2), source, 398.15)
+    assert 10 ** (hot / 10) - 1 == pytest.approx(398.15 / 290, rel=1e-6)
+
+
+def test_noise_figure_rejects_missing_parts():
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figure_db(1e-9, 0.0, 300)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figure_db(1e-9, 2e-9, 300)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figure_db(float("nan"), 1e-9, 300)
+
+
+def test_gm_error_sign_and_size():
+    assert measure.gm_error_pct(22e-3) == pytest.approx(10.0)
+    assert measure.gm_error_pct(18e-3) == pytest.approx(-10.0)
+    with pytest.raises(measure.MeasureError):
+        measure.gm_error_pct(-1e-3)
+
+
+def test_average_of_a_ramp_over_a_window():
+    time = np.array([0.0, 1.0, 3.0, 4.0])
+    assert measure.average(time, time, 1.0, 3.0) == pytest.approx(2.0)
+    assert measure.average(time, 2 * time + 1, 0.5, 3.5) == pytest.approx(5.0)
+    with pytest.raises(measure.MeasureError):
+        measure.average(time, time, 3.0, 1.0)
+
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("0 1 0 5\n1 2 1 6\n2 3 2 7\n")
+    columns = measure.read_columns(path, ["a", "b"])
+    assert list(columns["b"]) == [5, 6, 7]
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(path, ["a"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(tmp_path / "missing.txt", ["a"])
+    (tmp_path / "bad.txt").write_text("0 1\nx y\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(tmp_path / "bad.txt", ["a"])

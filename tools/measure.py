@@ -1,0 +1,195 @@
+"""Figures of the jolcg benches, computed from ngspice's printed vectors."""
+
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
+
+class MeasureError(ValueError):
+    """The input cannot give the figure: missing, garbled or out of range."""
+
+
+def _vector(values, name, length=None):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise MeasureError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds a value that is not a number")
+    if length is not None and array.size != length:
+        raise MeasureError(f"{name} has {array.size} points, not {length}")
+    return array
+
+
+def settle_time(time, signal, start, tolerance=0.02, final=None):
+    """Time from start after which signal stays within tolerance of its final value.
+
+    The final value is the last sample unless given. The result is 0 when the
+    signal is already within the band at start.
+    """
+    time = _vector(time, "time")
+    signal = _vector(signal, "signal", time.size)
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not increasing")
+    if not time[0] <= start <= time[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the run")
+    final = signal[-1] if final is None else final
+    band = abs(final) * tolerance
+    if band == 0:
+        raise MeasureError("the final value is 0, so a relative band has no width")
+    outside = np.nonzero((np.abs(signal - final) > band) & (time >= start))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == time.size - 1:
+        raise MeasureError("the signal is still outside its band at the end of the run")
+    # the crossing into the band, between the last sample outside and the next
+    t_a, t_b = time[last], time[last + 1]
+    e_a, e_b = abs(signal[last] - final) - band, abs(signal[last + 1] - final) - band
+    crossing = t_a + (t_b - t_a) * e_a / (e_a - e_b) if e_a != e_b else t_b
+    return max(crossing - start, 0.0)
+
+
+def code_final_time(time, bits, start, threshold):
+    """Time from start of the last change of the code that the bit waveforms spell."""
+    time = _vector(time, "time")
+    if not bits:
+        raise MeasureError("no code bits")
+    levels = [_vector(bit, f"bit {n}", time.size) > threshold for n, bit in enumerate(bits)]
+    code = sum(level.astype(int) << n for n, level in enumerate(levels))
+    changes = np.nonzero(np.diff(code) != 0)[0]
+    changes = changes[time[changes + 1] >= start]
+    return 0.0 if changes.size == 0 else float(time[changes[-1] + 1] - start)
+
+
+def code_at_end(bits, threshold):
+    """The code that the last sample of each bit waveform spells, LSB first."""
+    if not bits:
+        raise MeasureError("no code bits")
+    code = 0
+    for n, bit in enumerate(bits):
+        level = _vector(bit, f"bit {n}")[-1]
+        if abs(level - threshold) < 0.25 * threshold:
+            raise MeasureError(f"bit {n} ends at {level:.3f} V, neither high nor low")
+        code |= int(level > threshold) << n
+    return code
+
+
+def band_extreme(frequency, values, low, high, worst):
+    """The least ("min") or largest ("max") value between low and high, both ends included."""
+    frequency = _vector(frequency, "frequency")
+    values = _vector(values, "values", frequency.size)
+    if worst not in ("min", "max"):
+        raise MeasureError(f"worst is min or max, not {worst!r}")
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9) or np.count_nonzero(inside) < 2:
+        raise MeasureError(f"the sweep does not cover {low:g} to {high:g} Hz")
+    return float(values[inside].min() if worst == "min" else values[inside].max())
+
+
+def db20(values):
+    magnitude = np.abs(np.asarray(values))
+    if np.any(magnitude == 0):
+        raise MeasureError("a magnitude of 0 has no decibel value")
+    return 20 * np.log10(magnitude)
+
+
+def mu_edwards_sinsky(s11, s12, s21, s22):
+    """Edwards-Sinsky mu of a two-port at each frequency; above 1 is unconditionally stable."""
+    s11, s12, s21, s22 = (np.asarray(s, dtype=complex) for s in (s11, s12, s21, s22))
+    if not s11.size or len({s.shape for s in (s11, s12, s21, s22)}) != 1:
+        raise MeasureError("the four S-parameters need the same, non-empty length")
+    if not all(np.all(np.isfinite(s)) for s in (s11, s12, s21, s22)):
+        raise MeasureError("an S-parameter is not a number")
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - np.conj(s11) * delta) + np.abs(s12 * s21))
+
+
+def tone_amplitude(time, signal, frequency, start, stop):
+    """Amplitude of the tone at frequency in signal between start and stop, by a least-squares fit.
+
+    The samples are resampled on a uniform grid so that ngspice's varying step
+    does not weight the fit.
+    """
+    time = _vector(time, "time")
+    signal = _vector(signal, "signal", time.size)
+    if not time[0] <= start < stop <= time[-1] * (1 + 1e-12):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    periods = (stop - start) * frequency
+    if periods < 3:
+        raise MeasureError(f"the window holds {periods:.1f} periods, fewer than 3")
+    grid = np.linspace(start, stop, int(periods * 64) + 1)
+    samples = np.interp(grid, time, signal)
+    phase = 2 * np.pi * frequency * grid
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(grid), grid - grid[0]])
+    weights = np.linalg.lstsq(basis, samples, rcond=None)[0]
+    return float(math.hypot(weights[0], weights[1]))
+
+
+def transducer_gain_db(source_amplitude, output_amplitude, source_ohms=50.0, load_ohms=50.0):
+    """Power into the load against the power available from the source."""
+    if source_amplitude <= 0 or output_amplitude <= 0:
+        raise MeasureError("an amplitude is not positive")
+    available = source_amplitude ** 2 / (8 * source_ohms)
+    delivered = output_amplitude ** 2 / (2 * load_ohms)
+    return 10 * math.log10(delivered / available)
+
+
+def noise_figure_db(total, source, temperature):
+    """Noise figure from output noise densities (V/sqrt(Hz)): all sources, and the source resistor alone.
+
+    The source resistor is simulated at the circuit's temperature, so its part is
+    scaled to T0 = 290 K as the noise figure defines it.
+    """
+    if temperature <= 0:
+        raise MeasureError("temperature is in kelvin and positive")
+    if not (np.isfinite(total) and np.isfinite(source)) or source <= 0:
+        raise MeasureError("the source resistor's noise is missing or not positive")
+    if total < source:
+        raise MeasureError("the total noise is below the source's part")
+    reference = source ** 2 * T0 / temperature
+    return 10 * math.log10(1 + (total ** 2 - source ** 2) / reference)
+
+
+def gm_error_pct(gm_sum, target=20e-3):
+    """Relative error of gm1 + gm2 from its target, in percent, with its sign."""
+    if not np.isfinite(gm_sum) or gm_sum <= 0:
+        raise MeasureError(f"gm sum {gm_sum!r} is not a positive number")
+    return 100 * (gm_sum - target) / target
+
+
+def average(time, signal, start, stop):
+    """Mean of signal over start to stop by the trapezoid rule."""
+    time = _vector(time, "time")
+    signal = _vector(signal, "signal", time.size)
+    if not time[0] <= start < stop <= time[-1] * (1 + 1e-12):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    grid = np.concatenate([[start], time[(time > start) & (time < stop)], [stop]])
+    values = np.interp(grid, time, signal)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2 / (stop - start))
+
+
+def worst(values, sense):
+    """The worst of several figures: the least for "min" rows, the largest for "max" rows."""
+    values = [float(value) for value in values]
+    if not values or not all(map(math.isfinite, values)):
+        raise MeasureError("no figures, or one that is not a number")
+    if sense not in ("min", "max"):
+        raise MeasureError(f"sense is min or max, not {sense!r}")
+    return min(values) if sense == "min" else max(values)
+
+
+def read_columns(path, names):
+    """Columns of an ngspice wrdata file (x y pairs per vector) as {name: array}; the first x is time or frequency."""
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if rows.shape[0] < 2 or rows.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: {rows.shape[1]} columns for {len(names)} vectors")
+    columns = {"x": rows[:, 0]}
+    for n, name in enumerate(names):
+        columns[name] = rows[:, 2 * n + 1]
+    return columns
