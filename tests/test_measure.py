@@ -142,29 +142,22 @@ def test_transducer_gain():
 
 # noise and gm
 
-def test_noise_figure_of_a_matched_pad():
-    # a resistive 3 dB pad at T0 has a noise figure of 3 dB; here the noise
-    # densities are such that the circuit adds as much as the source
-    source = 1e-9
-    assert measure.noise_figure_db(source * math.sqrt(2), source, measure.T0) == pytest.approx(3.0103, abs=1e-3)
-    # a noiseless circuit has 0 dB at any temperature
-    assert measure.noise_figure_db(source, source, 398.15) == pytest.approx(0.0, abs=1e-12)
-
-
-def test_noise_figure_scales_the_source_to_t0():
-    # the same added noise counts 398/290 times more when the source is simulated hot
-    source = 1e-9
-    hot = measure.noise_figure_db(source * math.sqrt(2), source, 398.15)
-    assert 10 ** (hot / 10) - 1 == pytest.approx(398.15 / 290, rel=1e-6)
+def test_noise_figure_when_the_circuit_adds_as_much_as_the_source():
+    source = math.sqrt(4 * measure.BOLTZMANN * measure.T0 * 50)
+    assert measure.noise_figure_db(source) == pytest.approx(3.0103, abs=1e-3)
+    assert measure.noise_figure_db(0.0) == 0.0
+    # three times the source's power is 6 dB, and the source resistance counts
+    assert measure.noise_figure_db(source * math.sqrt(3)) == pytest.approx(6.0206, abs=1e-3)
+    assert measure.noise_figure_db(source, 100.0) == pytest.approx(10 * math.log10(1.5), abs=1e-6)
 
 
 def test_noise_figure_rejects_missing_parts():
     with pytest.raises(measure.MeasureError):
-        measure.noise_figure_db(1e-9, 0.0, 300)
+        measure.noise_figure_db(float("nan"))
     with pytest.raises(measure.MeasureError):
-        measure.noise_figure_db(1e-9, 2e-9, 300)
+        measure.noise_figure_db(-1e-9)
     with pytest.raises(measure.MeasureError):
-        measure.noise_figure_db(float("nan"), 1e-9, 300)
+        measure.noise_figure_db(1e-9, 0.0)
 
 
 def test_gm_error_sign_and_size():
@@ -194,3 +187,13 @@ def test_read_columns(tmp_path):
     (tmp_path / "bad.txt").write_text("0 1\nx y\n")
     with pytest.raises(measure.MeasureError):
         measure.read_columns(tmp_path / "bad.txt", ["a"])
+
+
+def test_read_complex_columns(tmp_path):
+    path = tmp_path / "sp.txt"
+    path.write_text("1e9 0.5 -0.5 1e9 2 0\n2e9 0.1 0.2 2e9 3 1\n")
+    columns = measure.read_complex_columns(path, ["s11", "s21"])
+    assert columns["s11"][0] == 0.5 - 0.5j
+    assert columns["s21"][1] == 3 + 1j
+    with pytest.raises(measure.MeasureError):
+        measure.read_complex_columns(path, ["s11"])

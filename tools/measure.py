@@ -137,20 +137,17 @@ def transducer_gain_db(source_amplitude, output_amplitude, source_ohms=50.0, loa
     return 10 * math.log10(delivered / available)
 
 
-def noise_figure_db(total, source, temperature):
-    """Noise figure from output noise densities (V/sqrt(Hz)): all sources, and the source resistor alone.
+def noise_figure_db(input_noise, source_ohms=50.0):
+    """Noise figure from the input-referred noise density (V/sqrt(Hz)) of a circuit whose source is noiseless.
 
-    The source resistor is simulated at the circuit's temperature, so its part is
-    scaled to T0 = 290 K as the noise figure defines it.
+    ngspice's S-parameter ports make no noise, so the input noise holds the
+    circuit's own noise alone, and the source's part is taken at T0 = 290 K.
     """
-    if temperature <= 0:
-        raise MeasureError("temperature is in kelvin and positive")
-    if not (np.isfinite(total) and np.isfinite(source)) or source <= 0:
-        raise MeasureError("the source resistor's noise is missing or not positive")
-    if total < source:
-        raise MeasureError("the total noise is below the source's part")
-    reference = source ** 2 * T0 / temperature
-    return 10 * math.log10(1 + (total ** 2 - source ** 2) / reference)
+    if not np.isfinite(input_noise) or input_noise < 0:
+        raise MeasureError(f"input noise {input_noise!r} is not a density")
+    if source_ohms <= 0:
+        raise MeasureError("the source resistance is not positive")
+    return 10 * math.log10(1 + input_noise ** 2 / (4 * BOLTZMANN * T0 * source_ohms))
 
 
 def gm_error_pct(gm_sum, target=20e-3):
@@ -192,4 +189,18 @@ def read_columns(path, names):
     columns = {"x": rows[:, 0]}
     for n, name in enumerate(names):
         columns[name] = rows[:, 2 * n + 1]
+    return columns
+
+
+def read_complex_columns(path, names):
+    """Complex vectors of an ngspice wrdata file (x re im per vector) as {name: array}, with "x" the frequency."""
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if rows.shape[0] < 2 or rows.shape[1] != 3 * len(names):
+        raise MeasureError(f"{path}: {rows.shape[1]} columns for {len(names)} complex vectors")
+    columns = {"x": rows[:, 0]}
+    for n, name in enumerate(names):
+        columns[name] = rows[:, 3 * n + 1] + 1j * rows[:, 3 * n + 2]
     return columns

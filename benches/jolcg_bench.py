@@ -1,0 +1,358 @@
+#!/usr/bin/env python3
+"""Command benches of jolcg: whole, rf and gm. Run by signoff, which sets the SIGNOFF_* variables."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import measure  # noqa: E402
+
+CLOCK_PERIOD = 62.5e-9
+EN_RISE = 101.3e-9  # not a multiple of the clock period, so EN is asynchronous to CLK
+DONE_BY = EN_RISE + 40 * CLOCK_PERIOD
+TONE_FREQUENCY = 3.7e9
+TONE_EMF = 20e-3  # -30 dBm available from 50 ohm
+TONE_CYCLES = 30
+MID_SCALE = 16
+GM_TARGET = 20e-3
+REXT = 102.0  # precision resistor on RREF, set from the coupling ratio k = 0.98
+
+# probe points inside the top, as the schematic names them
+PAIR_NFET = "@m.xdut.xcore.xpair.xm1.msky130_fd_pr__nfet_01v8"
+PAIR_PFET = "@m.xdut.xcore.xpair.xm2.msky130_fd_pr__pfet_01v8"
+REPLICA_NFET = "@m.xdut.xcore.xreplica.xm1r.msky130_fd_pr__nfet_01v8"
+REPLICA_PFET = "@m.xdut.xcore.xreplica.xm2r.msky130_fd_pr__pfet_01v8"
+GAIN_NFET = "@m.xdut.xcore.xgain.xm3.msky130_fd_pr__nfet_01v8"
+BUFFER_SINK = "@m.xdut.xcore.xbuffer.xm5.msky130_fd_pr__nfet_01v8"
+BIAS_CURRENTS = ["@m.xdut.xidac.xmv1.msky130_fd_pr__nfet_01v8[id]", "@m.xdut.xbias.xmsink.msky130_fd_pr__nfet_01v8[id]"]
+ISTEP_TO_RREF = "@m.xdut.xidac.xmrc.msky130_fd_pr__pfet_01v8"
+ISTEP_TO_XR = "@m.xdut.xidac.xmxc.msky130_fd_pr__pfet_01v8"
+XR_NODE = "v(xdut.xr)"
+LOGIC_OUTPUTS = ["code4", "code3", "code2", "code1", "code0", "half", "cal", "track", "rst", "step", "strobe", "done"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if not value:
+        raise BenchError(f"SIGNOFF_{name} is not set: this bench runs under signoff")
+    return value
+
+
+class Corner:
+    def __init__(self):
+        self.folder = Path(setting("DIR"))
+        self.header = Path(setting("HEADER"))
+        self.netlist = Path(setting("NETLIST"))
+        self.vdd = float(setting("VDD"))
+        self.temp = float(setting("TEMP"))
+        self.name = setting("CORNER")
+        self.cosim = ROOT / "build" / "cosim" / "cal_cosim.so"
+        if not self.cosim.is_file():
+            raise BenchError(f"{self.cosim} is missing: run make cosim first")
+        # ngspice lowers the case of some paths, so the library is reached through a link here
+        link = self.folder / "cal_cosim.so"
+        link.unlink(missing_ok=True)
+        link.symlink_to(self.cosim)
+
+
+def run_ngspice(corner, stem, text):
+    deck = corner.folder / f"{stem}.sp"
+    log = corner.folder / f"{stem}.log"
+    deck.write_text(text)
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=out, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    trouble = re.findall(r"(?im)^.*(error|timestep too small|simulation\(s\) aborted|singular matrix).*$", output)
+    trouble = [line for line in trouble if not re.match(r"(?i)\s*(reltol|.*error=|.*errors? *= *0)", line)]
+    if done.returncode != 0 or trouble:
+        raise BenchError(f"ngspice failed in {deck}: {trouble[:2] or done.returncode}")
+    return output
+
+
+def common(corner):
+    return f"""* jolcg bench at {corner.name}
+.include "{corner.header}"
+.include "{corner.netlist}"
+.include "{ROOT}/ip/core.sp"
+.include "{ROOT}/ip/jolcg.sp"
+
+* supplies and bench parts
+vdd vdd 0 {corner.vdd}
+vss vss 0 0
+iiref 0 iref 20u
+riref iref 0 1meg
+rref rref 0 {REXT}
+"""
+
+
+def logic(corner, ovr=0, trim=0):
+    """Clock, EN, OVR and TRIM from the bench, the logic in d_cosim, and bridges into the top's logic ports."""
+    vdd = corner.vdd
+    trims = "\n".join(f"vtrim{bit} trim{bit}_a 0 {vdd if trim >> bit & 1 else 0}" for bit in range(5))
+    return f"""
+* clock, enable and override
+vclk clk_drive 0 pulse(0 {vdd} 0 200p 200p {CLOCK_PERIOD / 2 - 200e-12} {CLOCK_PERIOD})
+rclk clk_drive clk_a 50
+cclk clk_a 0 20f
+ven en_drive 0 pwl(0 0 {EN_RISE} 0 {EN_RISE + 200e-12} {vdd})
+ren en_drive en 50
+vovr ovr_a 0 {vdd if ovr else 0}
+{trims}
+
+* calibration logic
+aadc [clk_a en ovr_a trim4_a trim3_a trim2_a trim1_a trim0_a cmp]
++ [dclk den dovr dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dcmp] to_digital
+.model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
+afsm [dclk den dovr dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dcmp]
++ [{' '.join('d' + name for name in LOGIC_OUTPUTS)}] fsm
+.model fsm d_cosim simulation="./cal_cosim.so" delay=10p
+adac [{' '.join('d' + name for name in LOGIC_OUTPUTS)}]
++ [{' '.join('lg_' + name for name in LOGIC_OUTPUTS)}] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=100p t_fall=100p
+"""
+
+
+def top(rfin="rfin"):
+    ports = " ".join("lg_" + name for name in ["code0", "code1", "code2", "code3", "code4", "half", "cal", "track", "rst", "step", "strobe"])
+    return f"xdut vdd vss {rfin} rfout iref rref en {ports} cmp jolcg\n"
+
+
+def fixed_logic(corner, code):
+    """The logic's outputs while it holds a code, as levels on the top's logic ports."""
+    vdd = corner.vdd
+    levels = {f"code{bit}": vdd if code >> bit & 1 else 0 for bit in range(5)} | {"half": vdd}
+    lines = [f"vlg_{name} lg_{name} 0 {levels.get(name, 0)}" for name in LOGIC_OUTPUTS if name != "done"]
+    return "\n".join(["* logic holding its code", "ven en 0 " + str(vdd), *lines, "ccmp cmp 0 5f", ""])
+
+
+def saved_currents():
+    return [f"{PAIR_NFET}[id]", f"{GAIN_NFET}[id]", f"{BUFFER_SINK}[id]", *BIAS_CURRENTS]
+
+
+# whole circuit
+
+def search_deck(corner, stop, tone):
+    lines = [common(corner), logic(corner)]
+    if tone:
+        start = stop - TONE_CYCLES / TONE_FREQUENCY
+        # a sampled sine, so that its corners force ngspice's step to 1/32 of a period
+        points = [(0.0, 0.0), (start, 0.0)]
+        for n in range(1, TONE_CYCLES * 32 + 1):
+            time = start + n / (32 * TONE_FREQUENCY)
+            points.append((time, TONE_EMF * np.sin(2 * np.pi * TONE_FREQUENCY * (time - start))))
+        table = " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
+        lines.append(f"vtone tone 0 pwl({table})\nrsource tone rfin 50\n")
+    else:
+        lines.append("rsource rfin 0 50\n")
+    lines.append("rload rfout 0 50\n")
+    lines.append(top())
+    saves = ["v(en)", "i(vdd)", "v(rfout)", "v(rfin)", XR_NODE, *(f"v(lg_{name})" for name in LOGIC_OUTPUTS),
+             *saved_currents(), f"{PAIR_NFET}[gm]", f"{PAIR_PFET}[gm]", f"{REPLICA_NFET}[gm]", f"{REPLICA_PFET}[gm]",
+             *([f"{ISTEP_TO_RREF}[id]", f"{ISTEP_TO_XR}[id]"] if ISTEP_TO_RREF else [])]
+    lines.append(f"""
+.control
+save {' '.join(saves)}
+tran 20p {stop:.6e} 0 1n
+wrdata search.txt {' '.join(saves)}
+.endc
+.end
+""")
+    return "\n".join(lines), saves
+
+
+def run_search(corner, stem, stop, tone=False):
+    text, saves = search_deck(corner, stop, tone)
+    run_ngspice(corner, stem, text)
+    return measure.read_columns(corner.folder / "search.txt", saves)
+
+
+def held_code(corner, columns):
+    done = columns["v(lg_done)"]
+    if done[-1] < corner.vdd / 2:
+        raise BenchError("DONE did not rise")
+    return measure.code_at_end([columns[f"v(lg_code{bit})"] for bit in range(5)], corner.vdd / 2)
+
+
+def whole(corner):
+    tone_start = 3.0e-6
+    stop = tone_start + TONE_CYCLES / TONE_FREQUENCY
+    columns = run_search(corner, "whole", stop, tone=True)
+    time = columns["x"]
+    code = held_code(corner, columns)
+    done_at = time[np.argmax(columns["v(lg_done)"] > corner.vdd / 2)]
+
+    # settling, judged before the tone starts
+    before = time <= tone_start
+    quiet = (time > tone_start - 200e-9) & before
+    bits = [columns[f"v(lg_code{bit})"][before] for bit in range(5)]
+    code_final = measure.code_final_time(time[before], bits, EN_RISE, corner.vdd / 2)
+
+    def settled(name):
+        values = columns[name][before]
+        return measure.settle_time(time[before], values, EN_RISE, 0.02, final=float(np.mean(columns[name][quiet])))
+
+    pair = settled(f"{PAIR_NFET}[id]")
+    startup = measure.worst([settled(name) for name in saved_currents()], "max")
+    power = -corner.vdd * measure.average(time, columns["i(vdd)"], tone_start - 200e-9, tone_start)
+
+    # gain from the last two thirds of the tone
+    window = (time[-1] - 20 / TONE_FREQUENCY, time[-1])
+    output = measure.tone_amplitude(time, columns["v(rfout)"], TONE_FREQUENCY, *window)
+    print(f"code = {code}")
+    print(f"done_us = {(done_at - EN_RISE) * 1e6:.4f}")
+    print(f"settle_us = {max(code_final, pair) * 1e6:.4f}")
+    print(f"startup_us = {startup * 1e6:.4f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"gain_db = {measure.transducer_gain_db(TONE_EMF, output):.4f}")
+
+
+# rf: the code that the whole circuit reaches, then .sp and .noise
+
+def noise_groups(log):
+    """Output noise power of the pair, the drain tanks, the later stages and the rest, from the noise summary."""
+    parts = {name.lower(): float(value) for name, value in re.findall(r"(?m)^onoise_(\S+?) = (\S+)$", log)
+             if not re.search(r"_(1overf|thermal|shot|id|rd|rs|rg|flicker)\w*$|^spectrum$|^total", name)}
+    if not parts:
+        raise BenchError("the noise summary lists no contributions")
+    groups = {"pair": 0.0, "tanks": 0.0, "later": 0.0, "rest": 0.0}
+    for name, density in parts.items():
+        if re.search(r"xcore\.xpair\.xm[12]\b", name):
+            group = "pair"
+        elif re.search(r"xl[24]\.r1", name):
+            group = "tanks"
+        elif re.search(r"xcore\.x(gain|buffer)\.", name):
+            group = "later"
+        else:
+            group = "rest"
+        groups[group] += density ** 2
+    return groups
+
+
+def rf(corner):
+    columns = run_search(corner, "search", DONE_BY + 0.3e-6)
+    code = held_code(corner, columns)
+    text = common(corner) + fixed_logic(corner, code) + f"""
+* ports
+vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+{top()}
+.control
+sp lin 400 0.1g 20g
+wrdata sp.txt S_1_1 S_1_2 S_2_1 S_2_2
+noise v(rfout) vport1 lin 1 {TONE_FREQUENCY:g} {TONE_FREQUENCY:g} 1
+setplot noise1
+print all
+.endc
+.end
+"""
+    log = run_ngspice(corner, "rf", text)
+    sp = measure.read_complex_columns(corner.folder / "sp.txt", ["s11", "s12", "s21", "s22"])
+    frequency = sp["x"]
+    mu = measure.mu_edwards_sinsky(sp["s11"], sp["s12"], sp["s21"], sp["s22"])
+    found = re.search(r"(?m)^inoise_spectrum = (\S+)$", log)
+    if not found:
+        raise BenchError("the noise run printed no inoise_spectrum")
+    groups = noise_groups(log)
+    total = sum(groups.values())
+    print(f"code = {code}")
+    print(f"s21_min_db = {measure.band_extreme(frequency, measure.db20(sp['s21']), 3.2e9, 4.2e9, 'min'):.4f}")
+    print(f"s11_max_db = {measure.band_extreme(frequency, measure.db20(sp['s11']), 3.2e9, 4.2e9, 'max'):.4f}")
+    print(f"s21_mid_db = {float(np.interp(TONE_FREQUENCY, frequency, measure.db20(sp['s21']))):.4f}")
+    print(f"nf_db = {measure.noise_figure_db(float(found[1])):.4f}")
+    print(f"mu_min = {float(mu.min()):.4f}")
+    for group, power in groups.items():
+        print(f"noise_{group}_pct = {100 * power / total:.2f}")
+
+
+# gm: the trimmed gm sum of the core's pair, its neighbours and mid-scale
+
+def gm_sum_at_end(columns):
+    return float(columns[f"{PAIR_NFET}[gm]"][-1] + columns[f"{PAIR_PFET}[gm]"][-1])
+
+
+def xr_step_per_pct(corner, columns):
+    """Change of the X_r step per 1% of replica gm, from the last three trials of the search."""
+    time = columns["x"]
+    step = columns["v(lg_step)"] > corner.vdd / 2
+    strobe = columns["v(lg_strobe)"] > corner.vdd / 2
+    starts = np.nonzero(np.diff(step.astype(int)) == 1)[0] + 1
+    decisions = np.nonzero(np.diff(strobe.astype(int)) == 1)[0] + 1
+    if starts.size != 5 or decisions.size != 5:
+        raise BenchError(f"the search made {starts.size} steps and {decisions.size} strobes, not 5")
+    xr = columns[XR_NODE]
+    replica = columns[f"{REPLICA_NFET}[gm]"] + columns[f"{REPLICA_PFET}[gm]"]
+    steps = xr[decisions - 1] - xr[starts - 1]
+    gm = replica[starts - 1]
+    slope = np.polyfit(gm[2:], steps[2:], 1)[0]
+    return abs(slope) * 0.01 * GM_TARGET / 2, time[starts]
+
+
+def gm(corner):
+    columns = run_search(corner, "search", DONE_BY + 0.3e-6)
+    code = held_code(corner, columns)
+    trimmed = gm_sum_at_end(columns)
+    per_pct, _ = xr_step_per_pct(corner, columns)
+
+    # the same circuit held at other codes through OVR
+    codes = {"again": code, "below": max(code - 1, 0), "above": min(code + 1, 31), "mid": MID_SCALE}
+    runs = []
+    for label, value in codes.items():
+        alters = "\n".join(f"alter vtrim{bit} dc = {corner.vdd if value >> bit & 1 else 0}" for bit in range(5))
+        runs.append(f"{alters}\ntran 20p 1.2u 0 1n\nwrdata held_{label}.txt {PAIR_NFET}[gm] {PAIR_PFET}[gm] v(lg_done)")
+    text = common(corner) + logic(corner, ovr=1) + "rsource rfin 0 50\nrload rfout 0 50\n" + top() + f"""
+.control
+save {PAIR_NFET}[gm] {PAIR_PFET}[gm] v(lg_done)
+{chr(10).join(runs)}
+.endc
+.end
+"""
+    run_ngspice(corner, "held", text)
+    held = {}
+    for label in codes:
+        table = measure.read_columns(corner.folder / f"held_{label}.txt", ["gm1", "gm2", "done"])
+        if table["done"][-1] < corner.vdd / 2:
+            raise BenchError(f"DONE did not rise with OVR at code {codes[label]}")
+        held[label] = float(table["gm1"][-1] + table["gm2"][-1])
+
+    error = measure.gm_error_pct(trimmed)
+    print(f"code = {code}")
+    print(f"gm_sum_ms = {trimmed * 1e3:.4f}")
+    print(f"gm_err_pct = {abs(error):.4f}")
+    print(f"gm_err_signed_pct = {error:.4f}")
+    print(f"gm_err_precal_pct = {abs(measure.gm_error_pct(held['mid'])):.4f}")
+    print(f"gm_err_below_pct = {measure.gm_error_pct(held['below']):.4f}")
+    print(f"gm_err_above_pct = {measure.gm_error_pct(held['above']):.4f}")
+    print(f"gm_override_check_pct = {100 * (held['again'] - trimmed) / trimmed:.4f}")
+    print(f"xr_step_mv_per_pct = {per_pct * 1e3:.4f}")
+    if ISTEP_TO_RREF:
+        on = columns["v(lg_step)"] > corner.vdd / 2
+        ratio = np.mean(columns[f"{ISTEP_TO_XR}[id]"][on]) / np.mean(columns[f"{ISTEP_TO_RREF}[id]"][on])
+        print(f"istep_ratio = {abs(ratio):.5f}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["whole", "rf", "gm"])
+    bench = parser.parse_args().bench
+    try:
+        corner = Corner()
+        {"whole": whole, "rf": rf, "gm": gm}[bench](corner)
+    except (BenchError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

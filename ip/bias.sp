@@ -1,0 +1,26 @@
+.subckt bias iref en en_b cal_b nbias vb6 vcm vdd vss
+
+* reference diode
+* the bench keeps pushing iref with en low, so the diode is never gated and sinks it without supply current
+xmref iref iref vss vss sky130_fd_pr__nfet_01v8 l=2 w=15 nf=15 ad=2.32 as=2.32 pd=20.64 ps=20.64 ; 15 unit fingers at 1.33 ua, long for matching
+
+* gated mirror line
+xmgn iref en nbias vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; passes a gate voltage only
+xmgp iref en_b nbias vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; passes a gate voltage only
+xmoff nbias en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls every nfet mirror off
+
+* pfet reference
+xmsink pbias nbias vss vss sky130_fd_pr__nfet_01v8 l=2 w=8 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 ; 8 units, 10.7 ua
+xmpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; low overdrive leaves 0.5 v for the copies at 1.7 v
+xmpoff pbias en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the pfet line off
+
+* vb6
+xmp6 vb6 pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 10.7 ua copy
+xr6 vb6 vss vss sky130_fd_pr__res_high_po w=0.35 l=120 ; 113 kohm gives 1.21 v at tt
+
+* vcm, on only while the search runs
+xmpc vcmsrc pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; 21 ua copy
+xmsw vcmsrc cal_b vcm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drop under 10 mv
+xrc vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=60 ; 57 kohm gives 1.21 v at tt
+xcc vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pf holds vcm while the reset switches recharge the coupling capacitors
+.ends bias
