@@ -18,7 +18,7 @@ CLOCK_PERIOD = 62.5e-9
 EN_RISE = 101.3e-9  # not a multiple of the clock period, so EN is asynchronous to CLK
 DONE_BY = EN_RISE + 40 * CLOCK_PERIOD
 TONE_FREQUENCY = 3.7e9
-TONE_EMF = 20e-3  # -30 dBm available from 50 ohm
+TONE_EMF = 6.325e-3  # -40 dBm available from 50 ohm, below compression
 TONE_CYCLES = 30
 MID_SCALE = 16
 GM_TARGET = 20e-3
@@ -35,6 +35,7 @@ BIAS_CURRENTS = ["@m.xdut.xidac.xmv1.msky130_fd_pr__nfet_01v8[id]", "@m.xdut.xbi
 ISTEP_TO_RREF = "@m.xdut.xidac.xmrc.msky130_fd_pr__pfet_01v8"
 ISTEP_TO_XR = "@m.xdut.xidac.xmxc.msky130_fd_pr__pfet_01v8"
 XR_NODE = "v(xdut.xr)"
+NOISE_GROUPS = {"pair": r"xcore\.xpair\.xm[12]\.", "tanks": r"\.xl[24]\.r1$", "later": r"xcore\.x(gain|buffer)\."}
 LOGIC_OUTPUTS = ["code4", "code3", "code2", "code1", "code0", "half", "cal", "track", "rst", "step", "strobe", "done"]
 
 
@@ -57,6 +58,7 @@ class Corner:
         self.vdd = float(setting("VDD"))
         self.temp = float(setting("TEMP"))
         self.name = setting("CORNER")
+        self.top = ROOT / "ip" / "jolcg.sp"
         self.cosim = ROOT / "build" / "cosim" / "cal_cosim.so"
         if not self.cosim.is_file():
             raise BenchError(f"{self.cosim} is missing: run make cosim first")
@@ -85,7 +87,7 @@ def common(corner):
 .include "{corner.header}"
 .include "{corner.netlist}"
 .include "{ROOT}/ip/core.sp"
-.include "{ROOT}/ip/jolcg.sp"
+.include "{corner.top}"
 
 * supplies and bench parts
 vdd vdd 0 {corner.vdd}
@@ -219,26 +221,6 @@ def whole(corner):
 
 # rf: the code that the whole circuit reaches, then .sp and .noise
 
-def noise_groups(log):
-    """Output noise power of the pair, the drain tanks, the later stages and the rest, from the noise summary."""
-    parts = {name.lower(): float(value) for name, value in re.findall(r"(?m)^onoise_(\S+?) = (\S+)$", log)
-             if not re.search(r"_(1overf|thermal|shot|id|rd|rs|rg|flicker)\w*$|^spectrum$|^total", name)}
-    if not parts:
-        raise BenchError("the noise summary lists no contributions")
-    groups = {"pair": 0.0, "tanks": 0.0, "later": 0.0, "rest": 0.0}
-    for name, density in parts.items():
-        if re.search(r"xcore\.xpair\.xm[12]\b", name):
-            group = "pair"
-        elif re.search(r"xl[24]\.r1", name):
-            group = "tanks"
-        elif re.search(r"xcore\.x(gain|buffer)\.", name):
-            group = "later"
-        else:
-            group = "rest"
-        groups[group] += density ** 2
-    return groups
-
-
 def rf(corner):
     columns = run_search(corner, "search", DONE_BY + 0.3e-6)
     code = held_code(corner, columns)
@@ -263,16 +245,15 @@ print all
     found = re.search(r"(?m)^inoise_spectrum = (\S+)$", log)
     if not found:
         raise BenchError("the noise run printed no inoise_spectrum")
-    groups = noise_groups(log)
-    total = sum(groups.values())
+    groups = measure.noise_shares(log, NOISE_GROUPS)
     print(f"code = {code}")
     print(f"s21_min_db = {measure.band_extreme(frequency, measure.db20(sp['s21']), 3.2e9, 4.2e9, 'min'):.4f}")
     print(f"s11_max_db = {measure.band_extreme(frequency, measure.db20(sp['s11']), 3.2e9, 4.2e9, 'max'):.4f}")
     print(f"s21_mid_db = {float(np.interp(TONE_FREQUENCY, frequency, measure.db20(sp['s21']))):.4f}")
     print(f"nf_db = {measure.noise_figure_db(float(found[1])):.4f}")
     print(f"mu_min = {float(mu.min()):.4f}")
-    for group, power in groups.items():
-        print(f"noise_{group}_pct = {100 * power / total:.2f}")
+    for group, share in groups.items():
+        print(f"noise_{group}_pct = {share:.2f}")
 
 
 # gm: the trimmed gm sum of the core's pair, its neighbours and mid-scale
@@ -283,7 +264,6 @@ def gm_sum_at_end(columns):
 
 def xr_step_per_pct(corner, columns):
     """Change of the X_r step per 1% of replica gm, from the last three trials of the search."""
-    time = columns["x"]
     step = columns["v(lg_step)"] > corner.vdd / 2
     strobe = columns["v(lg_strobe)"] > corner.vdd / 2
     starts = np.nonzero(np.diff(step.astype(int)) == 1)[0] + 1
@@ -293,16 +273,14 @@ def xr_step_per_pct(corner, columns):
     xr = columns[XR_NODE]
     replica = columns[f"{REPLICA_NFET}[gm]"] + columns[f"{REPLICA_PFET}[gm]"]
     steps = xr[decisions - 1] - xr[starts - 1]
-    gm = replica[starts - 1]
-    slope = np.polyfit(gm[2:], steps[2:], 1)[0]
-    return abs(slope) * 0.01 * GM_TARGET / 2, time[starts]
+    return measure.step_per_percent(replica[starts - 1][2:], steps[2:])
 
 
 def gm(corner):
     columns = run_search(corner, "search", DONE_BY + 0.3e-6)
     code = held_code(corner, columns)
     trimmed = gm_sum_at_end(columns)
-    per_pct, _ = xr_step_per_pct(corner, columns)
+    per_pct = xr_step_per_pct(corner, columns)
 
     # the same circuit held at other codes through OVR
     codes = {"again": code, "below": max(code - 1, 0), "above": min(code + 1, 31), "mid": MID_SCALE}
@@ -341,12 +319,27 @@ save {PAIR_NFET}[gm] {PAIR_PFET}[gm] v(lg_done)
         print(f"istep_ratio = {abs(ratio):.5f}")
 
 
+def with_coil_resistance(corner, ohms):
+    """A copy of the top with a dc resistance in series with L1 and L3, for the recorded sweep."""
+    text = corner.top.read_text()
+    changed = text.replace("xl1 s1 vss ind_q8", f"rdc1 l1dc vss {ohms}\nxl1 s1 l1dc ind_q8")
+    changed = changed.replace("xl3 vdd s2 ind_q8", f"rdc3 vdd l3dc {ohms}\nxl3 l3dc s2 ind_q8")
+    if changed.count("rdc") != 2:
+        raise BenchError("L1 and L3 are not where the sweep expects them in the top")
+    corner.top = corner.folder / "jolcg_rdc.sp"
+    corner.top.write_text(changed)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["whole", "rf", "gm"])
-    bench = parser.parse_args().bench
+    parser.add_argument("--rdc", type=float, default=0.0, help="dc resistance in series with L1 and L3, ohm")
+    arguments = parser.parse_args()
+    bench = arguments.bench
     try:
         corner = Corner()
+        if arguments.rdc > 0:
+            with_coil_resistance(corner, arguments.rdc)
         {"whole": whole, "rf": rf, "gm": gm}[bench](corner)
     except (BenchError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -11,7 +11,7 @@ xr3 g3 ib3 vss sky130_fd_pr__res_high_po w=0.35 l=19.13
 * inverter
 * 64 fingers of 1 um for about 3 ma at 1 ma pair current, small gate on d1
 xm3 y g3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=64 nf=64 ad=9.28 as=9.57 pd=82.56 ps=85.14
-* 32 fingers of 5 um, sized with c4 and c7 so that d1 and d2 reach y with equal weight
+* 32 fingers of 5 um, sized with c4 and c7 so that d1 and d2 reach y in phase, for the lowest nf
 xm4 y g4 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=160 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
 * 50 kohm self-bias from y, large against the miller-divided load it puts on d2
 xr4 g4 y vss sky130_fd_pr__res_high_po w=0.35 l=49.29

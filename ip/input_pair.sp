@@ -14,7 +14,7 @@ xc1 rfin s1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2 rfin s2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ac grounds
-* 3.6 pf holds x, the gate of m2 and the middle of the lc-t, below 12 ohm in band
+* 3.6 pf holds x, the gate of m2 and the middle of the lc-t, about 12 ohm at 3.7 ghz
 xc5a x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc5b x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * 1.8 pf against the dac diode, 4 ns settling at 2 kohm
@@ -22,7 +22,7 @@ xcvb1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * rfin has no other dc path, and below 0.3 ghz c1, c2 and the source coils leave the input
 * lossless, so |s11| can reach 1 there and the stability factor turns negative.
-* 2 kohm fixes both and costs about 0.1 db of nf.
+* 2 kohm fixes both and costs under 0.05 db of nf.
 xrin rfin vss vss sky130_fd_pr__res_high_po w=0.69 l=3.13
 
 .ends input_pair

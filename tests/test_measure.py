@@ -197,3 +197,40 @@ def test_read_complex_columns(tmp_path):
     assert columns["s21"][1] == 3 + 1j
     with pytest.raises(measure.MeasureError):
         measure.read_complex_columns(path, ["s11"])
+
+
+SUMMARY = """onoise.m.xdut.xcore.xpair.xm1.msky130_fd_pr__nfet_01v8 = 3e-09
+onoise.m.xdut.xcore.xpair.xm1.msky130_fd_pr__nfet_01v8.id = 2.9e-09
+onoise.m.xdut.xcore.xgain.xm3.msky130_fd_pr__nfet_01v8 = 1e-09
+onoise_r.xdut.xl2.r1 = 2e-09
+onoise_r.xdut.xl2.r1_thermal = 2e-09
+onoise_r.xdut.xl2.r1_1overf = 0.0
+onoise_rref = 1e-09
+onoise_spectrum = {spectrum}
+"""
+
+
+def test_noise_shares_count_each_device_once():
+    groups = {"pair": r"xpair\.xm[12]\.", "tanks": r"\.xl[24]\.r1$", "later": r"xgain\."}
+    shares = measure.noise_shares(SUMMARY.format(spectrum=math.sqrt(15) * 1e-9), groups)
+    assert shares == pytest.approx({"pair": 60.0, "tanks": 800 / 30, "later": 100 / 15, "rest": 100 / 15})
+
+
+def test_noise_shares_fail_when_parts_do_not_add_up_or_are_missing():
+    with pytest.raises(measure.MeasureError):
+        measure.noise_shares(SUMMARY.format(spectrum=2e-9), {"pair": "xpair"})
+    with pytest.raises(measure.MeasureError):
+        measure.noise_shares("onoise_spectrum = 1e-9\n", {"pair": "xpair"})
+    with pytest.raises(measure.MeasureError):
+        measure.noise_shares(SUMMARY.replace("onoise_spectrum", "total"), {"pair": "xpair"})
+
+
+def test_step_per_percent_of_either_sign():
+    gm = np.array([9.0e-3, 10.0e-3, 11.0e-3])
+    # 2 mV per 0.1 mS, i.e. 2 mV per 1% of 10 mS
+    assert measure.step_per_percent(gm, -20.0 * (gm - 10e-3)) == pytest.approx(2e-3)
+    assert measure.step_per_percent(gm[::-1], 20.0 * (gm[::-1] - 10e-3)) == pytest.approx(2e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.step_per_percent([10e-3, 10e-3], [1e-3, 2e-3])
+    with pytest.raises(measure.MeasureError):
+        measure.step_per_percent([10e-3], [1e-3])

@@ -204,3 +204,45 @@ def read_complex_columns(path, names):
     for n, name in enumerate(names):
         columns[name] = rows[:, 3 * n + 1] + 1j * rows[:, 3 * n + 2]
     return columns
+
+
+def noise_shares(summary, groups):
+    """Shares in percent of the output noise power, by device group, from ngspice's noise summary.
+
+    groups maps a name to a pattern searched in each device's name; the first
+    that matches takes the device, and the others go to "rest". The shares must
+    add up to the printed output noise.
+    """
+    import re
+
+    totals = {}
+    for name, value in re.findall(r"(?m)^onoise[._](\S+) = (\S+)$", summary):
+        name = name.lower()
+        # a transistor's parts follow its model name, a resistor's end in _thermal or _1overf
+        if name.startswith("m."):
+            whole = re.fullmatch(r"m\.[\w.]+\.msky130_fd_pr__\w+", name)
+        else:
+            whole = name != "spectrum" and not re.search(r"_(thermal|1overf|shot)$", name)
+        if whole:
+            totals[name] = float(value)
+    spectrum = re.search(r"(?m)^onoise_spectrum = (\S+)$", summary)
+    if not totals or not spectrum:
+        raise MeasureError("the noise summary lists no contributions or no output noise")
+    power = {group: 0.0 for group in [*groups, "rest"]}
+    for name, density in totals.items():
+        group = next((group for group, pattern in groups.items() if re.search(pattern, name)), "rest")
+        power[group] += density ** 2
+    total = float(spectrum[1]) ** 2
+    if total <= 0 or abs(sum(power.values()) / total - 1) > 0.02:
+        raise MeasureError("the noise contributions do not add up to the output noise")
+    return {group: 100 * value / total for group, value in power.items()}
+
+
+def step_per_percent(gm, steps):
+    """Change of the comparator's input step per 1% change of gm, from trials at several gm values."""
+    gm = _vector(gm, "gm")
+    steps = _vector(steps, "steps", gm.size)
+    if gm.size < 2 or np.ptp(gm) <= 0:
+        raise MeasureError("the trials need at least two different gm values")
+    slope = np.polyfit(gm, steps, 1)[0]
+    return float(abs(slope) * 0.01 * np.mean(gm))
