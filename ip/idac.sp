@@ -28,8 +28,8 @@ xmpc pg vcp ptop vdd sky130_fd_pr__pfet_01v8 l=0.5 w=64 nf=16 ad=9.28 as=10.44 p
 xmoff pg en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the pfet line off
 
 * cascode bias
-xmcs vcp nbias vss vss sky130_fd_pr__nfet_01v8 l=2 w=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 ; 4 units, 5.3 ua
-xmcb vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak diode puts vcp near 0.3 v, leaving 0.3 v across each top device
+xmcs vcp nbias vss vss sky130_fd_pr__nfet_01v8 l=2 w=16 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22 ; 16 units, 21 ua, so vcp slews onto 3.5 pf of cascode gates within 0.1 us at ss_cold
+xmcb vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long and narrow, so vcp sits near 0.3 v and leaves 0.3 v across each top device
 xmcoff vcp en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the cascode line off
 
 * vb1 diode
