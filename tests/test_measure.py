@@ -234,3 +234,15 @@ def test_step_per_percent_of_either_sign():
         measure.step_per_percent([10e-3, 10e-3], [1e-3, 2e-3])
     with pytest.raises(measure.MeasureError):
         measure.step_per_percent([10e-3], [1e-3])
+
+
+def test_nearest_ratio_in_both_orders():
+    assert measure.nearest_ratio(1.0, -2.0, 4.0) == pytest.approx(0.5)
+    assert measure.nearest_ratio(1.0, 4.0, -2.0) == pytest.approx(0.5)
+    # half a step low rounds the wrong way: the upper neighbour is nearer
+    assert measure.nearest_ratio(-1.5, -4.5, 1.0) == pytest.approx(1.5)
+    assert measure.nearest_ratio(-1.5, 1.0, -4.5) == pytest.approx(1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_ratio(1.0, 0.0, 2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_ratio(float("nan"), 1.0, 2.0)

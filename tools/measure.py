@@ -246,3 +246,14 @@ def step_per_percent(gm, steps):
         raise MeasureError("the trials need at least two different gm values")
     slope = np.polyfit(gm, steps, 1)[0]
     return float(abs(slope) * 0.01 * np.mean(gm))
+
+
+def nearest_ratio(error, below, above):
+    """|error| of the held code over the smaller |error| of its neighbours; at most 1 when it is the nearest."""
+    values = [float(value) for value in (error, below, above)]
+    if not all(map(math.isfinite, values)):
+        raise MeasureError("an error is not a number")
+    nearest = min(abs(values[1]), abs(values[2]))
+    if nearest == 0:
+        raise MeasureError("a neighbouring code lands exactly on target, so the ratio has no value")
+    return abs(values[0]) / nearest
