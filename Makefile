@@ -24,8 +24,9 @@ whole: cosim
 unit: venv
 	$(VENV)/bin/python -m pytest -q tests
 
+# every configuration in signoff/, whole
 signoff: cosim
-	signoff run signoff/jolcg.toml
+	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
 
 check: cosim unit logic-test signoff
 
