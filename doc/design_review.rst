@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before design work. DR-1 to DR-10 are the faults found in the first plan, all fixed in the plan. DR-11 and DR-12 came from a second reading of the plan and the specification. Each entry names the failing case, its severity, the fix, and the test or run that covers it. "At tt" means that the run exists and is part of ``signoff run`` at the typical corner. The same benches run at the four other corners in ``signoff run``, but those corners are not closed yet, so their figures stand on the pending list.
+The plan was reviewed by reading and hand calculation before design work. DR-1 to DR-10 are the faults found in the first plan, all fixed in the plan. DR-11 and DR-12 came from a second reading of the plan and the specification. Each entry names the failing case, its severity, the fix, and the test or run that covers it. The benches named below run in ``signoff run`` at all five corners of signoff/jolcg.limits.toml, on the schematic. The crossings runs and the recorded waveforms that are not made yet stand on signoff/pending.
 
 .. list-table::
    :header-rows: 1

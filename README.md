@@ -106,3 +106,5 @@ The search runs once after EN rises. Each bit takes six clock cycles: two of tra
 ## Status
 
 Open items stand in signoff/pending: the Verilog-A model, the logic bench and reset test, the OpenROAD flow, the core layout with its extraction, three of the four planted faults, the crossings runs and the datasheet. Every transistor row is met on the schematic at all five corners and over the 20 mismatch samples.
+
+Three figures are far from the plan. The gain is about 24 dB, some 10 dB more than the band needs, and in a transient at tt the buffer compresses near -29 dBm of input, so the stretch row on P1dB (-18 dBm on the model) will need less gain or more buffer current. The worst mismatch sample of gm_sum is 7.35%, against the 4% that the error budget gives to replica mismatch. The drains D1 and D2 reach Y with a weight ratio of 0.73 rather than 1 (doc/notes/rf-drain-weights.md), which was the lower-noise choice at tt and ss_hot.
