@@ -31,14 +31,14 @@ xmsx1n istep_xr step xr vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2
 xmsx1p istep_xr step_b xr vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; wide, so the drop keeps the cascode saturated at code 31
 xmsx0n istep_xr step_b dump vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; same as the path into xr
 xmsx0p istep_xr step dump vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; same as the path into xr
-xmdump dump dump vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 0.85 v at 0.2 ma, near xr at tt
+xmdump dump dump vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 0.84 v at 0.17 ma at code 10, near xr at tt
 
 * comparator coupling and reset
 * inn couples from a copy of the network on xr, so the kickback of the latch lands equally on both inputs
 xcx xr vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; 4 pf makes xr quiet at the latch edge, 5 ns with the replica output resistance
 xcq quiet vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; same as xcx
-xrq quiet vss vss sky130_fd_pr__res_high_po w=2 l=7 ; 1.2 kohm, the replica output resistance at tt
-xcap xr inp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pf, 0.93 of the step reaches the latch gates
+xrq quiet vss vss sky130_fd_pr__res_high_po w=2 l=7 ; 1.2 kohm, near the 1.3 kohm output resistance of the held replica at tt
+xcap xr inp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pf, about 0.97 of the step reaches the latch gates
 xcan quiet inn sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; same as xcap
 xmrpn inp rst vcm vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; resets 1 pf in a cycle
 xmrpp inp rst_b vcm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; carries vcm at 1.2 v

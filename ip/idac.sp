@@ -23,7 +23,7 @@ xms4a cb4 code4 pg vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=2 ad=0.29 as=0.58 p
 xms4b cb4 code4_b vdd vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; 43 ua with 10 mv drop
 
 * summing mirror, low-voltage cascode
-xmpd ptop pg vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; one output unit, 0.26 v overdrive at code 31
+xmpd ptop pg vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; one output unit, 0.19 v overdrive at code 31 at tt
 xmpc pg vcp ptop vdd sky130_fd_pr__pfet_01v8 l=0.5 w=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 ; twice the width for a small drop, long for output resistance
 xmoff pg en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the pfet line off
 

@@ -178,32 +178,26 @@ def worst(values, sense):
     return min(values) if sense == "min" else max(values)
 
 
-def read_columns(path, names):
-    """Columns of an ngspice wrdata file (x y pairs per vector) as {name: array}; the first x is time or frequency."""
+def _wrdata_rows(path, per_vector, count):
     try:
         rows = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"{path}: {error}") from None
-    if rows.shape[0] < 2 or rows.shape[1] != 2 * len(names):
-        raise MeasureError(f"{path}: {rows.shape[1]} columns for {len(names)} vectors")
-    columns = {"x": rows[:, 0]}
-    for n, name in enumerate(names):
-        columns[name] = rows[:, 2 * n + 1]
-    return columns
+    if rows.shape[0] < 2 or rows.shape[1] != per_vector * count:
+        raise MeasureError(f"{path}: {rows.shape[1]} columns for {count} vectors of {per_vector} columns")
+    return rows
+
+
+def read_columns(path, names):
+    """Columns of an ngspice wrdata file (x y pairs per vector) as {name: array}; the first x is time or frequency."""
+    rows = _wrdata_rows(path, 2, len(names))
+    return {"x": rows[:, 0]} | {name: rows[:, 2 * n + 1] for n, name in enumerate(names)}
 
 
 def read_complex_columns(path, names):
     """Complex vectors of an ngspice wrdata file (x re im per vector) as {name: array}, with "x" the frequency."""
-    try:
-        rows = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path}: {error}") from None
-    if rows.shape[0] < 2 or rows.shape[1] != 3 * len(names):
-        raise MeasureError(f"{path}: {rows.shape[1]} columns for {len(names)} complex vectors")
-    columns = {"x": rows[:, 0]}
-    for n, name in enumerate(names):
-        columns[name] = rows[:, 3 * n + 1] + 1j * rows[:, 3 * n + 2]
-    return columns
+    rows = _wrdata_rows(path, 3, len(names))
+    return {"x": rows[:, 0]} | {name: rows[:, 3 * n + 1] + 1j * rows[:, 3 * n + 2] for n, name in enumerate(names)}
 
 
 def noise_shares(summary, groups):
