@@ -48,7 +48,7 @@ All figures are from the schematic with estimated wire loads, none from an extra
 | stability: least mu, 0.1 to 20 GHz | at least 1 | 1.070 | 1.070 | 1.068 | 1.074 | 1.073 |
 | gm_sum: gm1 + gm2 error after calibration (%) | at most 10 | 1.24 | 0.18 | 1.14 | 2.78 | 0.18 |
 | gm_precal: error at mid-scale code 16 (%) | stretch | 18.4 | 21.3 | 1.1 | 53.9 | 17.5 |
-| pd_current: supply current with EN low at 125 C (uA) | at most 20 | 0.21 | 1.19 | 1.19 | 0.05 | 0.05 |
+| pd_current: supply current with EN low at 125 C (uA) | at most 20 | 0.21 | 0.05 | 0.05 | 1.19 | 1.19 |
 
 The gm_sum_mismatch row (20 fixed-seed samples at tt) has its worst sample at 7.35% (sample 15), against 10%. The noise figure is dominated by the pair's channel noise (78% of the output noise at tt), then the drain tanks (11%), then the later stages (4%). gm is read from the model's operating point (@m[gm]), which lies about 2% above the gm seen at the device terminals (doc/notes/cal-gm-intrinsic.md), so the printed errors lean high. The noise figure of this clocked circuit comes from .noise with the code held, since ngspice has no periodic noise analysis.
 
