@@ -21,7 +21,6 @@ TONE_FREQUENCY = 3.7e9
 TONE_EMF = 6.325e-3  # -40 dBm available from 50 ohm, below compression
 TONE_CYCLES = 30
 MID_SCALE = 16
-GM_TARGET = 20e-3
 REXT = 102.0  # precision resistor on RREF, set from the coupling ratio k = 0.98
 
 # probe points inside the top, as the schematic names them
@@ -125,9 +124,9 @@ adac [{' '.join('d' + name for name in LOGIC_OUTPUTS)}]
 """
 
 
-def top(rfin="rfin"):
+def top():
     ports = " ".join("lg_" + name for name in ["code0", "code1", "code2", "code3", "code4", "half", "cal", "track", "rst", "step", "strobe"])
-    return f"xdut vdd vss {rfin} rfout iref rref en {ports} cmp jolcg\n"
+    return f"xdut vdd vss rfin rfout iref rref en {ports} cmp jolcg\n"
 
 
 def fixed_logic(corner, code):
