@@ -160,7 +160,7 @@ def search_deck(corner, stop, tone):
     lines.append(top())
     saves = ["v(en)", "i(vdd)", "v(rfout)", "v(rfin)", XR_NODE, *(f"v(lg_{name})" for name in LOGIC_OUTPUTS),
              *saved_currents(), f"{PAIR_NFET}[gm]", f"{PAIR_PFET}[gm]", f"{REPLICA_NFET}[gm]", f"{REPLICA_PFET}[gm]",
-             *([f"{ISTEP_TO_RREF}[id]", f"{ISTEP_TO_XR}[id]"] if ISTEP_TO_RREF else [])]
+             f"{ISTEP_TO_RREF}[id]", f"{ISTEP_TO_XR}[id]"]
     lines.append(f"""
 .control
 save {' '.join(saves)}
@@ -195,13 +195,13 @@ def whole(corner):
 
     # settling, judged before the tone starts
     before = time <= tone_start
-    quiet = (time > tone_start - 200e-9) & before
     bits = [columns[f"v(lg_code{bit})"][before] for bit in range(5)]
     code_final = measure.code_final_time(time[before], bits, EN_RISE, corner.vdd / 2)
 
     def settled(name):
         values = columns[name][before]
-        return measure.settle_time(time[before], values, EN_RISE, 0.02, final=float(np.mean(columns[name][quiet])))
+        final = measure.average(time, columns[name], tone_start - 200e-9, tone_start)
+        return measure.settle_time(time[before], values, EN_RISE, 0.02, final=final)
 
     pair = settled(f"{PAIR_NFET}[id]")
     startup = measure.worst([settled(name) for name in saved_currents()], "max")
@@ -314,10 +314,9 @@ save {PAIR_NFET}[gm] {PAIR_PFET}[gm] v(lg_done)
     print(f"gm_nearest_ratio = {measure.nearest_ratio(error, below, above):.4f}")
     print(f"gm_override_check_pct = {100 * (held['again'] - trimmed) / trimmed:.4f}")
     print(f"xr_step_mv_per_pct = {per_pct * 1e3:.4f}")
-    if ISTEP_TO_RREF:
-        on = columns["v(lg_step)"] > corner.vdd / 2
-        ratio = np.mean(columns[f"{ISTEP_TO_XR}[id]"][on]) / np.mean(columns[f"{ISTEP_TO_RREF}[id]"][on])
-        print(f"istep_ratio = {abs(ratio):.5f}")
+    on = columns["v(lg_step)"] > corner.vdd / 2
+    ratio = np.mean(columns[f"{ISTEP_TO_XR}[id]"][on]) / np.mean(columns[f"{ISTEP_TO_RREF}[id]"][on])
+    print(f"istep_ratio = {abs(ratio):.5f}")
 
 
 def with_coil_resistance(corner, ohms):
