@@ -52,7 +52,7 @@ All figures are from the schematic with estimated wire loads, none from an extra
 
 The gm_sum_mismatch row (20 fixed-seed samples at tt) has its worst sample at 7.35% (sample 15), against 10%. The noise figure is dominated by the pair's channel noise (78% of the output noise at tt), then the drain tanks (11%), then the later stages (4%). gm is read from the model's operating point (@m[gm]), which lies about 2% above the gm seen at the device terminals (doc/notes/cal-gm-intrinsic.md), so the printed errors lean high. The noise figure of this clocked circuit comes from .noise with the code held, since ngspice has no periodic noise analysis.
 
-The whole-circuit bench costs 16 s of CPU at one corner, the gm bench 20 s (the search of the whole circuit and four short runs held through OVR), rf 12 s and pd 3 s (`signoff sim ... --corner tt --samples 0`, one thread each). `.ci/run` on a fresh clone of this revision took 2 min 7 s of wall time and 13.1 min of CPU on this 8-core machine, of which `signoff run` took 90 s for the rows and 21 s for the planted fault.
+The whole-circuit bench costs 16 s of CPU at one corner, the gm bench 20 s (the search of the whole circuit and four short runs held through OVR), rf 12 s and pd 3 s (`signoff sim ... --corner tt --samples 0`, one thread each). `.ci/run` on a fresh clone of this revision took 1 min 54 s of wall time and 11.7 min of CPU on this 8-core machine, of which `signoff run` took 80 s for the rows and 20 s for the planted fault.
 
 ## Running it
 
