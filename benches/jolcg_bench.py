@@ -86,6 +86,7 @@ def common(corner):
 .include "{corner.header}"
 .include "{corner.netlist}"
 .include "{ROOT}/ip/core.sp"
+.include "{ROOT}/ip/wire_loads.sp"
 .include "{corner.top}"
 
 * supplies and bench parts

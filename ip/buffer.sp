@@ -23,7 +23,4 @@ xcoutb out rfout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * dc reference of the pin, which also keeps |s22| below 0.94 at 0.1 ghz
 xrout rfout vss vss sky130_fd_pr__res_high_po w=0.69 l=3.13
 
-* wire load estimate
-cw_out out vss 10f
-
 .ends buffer

@@ -7,13 +7,4 @@ xreplica g1r g2r xr vdd vss replica
 xgain d1 d2 y ib3 vdd vss gain_stage
 xbuffer y rfout ib5 vb6 vdd vss buffer
 
-* wire load estimate
-* s1, s2, d1, d2 and x run out to the coils
-cw_s1 s1 vss 20f
-cw_s2 s2 vss 20f
-cw_d1 d1 vss 20f
-cw_d2 d2 vss 20f
-cw_x x vss 20f
-cw_y y vss 10f
-
 .ends core
