@@ -225,6 +225,16 @@ def test_noise_shares_fail_when_parts_do_not_add_up_or_are_missing():
         measure.noise_shares(SUMMARY.replace("onoise_spectrum", "total"), {"pair": "xpair"})
 
 
+def test_noise_shares_fail_on_a_group_that_matches_no_device():
+    # the extracted core is flat and renumbered, so the schematic's group names find nothing there
+    flat = SUMMARY.replace("xcore.xpair.xm1.", "xcore.m7.").replace("xcore.xgain.xm3.", "xcore.m31.")
+    groups = {"pair": r"xcore\.xpair\.xm[12]\.", "tanks": r"\.xl[24]\.r1$", "later": r"xcore\.x(gain|buffer)\."}
+    with pytest.raises(measure.MeasureError, match="pair, later"):
+        measure.noise_shares(flat.format(spectrum=math.sqrt(15) * 1e-9), groups)
+    with pytest.raises(measure.MeasureError, match="later"):
+        measure.noise_shares(SUMMARY.format(spectrum=math.sqrt(15) * 1e-9), {"pair": "xpair", "later": "xbuffer"})
+
+
 def test_step_per_percent_of_either_sign():
     gm = np.array([9.0e-3, 10.0e-3, 11.0e-3])
     # 2 mV per 0.1 mS, i.e. 2 mV per 1% of 10 mS

@@ -205,7 +205,7 @@ def noise_shares(summary, groups):
 
     groups maps a name to a pattern searched in each device's name; the first
     that matches takes the device, and the others go to "rest". The shares must
-    add up to the printed output noise.
+    add up to the printed output noise, and every group must match a device.
     """
     import re
 
@@ -223,9 +223,16 @@ def noise_shares(summary, groups):
     if not totals or not spectrum:
         raise MeasureError("the noise summary lists no contributions or no output noise")
     power = {group: 0.0 for group in [*groups, "rest"]}
+    matched = {group: 0 for group in groups}
     for name, density in totals.items():
         group = next((group for group, pattern in groups.items() if re.search(pattern, name)), "rest")
         power[group] += density ** 2
+        if group in matched:
+            matched[group] += 1
+    # a flattened or renamed netlist leaves a group empty, which is no 0% share
+    empty = [group for group, count in matched.items() if count == 0]
+    if empty:
+        raise MeasureError(f"no device in the noise summary matches the group {', '.join(empty)}")
     total = float(spectrum[1]) ** 2
     if total <= 0 or abs(sum(power.values()) / total - 1) > 0.02:
         raise MeasureError("the noise contributions do not add up to the output noise")
