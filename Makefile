@@ -7,7 +7,7 @@ CORNER ?= tt
 
 -include $(wildcard mk/*.mk)
 
-.PHONY: all whole check unit signoff rdc-sweep venv
+.PHONY: all whole check unit tcl-test signoff rdc-sweep crossings venv
 
 all: cosim
 
@@ -24,12 +24,21 @@ whole: cosim
 unit: venv
 	$(VENV)/bin/python -m pytest -q tests
 
+# tcltest cases of the tcl scripts
+tcl-test:
+	tclsh tests/all.tcl
+
 # every configuration in signoff/, whole
 signoff: cosim
 	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
 
-check: cosim unit logic-test signoff
+check: cosim unit tcl-test logic-test signoff
 
 # dc resistance of l1 and l3 against the trimmed gm, kept in doc/
 rdc-sweep: cosim
 	$(PYTHON) benches/rdc_sweep.py > doc/rdc_sweep.txt
+
+# gm and rf at the crossings of the specification's ranges, kept in doc/
+crossings: cosim
+	tclsh benches/crossings.tcl > $(BUILD)/crossings.txt
+	mv $(BUILD)/crossings.txt doc/crossings.txt
