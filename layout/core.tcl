@@ -1,0 +1,715 @@
+# device sizes, each as its ip/ file gives it (w per finger in um)
+
+# ip/input_pair.sp
+set size(m1) {w 5 l 0.15 fingers 10}
+set size(m2) {w 5 l 0.15 fingers 30}
+set size(c1) {w 30 l 30}
+set size(c2) {w 30 l 30}
+set size(c5a) {w 30 l 30}
+set size(c5b) {w 30 l 30}
+set size(cvb1) {w 30 l 30}
+set size(rin) {w 0.69 l 3.13}
+
+# ip/replica.sp
+set size(m1r) {w 5 l 0.15 fingers 5}
+set size(m2r) {w 5 l 0.15 fingers 15}
+
+# ip/gain_stage.sp
+set size(m3d) {w 1 l 0.15 fingers 1}
+set size(r3) {w 0.35 l 19.13}
+set size(m3) {w 1 l 0.15 fingers 64}
+set size(m4) {w 5 l 0.15 fingers 32}
+set size(r4) {w 0.35 l 49.29}
+set size(c4) {w 6.92 l 6.92}
+set size(c7) {w 27.24 l 27.24}
+
+# ip/buffer.sp
+set size(c8) {w 22.21 l 22.21}
+set size(r6) {w 0.35 l 19.13}
+set size(m6) {w 5 l 0.15 fingers 12}
+set size(m5d) {w 3 l 0.3 fingers 1}
+set size(m5) {w 3 l 0.3 fingers 75}
+set size(couta) {w 30 l 30}
+set size(coutb) {w 30 l 30}
+set size(rout) {w 0.69 l 3.13}
+
+# layout choices
+set strap 3.0
+set replica_per_row 5
+set fingers_per_row 32
+set output [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+
+proc size {device key} {
+    global size
+    return [dict get $size($device) $key]
+}
+
+# geometry helpers, all in um on the 5 nm grid
+
+namespace eval draw {}
+
+proc draw::snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc draw::rect {layer x1 y1 x2 y2} {
+    set left [draw::snap [expr {min($x1, $x2)}]]
+    set right [draw::snap [expr {max($x1, $x2)}]]
+    set bottom [draw::snap [expr {min($y1, $y2)}]]
+    set top [draw::snap [expr {max($y1, $y2)}]]
+    box values ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+proc draw::square {layer x y half} {
+    draw::rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# a wire of the given width along a straight line
+proc draw::wire {layer x1 y1 x2 y2 width} {
+    set half [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        draw::rect $layer [expr {$x1 - $half}] $y1 [expr {$x1 + $half}] $y2
+    } elseif {$y1 == $y2} {
+        draw::rect $layer $x1 [expr {$y1 - $half}] $x2 [expr {$y1 + $half}]
+    } else {
+        error "wire from ($x1, $y1) to ($x2, $y2) is not straight"
+    }
+}
+
+# contacts and their metal pads
+array set cut {mcon 0.17 via1 0.26 via2 0.28 via3 0.32}
+array set below {mcon li via1 m1 via2 m2 via3 m3}
+array set above {mcon m1 via1 m2 via2 m3 via3 m4}
+array set enclosure {li 0.0 m1 0.06 m2 0.06 m3 0.11 m4 0.11}
+
+proc draw::via {name x y} {
+    global cut below above enclosure
+    set half [expr {$cut($name) / 2.0}]
+    foreach layer [list $below($name) $above($name)] {
+        if {$layer ne "li"} {
+            draw::square $layer $x $y [expr {$half + $enclosure($layer)}]
+        }
+    }
+    draw::square $name $x $y $half
+}
+
+# a stack of vias from one metal up to another
+proc draw::stack {from to x y} {
+    set order {li m1 m2 m3 m4}
+    set names {mcon via1 via2 via3}
+    set first [lsearch $order $from]
+    set last [lsearch $order $to]
+    for {set index $first} {$index < $last} {incr index} {
+        draw::via [lindex $names $index] $x $y
+    }
+}
+
+proc draw::label_port {name layer x1 y1 x2 y2 side} {
+    draw::rect $layer $x1 $y1 $x2 $y2
+    box values [draw::snap $x1]um [draw::snap $y1]um [draw::snap $x2]um [draw::snap $y2]um
+    label $name $side $layer
+    port make
+}
+
+# device cells from the kit's generators, one per size
+
+proc draw::device_cell {type w l} {
+    global cells
+    set key "$type $w $l"
+    if {[info exists cells($key)]} {
+        return $cells($key)
+    }
+    set generator sky130::sky130_fd_pr__${type}_01v8
+    set parameters [dict merge [${generator}_defaults] [list w $w l $l nf 1 m 1 guard 0 \
+        topc 1 botc 1 viasrc 0 viadrn 0 viagate 0]]
+    box values 0 0 0 0
+    set instance unit_[array size cells]
+    magic::gencell $generator $instance {*}$parameters
+    set cells($key) [instance list celldef $instance]
+    select cell $instance
+    delete
+    select clear
+    return $cells($key)
+}
+
+proc draw::place {cell x y {name ""}} {
+    if {$name eq ""} {
+        getcell $cell child 0 0 parent [draw::snap $x]um [draw::snap $y]um
+    } else {
+        getcell $cell child 0 0 parent [draw::snap $x]um [draw::snap $y]um
+        identify $name
+    }
+}
+
+proc draw::gate_offset {type} {
+    return [expr {$type eq "nfet" ? 0.275 : 0.32}]
+}
+
+# a row of single-finger units between dummies, in its own guard ring
+#
+# kinds: A and B are the two devices, D a dummy. The drains of A reach the inner bus on
+# the drain side (side = +1 is up), those of B the outer bus beyond it in met3; the sources
+# of A reach the source bus, those of B the ring. The gates of A are strapped on the source
+# side and those of B on the drain side, both leaving the ring to the right.
+
+proc draw::finger_row {type w l kinds side x0 yc drain_width source_width} {
+    set cell [draw::device_cell $type $w $l]
+    set half [expr {$w / 2.0}]
+    set contact [expr {$l / 2.0 + 0.145}]
+    set diffusion [expr {$l / 2.0 + 0.29}]
+    set pitch [draw::snap [expr {2 * $diffusion + 0.5}]]
+    set gate [expr {$half + [draw::gate_offset $type]}]
+    set ring_y [expr {$gate + 0.7}]
+    set length [expr {min(0.8, max(0.17, $half - 0.35))}]
+    set count [llength $kinds]
+    set ring_left [expr {$x0 - $diffusion - 0.55}]
+    set ring_right [expr {$x0 + ($count - 1) * $pitch + $diffusion + 0.55}]
+
+    set drain_bus [list [expr {$yc + $side * ($ring_y + 0.6)}] [expr {$yc + $side * ($ring_y + 0.6 + $drain_width)}]]
+    set outer_bus [list [expr {$yc + $side * ($ring_y + 1.1 + $drain_width)}] [expr {$yc + $side * ($ring_y + 1.7 + $drain_width)}]]
+    set source_bus [list [expr {$yc - $side * ($ring_y + 0.6)}] [expr {$yc - $side * ($ring_y + 0.6 + $source_width)}]]
+
+    # guard ring
+    if {$type eq "nfet"} {
+        set ring [dict create plus_diff_type psd plus_contact_type psc sub_type psub]
+    } else {
+        set ring [dict create plus_diff_type nsd plus_contact_type nsc sub_type nwell]
+    }
+    set ring [dict merge $sky130::ruleset $ring [dict create viagl 80 viagt 80 viagb 80 viagr 0 full_metal 1]]
+    set ring_x [expr {($ring_left + $ring_right) / 2.0}]
+    box values [draw::snap $ring_x]um [draw::snap $yc]um [draw::snap $ring_x]um [draw::snap $yc]um
+    sky130::guard_ring [draw::snap [expr {$ring_right - $ring_left}]] [draw::snap [expr {2 * $ring_y}]] $ring
+    if {$type eq "pfet"} {
+        draw::rect nwell [expr {$ring_left - 0.5}] [expr {$yc - $ring_y - 0.5}] [expr {$ring_right + 0.5}] [expr {$yc + $ring_y + 0.5}]
+    }
+    set source_ring [expr {$yc - $side * $ring_y}]
+    draw::wire m1 $ring_left $source_ring $ring_right $source_ring 0.5
+
+    set a_drains {}
+    set a_sources {}
+    set b_drains {}
+    set first_active ""
+    for {set index 0} {$index < $count} {incr index} {
+        set kind [lindex $kinds $index]
+        set x [expr {$x0 + $index * $pitch}]
+        draw::place $cell $x $yc
+        set xd [expr {$x - $contact}]
+        set xs [expr {$x + $contact}]
+        if {$kind eq "D"} {
+            # dummy: drain, source and gate on the ring
+            set yg [expr {$yc + $side * $gate}]
+            set edge [expr {$index == 0 ? $ring_left : $ring_right}]
+            draw::rect li $edge [expr {$yg - 0.085}] [expr {$x + ($index == 0 ? $contact + 0.085 : -$contact - 0.085)}] [expr {$yg + 0.085}]
+            foreach column [list $xd $xs] {
+                draw::rect li [expr {$column - 0.085}] [expr {$yc + $side * ($half - 0.1)}] [expr {$column + 0.085}] $yg
+            }
+            continue
+        }
+        if {$first_active eq ""} {set first_active $x}
+        set last_active $x
+
+        # drain and source contacts, drain toward the drain side
+        foreach {column direction} [list $xd $side $xs [expr {-$side}]] {
+            set inner [expr {$yc + $direction * ($half - 0.07 - $length)}]
+            set outer [expr {$yc + $direction * ($half - 0.07)}]
+            draw::rect mcon [expr {$column - 0.085}] $inner [expr {$column + 0.085}] $outer
+            draw::rect m1 [expr {$column - 0.16}] [expr {$inner - $direction * 0.06}] [expr {$column + 0.16}] [expr {$yc + $direction * ($half - 0.01)}]
+            draw::via via1 $column [expr {$yc + $direction * ($half - 0.2)}]
+        }
+
+        # gate contact
+        set gate_side [expr {$kind eq "A" ? -$side : $side}]
+        draw::square mcon $x [expr {$yc + $gate_side * $gate}] 0.085
+
+        if {$kind eq "A"} {
+            draw::wire m2 $xd [expr {$yc + $side * ($half - 0.36)}] $xd [expr {$yc + $side * ($ring_y + 0.7)}] 0.32
+            draw::wire m2 $xs [expr {$yc - $side * ($half - 0.36)}] $xs [expr {$yc - $side * ($ring_y + 0.7)}] 0.32
+            lappend a_drains $xd
+            lappend a_sources $xs
+        } else {
+            set yv [expr {$yc + $side * ($ring_y + 0.08)}]
+            draw::wire m2 $xd [expr {$yc + $side * ($half - 0.36)}] $xd $yv 0.32
+            draw::via via2 $xd $yv
+            draw::square m2 $xd $yv 0.23
+            draw::wire m3 $xd $yv $xd [lindex $outer_bus 1] 0.46
+            draw::wire m2 $xs [expr {$yc - $side * ($half - 0.36)}] $xs [expr {$source_ring - $side * 0.19}] 0.32
+            draw::via via1 $xs $source_ring
+            lappend b_drains $xd
+        }
+    }
+
+    # gate straps, leaving the ring to the right
+    set exit [expr {$ring_right + 1.0}]
+    set a_gate [expr {$yc - $side * $gate}]
+    set b_gate [expr {$yc + $side * $gate}]
+    draw::wire m1 [expr {$first_active - 0.3}] $a_gate $exit $a_gate 0.29
+    if {[llength $b_drains] > 0} {
+        draw::wire m1 [expr {$first_active - 0.3}] $b_gate $exit $b_gate 0.29
+    }
+
+    # buses over the teeth
+    draw::rect m2 [expr {[lindex $a_drains 0] - 0.16}] {*}[lindex $drain_bus 0] [expr {[lindex $a_drains end] + 0.16}] [lindex $drain_bus 1]
+    draw::rect m2 [expr {[lindex $a_sources 0] - 0.16}] [lindex $source_bus 0] [expr {[lindex $a_sources end] + 0.16}] [lindex $source_bus 1]
+    if {[llength $b_drains] > 0} {
+        draw::rect m3 [expr {[lindex $b_drains 0] - 0.23}] [lindex $outer_bus 0] [expr {[lindex $b_drains end] + 0.23}] [lindex $outer_bus 1]
+    }
+
+    return [dict create ring_left $ring_left ring_right $ring_right ring_y $ring_y yc $yc side $side \
+        drain_bus $drain_bus outer_bus $outer_bus source_bus $source_bus a_gate $a_gate b_gate $b_gate exit $exit \
+        source_ring $source_ring drain_ring [expr {$yc + $side * $ring_y}] \
+        drain_left [expr {[lindex $a_drains 0] - 0.16}] drain_right [expr {[lindex $a_drains end] + 0.16}] \
+        source_left [expr {[lindex $a_sources 0] - 0.16}] source_right [expr {[lindex $a_sources end] + 0.16}] \
+        outer_left [expr {[llength $b_drains] ? [lindex $b_drains 0] - 0.23 : 0}] \
+        outer_right [expr {[llength $b_drains] ? [lindex $b_drains end] + 0.23 : 0}] \
+        top [expr {$yc + $ring_y + 0.5}] bottom [expr {$yc - $ring_y - 0.5}]]
+}
+
+# passive cells, placed by their centres
+
+proc draw::capacitor {name w l x y} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}[dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
+    set half_x [expr {$w / 2.0 + 0.93}]
+    set half_y [expr {$l / 2.0 + 0.2}]
+    draw::move_instance $name $x $y
+    # top plate on met4 over the mim layer, bottom plate on met3 all round
+    set top_left [expr {$x - $half_x + 0.4}]
+    set top_right [expr {$x + $half_x - 1.86}]
+    return [dict create left [expr {$x - $half_x}] right [expr {$x + $half_x}] bottom [expr {$y - $half_y}] top [expr {$y + $half_y}] \
+        plate_left $top_left plate_right $top_right plate_bottom [expr {$y - $half_y + 0.4}] plate_top [expr {$y + $half_y - 0.4}] \
+        x $x y $y plate_x [expr {($top_left + $top_right) / 2.0}]]
+}
+
+proc draw::resistor {name w l x y} {
+    set variant [string map {. p} [format %.2f $w]]
+    set generator sky130::sky130_fd_pr__res_high_po_[string range $variant end-3 end]
+    box values 0 0 0 0
+    magic::gencell $generator $name {*}[dict merge [${generator}_defaults] [list w $w l $l guard 0]]
+    draw::move_instance $name $x $y
+    set end [expr {($l - 0.16) / 2.0 + 1.08}]
+    return [dict create x $x top [expr {$y + $end}] bottom [expr {$y - $end}] half [expr {$end + 1.2}]]
+}
+
+# gencell leaves its cell at the box; this puts the cell's origin at (x, y)
+proc draw::move_instance {name x y} {
+    set cell [instance list celldef $name]
+    select cell $name
+    delete
+    select clear
+    getcell $cell child 0 0 parent [draw::snap $x]um [draw::snap $y]um
+    identify $name
+}
+
+# one transistor in rows of at most a given number of fingers, drains up
+#
+# drain buses reach a met2 lane right of the rows, gate straps a met3 lane beyond it,
+# and source buses a met2 lane left of the rows
+
+proc draw::transistor {type w l fingers per_row x0 y0 strap {gate_step 3.0} {tie_source 1}} {
+    set rows [expr {($fingers + $per_row - 1) / $per_row}]
+    set left $fingers
+    set y $y0
+    set result [dict create rows {}]
+    for {set row 0} {$row < $rows} {incr row} {
+        set count [expr {min($per_row, $left)}]
+        set left [expr {$left - $count}]
+        set half [expr {$w / 2.0 + [draw::gate_offset $type] + 0.7}]
+        set yc [expr {$y + $half + 0.95 + $strap}]
+        set kinds [lrepeat $count A]
+        set info [draw::finger_row $type $w $l $kinds 1 $x0 $yc $strap $strap]
+        dict lappend result rows $info
+        set y [expr {$yc + $half + 0.95 + $strap + 0.8}]
+    }
+    set first [lindex [dict get $result rows] 0]
+    set last [lindex [dict get $result rows] end]
+    set ring_right [dict get $first ring_right]
+    set ring_left [dict get $first ring_left]
+    set drain_lane [expr {$ring_right + 1.5}]
+    set gate_lane [expr {$ring_right + $gate_step}]
+    set source_lane [expr {$ring_left - 1.2}]
+    set lane_width [expr {min($strap, 1.0)}]
+    foreach info [dict get $result rows] {
+        lassign [dict get $info drain_bus] d0 d1
+        draw::rect m2 [dict get $info drain_left] $d0 [expr {$drain_lane + $lane_width / 2.0}] $d1
+        lassign [dict get $info source_bus] s0 s1
+        draw::rect m2 [expr {$source_lane - $lane_width / 2.0}] $s0 [dict get $info source_right] $s1
+        set gate [dict get $info a_gate]
+        draw::wire m1 [dict get $info exit] $gate $gate_lane $gate 0.29
+        draw::stack m1 m3 $gate_lane $gate
+        # a source on the body net is tied to the ring strip left of the rows
+        if {$tie_source} {
+            set tie [expr {([lindex [dict get $info source_bus] 0] + [lindex [dict get $info source_bus] 1]) / 2.0}]
+            draw::via via1 $source_lane $tie
+            draw::wire m1 $source_lane $tie $ring_left $tie 0.5
+        }
+    }
+    set low_drain [lindex [dict get $first drain_bus] 0]
+    set high_drain [lindex [dict get $last drain_bus] 1]
+    set low_source [lindex [dict get $first source_bus] 1]
+    set high_source [lindex [dict get $last source_bus] 0]
+    draw::wire m2 $drain_lane $low_drain $drain_lane $high_drain $lane_width
+    draw::wire m2 $source_lane $low_source $source_lane $high_source $lane_width
+    set low_gate [dict get $first a_gate]
+    set high_gate [dict get $last a_gate]
+    draw::wire m3 $gate_lane [expr {$low_gate - 0.23}] $gate_lane [expr {$high_gate + 0.23}] 0.46
+    dict set result drain_lane $drain_lane
+    dict set result gate_lane $gate_lane
+    dict set result source_lane $source_lane
+    dict set result low_gate $low_gate
+    dict set result high_gate $high_gate
+    dict set result drain_span [list $low_drain $high_drain]
+    dict set result source_span [list $low_source $high_source]
+    dict set result ring_left $ring_left
+    dict set result right [expr {$gate_lane + 0.5}]
+    dict set result top [expr {[dict get $last top] + $strap + 1.5}]
+    dict set result bottom [expr {[dict get $first bottom] - $strap - 1.5}]
+    dict set result ring_bottom [dict get $first bottom]
+    dict set result ring_top [dict get $last top]
+    return $result
+}
+
+# the cell
+
+file mkdir $output
+cd $output
+file delete -force core.mag
+load core -force
+box values 0 0 0 0
+set rail 3.0
+set margin 6.0
+
+# matched rows: two units of the core device for each replica unit
+proc matched_kinds {count} {
+    set kinds D
+    for {set index 0} {$index < $count} {incr index} {
+        lappend kinds A B A
+    }
+    lappend kinds D
+    return $kinds
+}
+
+foreach {core replica} {m1 m1r m2 m2r} {
+    if {[size $core fingers] != 2 * [size $replica fingers] || [size $core w] != [size $replica w]} {
+        error "$core and $replica no longer form rows of A B A"
+    }
+}
+
+# input capacitors and rin
+set x_caps 1.0
+set rin [draw::resistor rin [size rin w] [size rin l] [expr {$x_caps + 4.0}] [expr {$margin + 2.0}]]
+set c1 [draw::capacitor xc1 [size c1 w] [size c1 l] [expr {$x_caps + [size c1 w] / 2.0 + 0.93}] [expr {[dict get $rin top] + 3.0 + [size c1 l] / 2.0 + 0.2}]]
+set c2 [draw::capacitor xc2 [size c2 w] [size c2 l] [dict get $c1 x] [expr {[dict get $c1 top] + 2.0 + [size c2 l] / 2.0 + 0.2}]]
+
+# pair and replica rows, bottom to top; the pfet rows alternate, so that drain buses
+# face drain buses and source buses face source buses
+set x_pair [expr {[dict get $c1 right] + 7.0}]
+set ring_n [expr {[size m1 w] / 2.0 + [draw::gate_offset nfet] + 0.7}]
+set ring_p [expr {[size m2 w] / 2.0 + [draw::gate_offset pfet] + 0.7}]
+set y [expr {$margin + $ring_n + 1.7 + $strap}]
+set n_row [draw::finger_row nfet [size m1 w] [size m1 l] [matched_kinds [size m1r fingers]] -1 $x_pair $y $strap $strap]
+set y [expr {$y + $ring_n + 0.6 + $strap + 1.0 + $ring_p + 0.6 + $strap}]
+set p_rows {}
+set side 1
+for {set row 0} {$row < [size m2r fingers] / $replica_per_row} {incr row} {
+    lappend p_rows [draw::finger_row pfet [size m2 w] [size m2 l] [matched_kinds $replica_per_row] $side $x_pair $y $strap $strap]
+    if {$side == 1} {
+        set y [expr {$y + 2 * ($ring_p + 1.7 + $strap)}]
+    } else {
+        set y [expr {$y + 2 * ($ring_p + 0.6 + $strap)}]
+    }
+    set side [expr {-$side}]
+}
+set ring_left [dict get $n_row ring_left]
+set ring_right [dict get $n_row ring_right]
+set pair_top [expr {max([lindex [dict get [lindex $p_rows end] drain_bus] 1], [lindex [dict get [lindex $p_rows end] outer_bus] 1])}]
+
+# lanes right of the rows
+set lane(d2) [expr {$ring_right + 1.6}]
+set lane(x) [expr {$ring_right + 3.2}]
+set lane(g2r) [expr {$ring_right + 4.6}]
+set lane(xr) [expr {$ring_right + 6.0}]
+set lane(vb1) [expr {$ring_right + 7.4}]
+set lane(g1r) [expr {$ring_right + 8.8}]
+set lane(s2) [expr {$ring_left - 1.6}]
+
+# pfet rows: drains, sources, gates and replica drains onto their lanes
+foreach info $p_rows {
+    lassign [dict get $info drain_bus] d0 d1
+    draw::rect m2 [dict get $info drain_left] $d0 [expr {$lane(d2) + 0.5}] $d1
+    lassign [dict get $info source_bus] s0 s1
+    draw::rect m2 [expr {$lane(s2) - 0.5}] $s0 [dict get $info source_right] $s1
+    lassign [dict get $info outer_bus] o0 o1
+    draw::rect m3 [dict get $info outer_left] $o0 [expr {$lane(xr) + 0.3}] $o1
+    draw::wire m1 [dict get $info exit] [dict get $info a_gate] $lane(x) [dict get $info a_gate] 0.29
+    draw::via via1 $lane(x) [dict get $info a_gate]
+    draw::wire m1 [dict get $info exit] [dict get $info b_gate] $lane(g2r) [dict get $info b_gate] 0.29
+    draw::via via1 $lane(g2r) [dict get $info b_gate]
+}
+proc span {rows key} {
+    set values {}
+    foreach info $rows {
+        lappend values {*}[dict get $info $key]
+    }
+    return [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+}
+lassign [span $p_rows drain_bus] low high
+draw::wire m2 $lane(d2) $low $lane(d2) $high 1.0
+lassign [span $p_rows source_bus] low high
+draw::wire m2 $lane(s2) $low $lane(s2) $high 1.0
+lassign [span $p_rows a_gate] x_low x_high
+draw::wire m2 $lane(x) $x_low $lane(x) $x_high 1.0
+lassign [span $p_rows b_gate] g2r_low g2r_high
+draw::wire m2 $lane(g2r) $g2r_low $lane(g2r) [expr {$pair_top + 1.0}] 1.0
+
+# nfet row: replica drains down to the xr lane, gates to their lanes
+lassign [dict get $n_row outer_bus] o0 o1
+draw::rect m3 [dict get $n_row outer_left] $o0 [expr {$lane(xr) + 0.3}] $o1
+draw::wire m3 $lane(xr) 0 $lane(xr) [lindex [span $p_rows outer_bus] 1] 0.6
+draw::wire m1 [dict get $n_row exit] [dict get $n_row a_gate] $lane(vb1) [dict get $n_row a_gate] 0.29
+draw::stack m1 m3 $lane(vb1) [dict get $n_row a_gate]
+draw::wire m1 [dict get $n_row exit] [dict get $n_row b_gate] $lane(g1r) [dict get $n_row b_gate] 0.29
+draw::stack m1 m3 $lane(g1r) [dict get $n_row b_gate]
+draw::wire m3 $lane(g1r) 0 $lane(g1r) [dict get $n_row b_gate] 0.6
+
+# caps beside the lanes: c4 low, where d1 arrives, then cvb1, c5a and c5b
+set x_c [expr {$lane(g1r) + 3.0}]
+set c4 [draw::capacitor xc4 [size c4 w] [size c4 l] [expr {$x_c + 2.0 + [size c4 w] / 2.0 + 0.93}] [expr {$margin + [size c4 l] / 2.0 + 0.2}]]
+set cvb1 [draw::capacitor xcvb1 [size cvb1 w] [size cvb1 l] [expr {$x_c + [size cvb1 w] / 2.0 + 0.93}] [expr {[dict get $c4 top] + 3.0 + [size cvb1 l] / 2.0 + 0.2}]]
+set c5a [draw::capacitor xc5a [size c5a w] [size c5a l] [dict get $cvb1 x] [expr {[dict get $cvb1 top] + 2.0 + [size c5a l] / 2.0 + 0.2}]]
+set c5b [draw::capacitor xc5b [size c5b w] [size c5b l] [dict get $cvb1 x] [expr {[dict get $c5a top] + 2.0 + [size c5b l] / 2.0 + 0.2}]]
+set top_edge [expr {[dict get $c5b top] + $margin}]
+set channel_top [expr {$top_edge - 4.5}]
+set channel_bottom 4.5
+
+proc port_stub {name layer x y1 y2 width} {
+    draw::wire $layer $x $y1 $x $y2 $width
+    set edge [expr {$y2 > $y1 ? $y2 - 0.5 : $y2}]
+    draw::label_port $name $layer [expr {$x - $width / 2.0}] $edge [expr {$x + $width / 2.0}] [expr {$edge + 0.5}] c
+}
+
+# bounds of an m4 strap from a point into a plate
+proc plate_strap {from_x from_y plate width} {
+    set x [expr {[dict get $plate plate_left] + 1.0}]
+    draw::wire m4 $from_x $from_y $x $from_y $width
+    set y [expr {min(max($from_y, [dict get $plate plate_bottom] + 1.0), [dict get $plate plate_top] - 1.0)}]
+    if {$y != $from_y} {
+        draw::wire m4 $x [expr {$from_y - $width / 2.0}] $x [expr {$y + $width / 2.0}] $width
+    }
+}
+
+# rfin, rin and the input capacitors
+draw::wire m4 [expr {[dict get $c1 plate_left] + 1.0}] [dict get $c1 plate_bottom] [expr {[dict get $c1 plate_left] + 1.0}] [dict get $c2 plate_top] 2.0
+draw::rect m4 0 [expr {[dict get $c1 y] - 1.0}] [expr {[dict get $c1 plate_left] + 1.0}] [expr {[dict get $c1 y] + 1.0}]
+draw::label_port rfin m4 0 [expr {[dict get $c1 y] - 1.0}] 0.5 [expr {[dict get $c1 y] + 1.0}] c
+draw::stack m1 m4 [dict get $rin x] [dict get $rin top]
+draw::wire m4 [dict get $rin x] [dict get $rin top] [dict get $rin x] [expr {[dict get $c1 plate_bottom] + 1.0}] 1.0
+draw::wire m1 [dict get $rin x] [dict get $rin bottom] [dict get $rin x] 1.5 0.5
+
+# s1: source bus out to c1's plate, and down to the edge
+lassign [dict get $n_row source_bus] s0 s1
+draw::rect m2 [expr {[dict get $c1 right] + 0.5}] $s0 [dict get $n_row source_right] $s1
+set y_s1 [expr {($s0 + $s1) / 2.0}]
+draw::rect m3 [expr {[dict get $c1 right] - 0.1}] [expr {$y_s1 - 1.0}] [expr {[dict get $c1 right] + 2.0}] [expr {$y_s1 + 1.0}]
+draw::via via2 [expr {[dict get $c1 right] + 1.2}] [expr {$y_s1 - 0.4}]
+draw::via via2 [expr {[dict get $c1 right] + 1.2}] [expr {$y_s1 + 0.4}]
+port_stub s1 m3 [expr {[dict get $c1 x] + 8.0}] [expr {[dict get $c1 bottom] + 0.1}] 0 1.0
+
+# s2: the source lane into c2's plate, and up to the edge
+lassign [span $p_rows source_bus] low high
+set y_s2 [expr {(max($low, [dict get $c2 bottom]) + min($high, [dict get $c2 top])) / 2.0}]
+draw::wire m3 [expr {[dict get $c2 right] - 0.1}] $y_s2 [expr {$lane(s2) + 0.3}] $y_s2 1.0
+draw::via via2 $lane(s2) $y_s2
+port_stub s2 m3 [dict get $c2 x] [expr {[dict get $c2 top] - 0.1}] $top_edge 1.0
+
+# d1: a narrow run from the drain bus to c4 and a stub to the edge
+lassign [dict get $n_row drain_bus] d0 d1
+set y_d1 [expr {($d0 + $d1) / 2.0}]
+set x_d1 [expr {[dict get $c4 left] - 1.5}]
+draw::wire m2 [dict get $n_row drain_right] $y_d1 $x_d1 $y_d1 0.5
+draw::stack m2 m4 $x_d1 $y_d1
+plate_strap $x_d1 $y_d1 $c4 0.5
+port_stub d1 m2 [expr {[dict get $n_row drain_right] - 0.25}] $d0 0 0.5
+
+# vb1 into cvb1
+set y_vb1 [expr {[dict get $cvb1 plate_bottom] + 1.5}]
+draw::wire m3 $lane(vb1) 0 $lane(vb1) [expr {$y_vb1 + 0.3}] 0.6
+draw::stack m3 m4 $lane(vb1) $y_vb1
+plate_strap $lane(vb1) $y_vb1 $cvb1 0.6
+draw::label_port vb1 m3 [expr {$lane(vb1) - 0.3}] 0 [expr {$lane(vb1) + 0.3}] 0.5 c
+draw::label_port g1r m3 [expr {$lane(g1r) - 0.3}] 0 [expr {$lane(g1r) + 0.3}] 0.5 c
+draw::label_port xr m3 [expr {$lane(xr) - 0.3}] 0 [expr {$lane(xr) + 0.3}] 0.5 c
+
+# x into c5a and c5b, and up to the edge
+draw::stack m2 m4 $lane(x) $x_high
+plate_strap $lane(x) $x_high $c5a 1.0
+set x_c5 [expr {[dict get $c5a plate_left] + 1.0}]
+draw::wire m4 $x_c5 [expr {[dict get $c5a plate_top] - 1.0}] $x_c5 [expr {[dict get $c5b plate_bottom] + 1.0}] 1.0
+port_stub x m4 $x_c5 [expr {[dict get $c5b plate_top] - 1.0}] $top_edge 1.0
+
+# cap bottom plates on vss
+foreach {lower upper} [list $cvb1 $c5a $c5a $c5b] {
+    draw::rect m3 [expr {[dict get $lower right] - 2.5}] [expr {[dict get $lower top] - 0.1}] [expr {[dict get $lower right] - 0.02}] [expr {[dict get $upper bottom] + 0.1}]
+}
+set x_vss [expr {[dict get $cvb1 right] - 1.5}]
+draw::wire m3 $x_vss 1.5 $x_vss [expr {[dict get $cvb1 bottom] + 0.1}] 1.0
+draw::stack m1 m3 $x_vss 1.5
+
+# g2r up to the edge above the rows
+draw::stack m2 m3 $lane(g2r) [expr {$pair_top + 0.7}]
+port_stub g2r m3 $lane(g2r) [expr {$pair_top + 0.7}] $top_edge 0.6
+
+# d2 up to the edge
+port_stub d2 m2 $lane(d2) [lindex [span $p_rows drain_bus] 0] $top_edge 1.0
+
+# ring ties of the pair rows
+draw::wire m1 $ring_left [expr {[dict get $n_row yc] + $ring_n}] $ring_left 1.5 0.5
+draw::wire m1 $ring_left [expr {[dict get [lindex $p_rows 0] yc] - $ring_p}] $ring_left [expr {$top_edge - 1.5}] 0.5
+
+# gain stage: m3 low, m4 high, c7 between, r4, r3 and the m3 diode to the right
+set x_gain [expr {[dict get $c5a right] + 6.0 + 0.915 + 1.2}]
+set m3 [draw::transistor nfet [size m3 w] [size m3 l] [size m3 fingers] $fingers_per_row $x_gain $margin $strap 3.0 1]
+set m4_height [expr {2 * ([size m4 w] / 2.0 + [draw::gate_offset pfet] + 0.7) + 1.9 + 2 * $strap}]
+set m4 [draw::transistor pfet [size m4 w] [size m4 l] [size m4 fingers] $fingers_per_row $x_gain [expr {$channel_top - 1.5 - $m4_height}] $strap 4.5 1]
+set y_lane [dict get $m3 drain_lane]
+if {$y_lane != [dict get $m4 drain_lane]} {
+    error "m3 and m4 rows differ in width"
+}
+draw::wire m2 $y_lane [lindex [dict get $m3 drain_span] 1] $y_lane [lindex [dict get $m4 drain_span] 0] 1.0
+set c7 [draw::capacitor xc7 [size c7 w] [size c7 l] [expr {$x_gain + 2.0 + [size c7 w] / 2.0}] \
+    [expr {([lindex [dict get $m3 drain_span] 1] + [lindex [dict get $m4 source_span] 0]) / 2.0}]]
+
+# g4: c7's bottom plate, the m4 gate lane and r4
+set g4_lane [dict get $m4 gate_lane]
+set r4 [draw::resistor xr4 [size r4 w] [size r4 l] [expr {$g4_lane + 2.0}] [expr {[dict get $c7 y] + 6.0}]]
+draw::wire m3 [expr {[dict get $c7 right] - 0.1}] [dict get $c7 y] [expr {$g4_lane + 0.23}] [dict get $c7 y] 1.0
+draw::wire m3 $g4_lane [expr {[dict get $r4 bottom] - 0.3}] $g4_lane [dict get $m4 high_gate] 0.46
+draw::stack m1 m3 [dict get $r4 x] [dict get $r4 bottom]
+draw::wire m3 $g4_lane [dict get $r4 bottom] [dict get $r4 x] [dict get $r4 bottom] 0.46
+
+# y: r4's other end onto the drain lane
+draw::stack m1 m2 [dict get $r4 x] [dict get $r4 top]
+draw::wire m2 $y_lane [dict get $r4 top] [dict get $r4 x] [dict get $r4 top] 0.46
+
+# d2: along the top channel and down onto c7
+set x_d2 [dict get $c7 plate_x]
+draw::wire m2 $lane(d2) $channel_top $x_d2 $channel_top 1.0
+draw::stack m2 m4 $x_d2 $channel_top
+draw::wire m4 $x_d2 $channel_top $x_d2 [expr {[dict get $c7 plate_top] - 1.0}] 1.0
+
+# g3: c4's bottom plate along the bottom channel to the m3 gate lane and r3
+set g3_lane [dict get $m3 gate_lane]
+set x_g3 [expr {[dict get $c4 x] - 1.0}]
+draw::wire m3 $x_g3 [expr {[dict get $c4 bottom] + 0.1}] $x_g3 [expr {$channel_bottom - 0.3}] 1.0
+draw::via via2 $x_g3 $channel_bottom
+draw::wire m3 $g3_lane [expr {$channel_bottom - 0.3}] $g3_lane [dict get $m3 low_gate] 0.46
+draw::via via2 $g3_lane $channel_bottom
+set r3 [draw::resistor xr3 [size r3 w] [size r3 l] [expr {$g4_lane + 4.5}] [expr {$margin + 2.0 + ([size r3 l] - 0.16) / 2.0 + 1.08}]]
+draw::stack m1 m2 [dict get $r3 x] [dict get $r3 bottom]
+draw::wire m2 [dict get $r3 x] [dict get $r3 bottom] [dict get $r3 x] $channel_bottom 0.46
+draw::wire m2 $x_g3 $channel_bottom [dict get $r3 x] $channel_bottom 0.6
+
+# ib3: the diode, r3's other end and the edge
+set x_m3d [expr {[dict get $r3 x] + 2.0 + 0.915 + 1.2}]
+set m3d [draw::transistor nfet [size m3d w] [size m3d l] [size m3d fingers] $fingers_per_row $x_m3d $margin 1.0 3.0 1]
+set ib3_lane [dict get $m3d gate_lane]
+set y_ib3 [dict get $r3 top]
+draw::wire m3 $ib3_lane 0 $ib3_lane [expr {$y_ib3 + 0.23}] 0.46
+draw::stack m1 m3 [dict get $r3 x] $y_ib3
+draw::wire m3 [dict get $r3 x] $y_ib3 $ib3_lane $y_ib3 0.46
+set y_diode [expr {[lindex [dict get $m3d drain_span] 1] + 0.5}]
+draw::wire m2 [dict get $m3d drain_lane] [lindex [dict get $m3d drain_span] 1] [dict get $m3d drain_lane] $y_diode 1.0
+draw::wire m2 [dict get $m3d drain_lane] $y_diode $ib3_lane $y_diode 0.5
+draw::via via2 $ib3_lane $y_diode
+draw::label_port ib3 m3 [expr {$ib3_lane - 0.23}] 0 [expr {$ib3_lane + 0.23}] 0.5 c
+
+# ring ties of the gain stage
+foreach block [list $m3 $m3d] {
+    draw::wire m1 [dict get $block ring_left] [dict get $block ring_top] [dict get $block ring_left] 1.5 0.5
+}
+draw::wire m1 [dict get $m4 ring_left] [dict get $m4 ring_bottom] [dict get $m4 ring_left] [expr {$top_edge - 1.5}] 0.5
+
+# buffer: m5 rows low, m6 above them, r6 and c8 above m6, the m5 diode beside m5
+set x_buffer [expr {[dict get $m3d right] + 4.0 + 0.915 + 1.2}]
+set m5 [draw::transistor nfet [size m5 w] [size m5 l] [size m5 fingers] $fingers_per_row $x_buffer $margin $strap 3.0 1]
+# m6 is drawn with out on its drain side and vdd on its source side
+set m6 [draw::transistor nfet [size m6 w] [size m6 l] [size m6 fingers] $fingers_per_row $x_buffer [expr {[dict get $m5 top] + 1.0}] $strap 3.0 0]
+
+# out: m5 drains up to the m6 lane
+set out_lane [dict get $m6 drain_lane]
+set y_out [expr {[dict get $m5 top] + 0.3}]
+draw::wire m2 [dict get $m5 drain_lane] [lindex [dict get $m5 drain_span] 1] [dict get $m5 drain_lane] $y_out 1.0
+draw::wire m2 [dict get $m5 drain_lane] $y_out $out_lane $y_out 1.0
+draw::wire m2 $out_lane $y_out $out_lane [expr {[lindex [dict get $m6 drain_span] 1] + 1.0}] 1.0
+
+# vdd: m6's source lane up to the rail
+set vdd_lane [dict get $m6 source_lane]
+draw::wire m2 $vdd_lane [lindex [dict get $m6 source_span] 0] $vdd_lane [expr {$top_edge - 1.5}] 1.0
+draw::via via1 $vdd_lane [expr {$top_edge - 1.5}]
+
+# ib5: the m5 gate lane to the edge and to the diode
+set ib5_lane [dict get $m5 gate_lane]
+draw::wire m3 $ib5_lane 0 $ib5_lane [dict get $m5 low_gate] 0.46
+draw::label_port ib5 m3 [expr {$ib5_lane - 0.23}] 0 [expr {$ib5_lane + 0.23}] 0.5 c
+set m5d [draw::transistor nfet [size m5d w] [size m5d l] [size m5d fingers] $fingers_per_row [expr {$ib5_lane + 2.0 + 0.44 + 0.55 + 1.2}] $margin 1.0 3.0 1]
+set diode_lane [dict get $m5d gate_lane]
+set y_diode [expr {[lindex [dict get $m5d drain_span] 1] + 0.5}]
+draw::wire m2 [dict get $m5d drain_lane] [lindex [dict get $m5d drain_span] 1] [dict get $m5d drain_lane] $y_diode 1.0
+draw::wire m2 [dict get $m5d drain_lane] $y_diode $diode_lane $y_diode 0.5
+draw::wire m3 $diode_lane [dict get $m5d low_gate] $diode_lane [expr {$y_diode + 0.23}] 0.46
+draw::via via2 $diode_lane $y_diode
+set y_ib5 [expr {$y_diode + 1.5}]
+draw::wire m3 $diode_lane $y_diode $diode_lane $y_ib5 0.46
+draw::wire m3 $ib5_lane [dict get $m5 low_gate] $ib5_lane $y_ib5 0.46
+draw::wire m3 $ib5_lane $y_ib5 $diode_lane $y_ib5 0.46
+
+# g6: the m6 gate lane, r6 and c8
+set g6_lane [dict get $m6 gate_lane]
+set r6 [draw::resistor xr6 [size r6 w] [size r6 l] [expr {$g6_lane + 2.0}] [expr {[dict get $m6 top] + 2.0 + ([size r6 l] - 0.16) / 2.0 + 1.08}]]
+set c8 [draw::capacitor xc8 [size c8 w] [size c8 l] [expr {[dict get $r6 x] + 2.0 + [size c8 w] / 2.0 + 0.93}] [expr {[dict get $r6 top] - [size c8 l] / 2.0}]]
+draw::stack m1 m3 [dict get $r6 x] [dict get $r6 bottom]
+draw::wire m3 $g6_lane [dict get $r6 bottom] [dict get $r6 x] [dict get $r6 bottom] 0.46
+draw::wire m3 $g6_lane [dict get $m6 low_gate] $g6_lane [dict get $c8 y] 0.46
+draw::wire m3 $g6_lane [dict get $c8 y] [expr {[dict get $c8 left] + 0.1}] [dict get $c8 y] 1.0
+
+# vb6: r6's other end up to the edge
+draw::stack m1 m2 [dict get $r6 x] [dict get $r6 top]
+port_stub vb6 m2 [dict get $r6 x] [dict get $r6 top] $top_edge 0.46
+
+# y: the drain lane of the gain stage into c8's top plate
+set y_c8 [expr {[dict get $c8 y] - 3.0}]
+draw::stack m2 m4 $y_lane $y_c8
+plate_strap $y_lane $y_c8 $c8 1.0
+
+# output capacitors and rout
+set x_out [expr {max([dict get $m5d right], [dict get $c8 right]) + 3.0}]
+set couta [draw::capacitor xcouta [size couta w] [size couta l] [expr {$x_out + [size couta w] / 2.0 + 0.93}] [expr {$margin + [size couta l] / 2.0 + 0.2}]]
+set coutb [draw::capacitor xcoutb [size coutb w] [size coutb l] [dict get $couta x] [expr {[dict get $couta top] + 2.0 + [size coutb l] / 2.0 + 0.2}]]
+set y_cout [expr {[lindex [dict get $m6 drain_span] 1] + 0.5}]
+draw::stack m2 m4 $out_lane $y_cout
+plate_strap $out_lane $y_cout $coutb 1.0
+set x_top [expr {[dict get $couta plate_left] + 1.0}]
+draw::wire m4 $x_top [expr {[dict get $couta plate_top] - 1.0}] $x_top [expr {[dict get $coutb plate_bottom] + 1.0}] 1.0
+draw::rect m3 [expr {[dict get $couta right] - 2.5}] [expr {[dict get $couta top] - 0.1}] [expr {[dict get $couta right] - 0.02}] [expr {[dict get $coutb bottom] + 0.1}]
+set right_edge [expr {[dict get $couta right] + 6.0}]
+set rout [draw::resistor xrout [size rout w] [size rout l] [expr {[dict get $couta right] + 3.0}] [expr {$margin + 2.0}]]
+draw::wire m3 [expr {[dict get $couta right] - 0.1}] [dict get $couta y] $right_edge [dict get $couta y] 1.0
+draw::label_port rfout m3 [expr {$right_edge - 0.5}] [expr {[dict get $couta y] - 0.5}] $right_edge [expr {[dict get $couta y] + 0.5}] c
+draw::stack m1 m3 [dict get $rout x] [dict get $rout top]
+draw::wire m3 [dict get $rout x] [dict get $rout top] [dict get $rout x] [dict get $couta y] 1.0
+draw::wire m1 [dict get $rout x] [dict get $rout bottom] [dict get $rout x] 1.5 0.5
+
+# ring ties of the buffer
+foreach block [list $m5 $m6 $m5d] {
+    draw::wire m1 [dict get $block ring_left] [dict get $block ring_top] [dict get $block ring_left] 1.5 0.5
+}
+
+# rails
+draw::rect m1 0 0 $right_edge $rail
+draw::rect m1 0 [expr {$top_edge - $rail}] $right_edge $top_edge
+draw::label_port vss m1 0 0 0.5 $rail c
+draw::label_port vdd m1 0 [expr {$top_edge - $rail}] 0.5 $top_edge c
+
+# write out
+select top cell
+gds write core
