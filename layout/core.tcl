@@ -78,17 +78,24 @@ proc draw::wire {layer x1 y1 x2 y2 width} {
 }
 
 # contacts and their metal pads
-array set cut {mcon 0.17 via1 0.26 via2 0.28 via3 0.32}
-array set below {mcon li via1 m1 via2 m2 via3 m3}
-array set above {mcon m1 via1 m2 via2 m3 via3 m4}
-array set enclosure {li 0.0 m1 0.06 m2 0.06 m3 0.11 m4 0.11}
+namespace eval draw {
+    variable cells {}
+    variable strap_share 0.5
+    variable cut {mcon 0.17 via1 0.26 via2 0.28 via3 0.32}
+    variable below {mcon li via1 m1 via2 m2 via3 m3}
+    variable above {mcon m1 via1 m2 via2 m3 via3 m4}
+    variable enclosure {li 0.0 m1 0.06 m2 0.06 m3 0.11 m4 0.11}
+}
 
 proc draw::via {name x y} {
-    global cut below above enclosure
-    set half [expr {$cut($name) / 2.0}]
-    foreach layer [list $below($name) $above($name)] {
+    variable cut
+    variable below
+    variable above
+    variable enclosure
+    set half [expr {[dict get $cut $name] / 2.0}]
+    foreach layer [list [dict get $below $name] [dict get $above $name]] {
         if {$layer ne "li"} {
-            draw::square $layer $x $y [expr {$half + $enclosure($layer)}]
+            draw::square $layer $x $y [expr {$half + [dict get $enclosure $layer]}]
         }
     }
     draw::square $name $x $y $half
@@ -115,22 +122,22 @@ proc draw::label_port {name layer x1 y1 x2 y2 side} {
 # device cells from the kit's generators, one per size
 
 proc draw::device_cell {type w l} {
-    global cells
+    variable cells
     set key "$type $w $l"
-    if {[info exists cells($key)]} {
-        return $cells($key)
+    if {[dict exists $cells $key]} {
+        return [dict get $cells $key]
     }
     set generator sky130::sky130_fd_pr__${type}_01v8
     set parameters [dict merge [${generator}_defaults] [list w $w l $l nf 1 m 1 guard 0 \
         topc 1 botc 1 viasrc 0 viadrn 0 viagate 0]]
     box values 0 0 0 0
-    set instance unit_[array size cells]
+    set instance unit_[dict size $cells]
     magic::gencell $generator $instance {*}$parameters
-    set cells($key) [instance list celldef $instance]
+    dict set cells $key [instance list celldef $instance]
     select cell $instance
     delete
     select clear
-    return $cells($key)
+    return [dict get $cells $key]
 }
 
 proc draw::place {cell x y {name ""}} {
@@ -148,10 +155,12 @@ proc draw::gate_offset {type} {
 
 # a row of single-finger units between dummies, in its own guard ring
 #
-# kinds: A and B are the two devices, D a dummy. The drains of A reach the inner bus on
-# the drain side (side = +1 is up), those of B the outer bus beyond it in met3; the sources
-# of A reach the source bus, those of B the ring. The gates of A are strapped on the source
-# side and those of B on the drain side, both leaving the ring to the right.
+# kinds: A and B are the two devices, D a dummy. Drains of A reach the drain bus on the
+# drain side (side = +1 is up) and sources of A the source bus opposite. B is turned round:
+# its drains reach an outer met3 bus beyond the source bus and its sources the ring on the
+# drain side. Gates of A are strapped on the source side and those of B on the drain side,
+# both leaving the ring to the right. Successive A units are mirrored, so that facing
+# contacts of neighbours are drain and drain or source and source.
 
 proc draw::finger_row {type w l kinds side x0 yc drain_width source_width} {
     set cell [draw::device_cell $type $w $l]
@@ -161,14 +170,13 @@ proc draw::finger_row {type w l kinds side x0 yc drain_width source_width} {
     set pitch [draw::snap [expr {2 * $diffusion + 0.5}]]
     set gate [expr {$half + [draw::gate_offset $type]}]
     set ring_y [expr {$gate + 0.7}]
-    set length [expr {min(0.8, max(0.17, $half - 0.35))}]
     set count [llength $kinds]
     set ring_left [expr {$x0 - $diffusion - 0.55}]
     set ring_right [expr {$x0 + ($count - 1) * $pitch + $diffusion + 0.55}]
 
     set drain_bus [list [expr {$yc + $side * ($ring_y + 0.6)}] [expr {$yc + $side * ($ring_y + 0.6 + $drain_width)}]]
-    set outer_bus [list [expr {$yc + $side * ($ring_y + 1.1 + $drain_width)}] [expr {$yc + $side * ($ring_y + 1.7 + $drain_width)}]]
     set source_bus [list [expr {$yc - $side * ($ring_y + 0.6)}] [expr {$yc - $side * ($ring_y + 0.6 + $source_width)}]]
+    set outer_bus [list [expr {$yc - $side * ($ring_y + 1.1 + $source_width)}] [expr {$yc - $side * ($ring_y + 1.7 + $source_width)}]]
 
     # guard ring
     if {$type eq "nfet"} {
@@ -183,38 +191,47 @@ proc draw::finger_row {type w l kinds side x0 yc drain_width source_width} {
     if {$type eq "pfet"} {
         draw::rect nwell [expr {$ring_left - 0.5}] [expr {$yc - $ring_y - 0.5}] [expr {$ring_right + 0.5}] [expr {$yc + $ring_y + 0.5}]
     }
-    set source_ring [expr {$yc - $side * $ring_y}]
-    draw::wire m1 $ring_left $source_ring $ring_right $source_ring 0.5
+    set drain_ring [expr {$yc + $side * $ring_y}]
+    draw::wire m1 $ring_left $drain_ring $ring_right $drain_ring 0.5
+
+    # contact straps cover the half of each column at its bus end
+    variable strap_share
+    set reach [expr {max($strap_share * $w, 0.5)}]
 
     set a_drains {}
     set a_sources {}
     set b_drains {}
     set first_active ""
+    set mirror 0
     for {set index 0} {$index < $count} {incr index} {
         set kind [lindex $kinds $index]
         set x [expr {$x0 + $index * $pitch}]
         draw::place $cell $x $yc
-        set xd [expr {$x - $contact}]
-        set xs [expr {$x + $contact}]
         if {$kind eq "D"} {
-            # dummy: drain, source and gate on the ring
+            # dummy: both contacts and the gate on the ring
             set yg [expr {$yc + $side * $gate}]
             set edge [expr {$index == 0 ? $ring_left : $ring_right}]
             draw::rect li $edge [expr {$yg - 0.085}] [expr {$x + ($index == 0 ? $contact + 0.085 : -$contact - 0.085)}] [expr {$yg + 0.085}]
-            foreach column [list $xd $xs] {
+            foreach column [list [expr {$x - $contact}] [expr {$x + $contact}]] {
                 draw::rect li [expr {$column - 0.085}] [expr {$yc + $side * ($half - 0.1)}] [expr {$column + 0.085}] $yg
             }
             continue
         }
         if {$first_active eq ""} {set first_active $x}
-        set last_active $x
 
-        # drain and source contacts, drain toward the drain side
-        foreach {column direction} [list $xd $side $xs [expr {-$side}]] {
-            set inner [expr {$yc + $direction * ($half - 0.07 - $length)}]
-            set outer [expr {$yc + $direction * ($half - 0.07)}]
-            draw::rect mcon [expr {$column - 0.085}] $inner [expr {$column + 0.085}] $outer
-            draw::rect m1 [expr {$column - 0.16}] [expr {$inner - $direction * 0.06}] [expr {$column + 0.16}] [expr {$yc + $direction * ($half - 0.01)}]
+        # the column strapped toward the drain side, and the one toward the source side
+        if {$kind eq "A"} {
+            set up [expr {$x + ($mirror ? $contact : -$contact)}]
+            set down [expr {$x + ($mirror ? -$contact : $contact)}]
+            set mirror [expr {!$mirror}]
+        } else {
+            set up [expr {$x - $contact}]
+            set down [expr {$x + $contact}]
+        }
+        foreach {column direction} [list $up $side $down [expr {-$side}]] {
+            set inner [expr {$yc + $direction * ($half - $reach)}]
+            draw::rect mcon [expr {$column - 0.085}] [expr {$inner + $direction * 0.06}] [expr {$column + 0.085}] [expr {$yc + $direction * ($half - 0.07)}]
+            draw::rect m1 [expr {$column - 0.115}] $inner [expr {$column + 0.115}] [expr {$yc + $direction * ($half - 0.01)}]
             draw::via via1 $column [expr {$yc + $direction * ($half - 0.2)}]
         }
 
@@ -223,19 +240,19 @@ proc draw::finger_row {type w l kinds side x0 yc drain_width source_width} {
         draw::square mcon $x [expr {$yc + $gate_side * $gate}] 0.085
 
         if {$kind eq "A"} {
-            draw::wire m2 $xd [expr {$yc + $side * ($half - 0.36)}] $xd [expr {$yc + $side * ($ring_y + 0.7)}] 0.32
-            draw::wire m2 $xs [expr {$yc - $side * ($half - 0.36)}] $xs [expr {$yc - $side * ($ring_y + 0.7)}] 0.32
-            lappend a_drains $xd
-            lappend a_sources $xs
+            draw::wire m2 $up [expr {$yc + $side * ($half - 0.36)}] $up [expr {$yc + $side * ($ring_y + 0.7)}] 0.32
+            draw::wire m2 $down [expr {$yc - $side * ($half - 0.36)}] $down [expr {$yc - $side * ($ring_y + 0.7)}] 0.32
+            lappend a_drains $up
+            lappend a_sources $down
         } else {
-            set yv [expr {$yc + $side * ($ring_y + 0.08)}]
-            draw::wire m2 $xd [expr {$yc + $side * ($half - 0.36)}] $xd $yv 0.32
-            draw::via via2 $xd $yv
-            draw::square m2 $xd $yv 0.23
-            draw::wire m3 $xd $yv $xd [lindex $outer_bus 1] 0.46
-            draw::wire m2 $xs [expr {$yc - $side * ($half - 0.36)}] $xs [expr {$source_ring - $side * 0.19}] 0.32
-            draw::via via1 $xs $source_ring
-            lappend b_drains $xd
+            draw::wire m2 $up [expr {$yc + $side * ($half - 0.36)}] $up [expr {$drain_ring + $side * 0.19}] 0.32
+            draw::via via1 $up $drain_ring
+            set yv [expr {$yc - $side * ($ring_y + 0.08)}]
+            draw::wire m2 $down [expr {$yc - $side * ($half - 0.36)}] $down $yv 0.32
+            draw::via via2 $down $yv
+            draw::square m2 $down $yv 0.23
+            draw::wire m3 $down $yv $down [lindex $outer_bus 1] 0.46
+            lappend b_drains $down
         }
     }
 
@@ -249,6 +266,9 @@ proc draw::finger_row {type w l kinds side x0 yc drain_width source_width} {
     }
 
     # buses over the teeth
+    set a_drains [lsort -real $a_drains]
+    set a_sources [lsort -real $a_sources]
+    set b_drains [lsort -real $b_drains]
     draw::rect m2 [expr {[lindex $a_drains 0] - 0.16}] {*}[lindex $drain_bus 0] [expr {[lindex $a_drains end] + 0.16}] [lindex $drain_bus 1]
     draw::rect m2 [expr {[lindex $a_sources 0] - 0.16}] [lindex $source_bus 0] [expr {[lindex $a_sources end] + 0.16}] [lindex $source_bus 1]
     if {[llength $b_drains] > 0} {
@@ -257,7 +277,7 @@ proc draw::finger_row {type w l kinds side x0 yc drain_width source_width} {
 
     return [dict create ring_left $ring_left ring_right $ring_right ring_y $ring_y yc $yc side $side \
         drain_bus $drain_bus outer_bus $outer_bus source_bus $source_bus a_gate $a_gate b_gate $b_gate exit $exit \
-        source_ring $source_ring drain_ring [expr {$yc + $side * $ring_y}] \
+        drain_ring $drain_ring source_ring [expr {$yc - $side * $ring_y}] \
         drain_left [expr {[lindex $a_drains 0] - 0.16}] drain_right [expr {[lindex $a_drains end] + 0.16}] \
         source_left [expr {[lindex $a_sources 0] - 0.16}] source_right [expr {[lindex $a_sources end] + 0.16}] \
         outer_left [expr {[llength $b_drains] ? [lindex $b_drains 0] - 0.23 : 0}] \
@@ -373,7 +393,7 @@ proc draw::transistor {type w l fingers per_row x0 y0 strap {gate_step 3.0} {tie
 
 file mkdir $output
 cd $output
-file delete -force core.mag
+file delete -force core.mag core.gds
 load core -force
 box values 0 0 0 0
 set rail 3.0
@@ -406,17 +426,17 @@ set c2 [draw::capacitor xc2 [size c2 w] [size c2 l] [dict get $c1 x] [expr {[dic
 set x_pair [expr {[dict get $c1 right] + 7.0}]
 set ring_n [expr {[size m1 w] / 2.0 + [draw::gate_offset nfet] + 0.7}]
 set ring_p [expr {[size m2 w] / 2.0 + [draw::gate_offset pfet] + 0.7}]
-set y [expr {$margin + $ring_n + 1.7 + $strap}]
+set y [expr {$margin + $ring_n + 0.6 + $strap}]
 set n_row [draw::finger_row nfet [size m1 w] [size m1 l] [matched_kinds [size m1r fingers]] -1 $x_pair $y $strap $strap]
-set y [expr {$y + $ring_n + 0.6 + $strap + 1.0 + $ring_p + 0.6 + $strap}]
+set y [expr {$y + $ring_n + 1.7 + $strap + $ring_p + 1.7 + $strap}]
 set p_rows {}
 set side 1
 for {set row 0} {$row < [size m2r fingers] / $replica_per_row} {incr row} {
     lappend p_rows [draw::finger_row pfet [size m2 w] [size m2 l] [matched_kinds $replica_per_row] $side $x_pair $y $strap $strap]
     if {$side == 1} {
-        set y [expr {$y + 2 * ($ring_p + 1.7 + $strap)}]
+        set y [expr {$y + 2 * ($ring_p + 0.6 + $strap) + 1.0}]
     } else {
-        set y [expr {$y + 2 * ($ring_p + 0.6 + $strap)}]
+        set y [expr {$y + 2 * ($ring_p + 1.7 + $strap)}]
     }
     set side [expr {-$side}]
 }
@@ -627,7 +647,7 @@ draw::label_port ib3 m3 [expr {$ib3_lane - 0.23}] 0 [expr {$ib3_lane + 0.23}] 0.
 foreach block [list $m3 $m3d] {
     draw::wire m1 [dict get $block ring_left] [dict get $block ring_top] [dict get $block ring_left] 1.5 0.5
 }
-draw::wire m1 [dict get $m4 ring_left] [dict get $m4 ring_bottom] [dict get $m4 ring_left] [expr {$top_edge - 1.5}] 0.5
+draw::wire m1 [dict get $m4 ring_left] [dict get $m4 bottom] [dict get $m4 ring_left] [expr {$top_edge - 1.5}] 0.5
 
 # buffer: m5 rows low, m6 above them, r6 and c8 above m6, the m5 diode beside m5
 set x_buffer [expr {[dict get $m3d right] + 4.0 + 0.915 + 1.2}]
@@ -713,3 +733,8 @@ draw::label_port vdd m1 0 [expr {$top_edge - $rail}] 0.5 $top_edge c
 # write out
 select top cell
 gds write core
+box values 0 0 [draw::snap $right_edge]um [draw::snap $top_edge]um
+plot pnm core.pnm 800
+if {![info exists keep_open]} {
+    quit -noprompt
+}
