@@ -731,10 +731,10 @@ draw::label_port vss m1 0 0 0.5 $rail c
 draw::label_port vdd m1 0 [expr {$top_edge - $rail}] 0.5 $top_edge c
 
 # write out
+# a generator call can leave its device's fixed bounding box on the top cell; drop it
 select top cell
+property FIXED_BBOX {}
 gds write core
-box values 0 0 [draw::snap $right_edge]um [draw::snap $top_edge]um
-plot pnm core.pnm 800
 if {![info exists keep_open]} {
     quit -noprompt
 }

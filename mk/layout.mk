@@ -1,7 +1,8 @@
 LAYOUT_DIR := $(BUILD)/layout
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+EXTRACTED  := $(BUILD)/extracted/core.spice
 
-.PHONY: layout
+.PHONY: layout layout-picture coupling coupling-test
 
 # the core, drawn from the kit's device generators
 layout: $(LAYOUT_DIR)/core.gds
@@ -11,3 +12,22 @@ $(LAYOUT_DIR)/core.gds: layout/core.tcl
 	LAYOUT_DIR=$(abspath $(LAYOUT_DIR)) magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl \
 	  < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 || { tail -n 20 $(LAYOUT_DIR)/magic.log; exit 1; }
 	test -f $@ || { tail -n 20 $(LAYOUT_DIR)/magic.log; exit 1; }
+
+# the committed picture, drawn by KLayout's own Python
+layout-picture: $(LAYOUT_DIR)/core.gds
+	$(PYTHON_EXE) tools/layout_picture.py $< doc/core_layout.png
+
+# drain-source coupling of the pair on the extracted core
+$(EXTRACTED): $(LAYOUT_DIR)/core.gds
+	signoff extract signoff/core.toml core
+
+coupling: $(EXTRACTED)
+	tclsh tools/coupling.tcl $(EXTRACTED) d1 s1
+	tclsh tools/coupling.tcl $(EXTRACTED) d2 s2
+
+coupling-test:
+	tclsh tests/coupling.test
+
+# the core's configuration judges the drawn layout
+signoff: layout
+unit: coupling-test
