@@ -323,10 +323,10 @@ proc draw::move_instance {name x y} {
 
 # one transistor in rows of at most a given number of fingers, drains up
 #
-# drain buses reach a met2 lane right of the rows, gate straps a met3 lane beyond it,
-# and source buses a met2 lane left of the rows
+# drain buses reach a met2 lane right of the rows, gate straps a met3 lane gate_step beyond
+# it, and source buses a met2 lane left of the rows; the lanes are as wide as the straps
 
-proc draw::transistor {type w l fingers per_row x0 y0 strap {gate_step 3.0} {tie_source 1}} {
+proc draw::transistor {type w l fingers per_row x0 y0 strap {gate_step 1.0} {tie_source 1}} {
     set rows [expr {($fingers + $per_row - 1) / $per_row}]
     set left $fingers
     set y $y0
@@ -345,10 +345,10 @@ proc draw::transistor {type w l fingers per_row x0 y0 strap {gate_step 3.0} {tie
     set last [lindex [dict get $result rows] end]
     set ring_right [dict get $first ring_right]
     set ring_left [dict get $first ring_left]
-    set drain_lane [expr {$ring_right + 1.5}]
-    set gate_lane [expr {$ring_right + $gate_step}]
-    set source_lane [expr {$ring_left - 1.2}]
-    set lane_width [expr {min($strap, 1.0)}]
+    set lane_width $strap
+    set drain_lane [expr {$ring_right + 1.0 + $lane_width / 2.0}]
+    set gate_lane [expr {$drain_lane + $lane_width / 2.0 + $gate_step}]
+    set source_lane [expr {$ring_left - 1.0 - $lane_width / 2.0}]
     foreach info [dict get $result rows] {
         lassign [dict get $info drain_bus] d0 d1
         draw::rect m2 [dict get $info drain_left] $d0 [expr {$drain_lane + $lane_width / 2.0}] $d1
@@ -423,7 +423,7 @@ set c2 [draw::capacitor xc2 [size c2 w] [size c2 l] [dict get $c1 x] [expr {[dic
 
 # pair and replica rows, bottom to top; the pfet rows alternate, so that drain buses
 # face drain buses and source buses face source buses
-set x_pair [expr {[dict get $c1 right] + 7.0}]
+set x_pair [expr {[dict get $c1 right] + 9.0}]
 set ring_n [expr {[size m1 w] / 2.0 + [draw::gate_offset nfet] + 0.7}]
 set ring_p [expr {[size m2 w] / 2.0 + [draw::gate_offset pfet] + 0.7}]
 set y [expr {$margin + $ring_n + 0.6 + $strap}]
@@ -445,13 +445,13 @@ set ring_right [dict get $n_row ring_right]
 set pair_top [expr {max([lindex [dict get [lindex $p_rows end] drain_bus] 1], [lindex [dict get [lindex $p_rows end] outer_bus] 1])}]
 
 # lanes right of the rows
-set lane(d2) [expr {$ring_right + 1.6}]
-set lane(x) [expr {$ring_right + 3.2}]
-set lane(g2r) [expr {$ring_right + 4.6}]
-set lane(xr) [expr {$ring_right + 6.0}]
-set lane(vb1) [expr {$ring_right + 7.4}]
-set lane(g1r) [expr {$ring_right + 8.8}]
-set lane(s2) [expr {$ring_left - 1.6}]
+set lane(d2) [expr {$ring_right + 1.0 + $strap / 2.0}]
+set lane(x) [expr {$lane(d2) + $strap / 2.0 + 1.0}]
+set lane(g2r) [expr {$lane(x) + 1.4}]
+set lane(xr) [expr {$lane(g2r) + 1.4}]
+set lane(vb1) [expr {$lane(xr) + 1.4}]
+set lane(g1r) [expr {$lane(vb1) + 1.4}]
+set lane(s2) [expr {$ring_left - 1.0 - $strap / 2.0}]
 
 # pfet rows: drains, sources, gates and replica drains onto their lanes
 foreach info $p_rows {
@@ -474,9 +474,9 @@ proc span {rows key} {
     return [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
 }
 lassign [span $p_rows drain_bus] low high
-draw::wire m2 $lane(d2) $low $lane(d2) $high 1.0
+draw::wire m2 $lane(d2) $low $lane(d2) $high $strap
 lassign [span $p_rows source_bus] low high
-draw::wire m2 $lane(s2) $low $lane(s2) $high 1.0
+draw::wire m2 $lane(s2) $low $lane(s2) $high $strap
 lassign [span $p_rows a_gate] x_low x_high
 draw::wire m2 $lane(x) $x_low $lane(x) $x_high 1.0
 lassign [span $p_rows b_gate] g2r_low g2r_high
@@ -579,31 +579,47 @@ draw::stack m1 m3 $x_vss 1.5
 draw::stack m2 m3 $lane(g2r) [expr {$pair_top + 0.7}]
 port_stub g2r m3 $lane(g2r) [expr {$pair_top + 0.7}] $top_edge 0.6
 
-# d2 up to the edge
-port_stub d2 m2 $lane(d2) [lindex [span $p_rows drain_bus] 0] $top_edge 1.0
+# c7 above the pair rows, so that d2 stays short and g4 takes the long run
+set y_c7 [expr {max($pair_top + 2.0, [dict get $c2 top] + 1.0) + [size c7 l] / 2.0 + 0.2}]
+set c7 [draw::capacitor xc7 [size c7 w] [size c7 l] [expr {$lane(d2) - $strap / 2.0 - 1.0 - [size c7 w] / 2.0 - 0.93}] $y_c7]
+set y_d2 [expr {$pair_top + 1.0}]
+draw::wire m2 $lane(d2) $high $lane(d2) [expr {$y_d2 + 0.5}] $strap
+draw::stack m2 m4 $lane(d2) $y_d2
+set x_d2 [dict get $c7 plate_x]
+draw::wire m4 $lane(d2) $y_d2 [expr {$x_d2 - 0.5}] $y_d2 1.0
+draw::wire m4 $x_d2 [expr {$y_d2 - 0.5}] $x_d2 [expr {[dict get $c7 plate_bottom] + 1.0}] 1.0
+port_stub d2 m4 $x_d2 [expr {[dict get $c7 plate_top] - 1.0}] $top_edge 1.0
 
 # ring ties of the pair rows
 draw::wire m1 $ring_left [expr {[dict get $n_row yc] + $ring_n}] $ring_left 1.5 0.5
 draw::wire m1 $ring_left [expr {[dict get [lindex $p_rows 0] yc] - $ring_p}] $ring_left [expr {$top_edge - 1.5}] 0.5
 
-# gain stage: m3 low, m4 high, c7 between, r4, r3 and the m3 diode to the right
+# gain stage: m3 low, m4 high, r4, r3 and the m3 diode to the right
 set x_gain [expr {[dict get $c5a right] + 6.0 + 0.915 + 1.2}]
-set m3 [draw::transistor nfet [size m3 w] [size m3 l] [size m3 fingers] $fingers_per_row $x_gain $margin $strap 3.0 1]
+set m3 [draw::transistor nfet [size m3 w] [size m3 l] [size m3 fingers] $fingers_per_row $x_gain $margin $strap 1.0 1]
 set m4_height [expr {2 * ([size m4 w] / 2.0 + [draw::gate_offset pfet] + 0.7) + 1.9 + 2 * $strap}]
-set m4 [draw::transistor pfet [size m4 w] [size m4 l] [size m4 fingers] $fingers_per_row $x_gain [expr {$channel_top - 1.5 - $m4_height}] $strap 4.5 1]
+set m4 [draw::transistor pfet [size m4 w] [size m4 l] [size m4 fingers] $fingers_per_row $x_gain [expr {$channel_top - 1.5 - $m4_height}] $strap 2.5 1]
 set y_lane [dict get $m3 drain_lane]
 if {$y_lane != [dict get $m4 drain_lane]} {
     error "m3 and m4 rows differ in width"
 }
-draw::wire m2 $y_lane [lindex [dict get $m3 drain_span] 1] $y_lane [lindex [dict get $m4 drain_span] 0] 1.0
-set c7 [draw::capacitor xc7 [size c7 w] [size c7 l] [expr {$x_gain + 2.0 + [size c7 w] / 2.0}] \
-    [expr {([lindex [dict get $m3 drain_span] 1] + [lindex [dict get $m4 source_span] 0]) / 2.0}]]
+draw::wire m2 $y_lane [lindex [dict get $m3 drain_span] 1] $y_lane [lindex [dict get $m4 drain_span] 0] $strap
 
 # g4: c7's bottom plate, the m4 gate lane and r4
 set g4_lane [dict get $m4 gate_lane]
-set r4 [draw::resistor xr4 [size r4 w] [size r4 l] [expr {$g4_lane + 2.0}] [expr {[dict get $c7 y] + 6.0}]]
-draw::wire m3 [expr {[dict get $c7 right] - 0.1}] [dict get $c7 y] [expr {$g4_lane + 0.23}] [dict get $c7 y] 1.0
-draw::wire m3 $g4_lane [expr {[dict get $r4 bottom] - 0.3}] $g4_lane [dict get $m4 high_gate] 0.46
+set r4 [draw::resistor xr4 [size r4 w] [size r4 l] [expr {$g4_lane + 2.0}] \
+    [expr {([lindex [dict get $m3 drain_span] 1] + [lindex [dict get $m4 source_span] 0]) / 2.0}]]
+set y_g4 [dict get $c7 y]
+set x_g4 [expr {[dict get $c7 right] + 0.8}]
+draw::wire m3 [expr {[dict get $c7 right] - 0.1}] $y_g4 [expr {$x_g4 + 0.3}] $y_g4 1.0
+draw::via via2 $x_g4 $y_g4
+set x_g4_up [expr {$y_lane - $strap / 2.0 - 1.0}]
+draw::wire m2 $x_g4 $y_g4 $x_g4_up $y_g4 0.6
+draw::via via2 $x_g4_up $y_g4
+draw::wire m3 $x_g4_up $y_g4 $g4_lane $y_g4 0.6
+set g4_low [expr {min([dict get $r4 bottom], $y_g4) - 0.3}]
+set g4_high [expr {max([dict get $m4 high_gate], $y_g4 + 0.3)}]
+draw::wire m3 $g4_lane $g4_low $g4_lane $g4_high 0.46
 draw::stack m1 m3 [dict get $r4 x] [dict get $r4 bottom]
 draw::wire m3 $g4_lane [dict get $r4 bottom] [dict get $r4 x] [dict get $r4 bottom] 0.46
 
@@ -611,11 +627,6 @@ draw::wire m3 $g4_lane [dict get $r4 bottom] [dict get $r4 x] [dict get $r4 bott
 draw::stack m1 m2 [dict get $r4 x] [dict get $r4 top]
 draw::wire m2 $y_lane [dict get $r4 top] [dict get $r4 x] [dict get $r4 top] 0.46
 
-# d2: along the top channel and down onto c7
-set x_d2 [dict get $c7 plate_x]
-draw::wire m2 $lane(d2) $channel_top $x_d2 $channel_top 1.0
-draw::stack m2 m4 $x_d2 $channel_top
-draw::wire m4 $x_d2 $channel_top $x_d2 [expr {[dict get $c7 plate_top] - 1.0}] 1.0
 
 # g3: c4's bottom plate along the bottom channel to the m3 gate lane and r3
 set g3_lane [dict get $m3 gate_lane]
@@ -631,7 +642,7 @@ draw::wire m2 $x_g3 $channel_bottom [dict get $r3 x] $channel_bottom 0.6
 
 # ib3: the diode, r3's other end and the edge
 set x_m3d [expr {[dict get $r3 x] + 2.0 + 0.915 + 1.2}]
-set m3d [draw::transistor nfet [size m3d w] [size m3d l] [size m3d fingers] $fingers_per_row $x_m3d $margin 1.0 3.0 1]
+set m3d [draw::transistor nfet [size m3d w] [size m3d l] [size m3d fingers] $fingers_per_row $x_m3d $margin 1.0 1.5 1]
 set ib3_lane [dict get $m3d gate_lane]
 set y_ib3 [dict get $r3 top]
 draw::wire m3 $ib3_lane 0 $ib3_lane [expr {$y_ib3 + 0.23}] 0.46
@@ -651,27 +662,27 @@ draw::wire m1 [dict get $m4 ring_left] [dict get $m4 bottom] [dict get $m4 ring_
 
 # buffer: m5 rows low, m6 above them, r6 and c8 above m6, the m5 diode beside m5
 set x_buffer [expr {[dict get $m3d right] + 4.0 + 0.915 + 1.2}]
-set m5 [draw::transistor nfet [size m5 w] [size m5 l] [size m5 fingers] $fingers_per_row $x_buffer $margin $strap 3.0 1]
+set m5 [draw::transistor nfet [size m5 w] [size m5 l] [size m5 fingers] $fingers_per_row $x_buffer $margin $strap 1.0 1]
 # m6 is drawn with out on its drain side and vdd on its source side
-set m6 [draw::transistor nfet [size m6 w] [size m6 l] [size m6 fingers] $fingers_per_row $x_buffer [expr {[dict get $m5 top] + 1.0}] $strap 3.0 0]
+set m6 [draw::transistor nfet [size m6 w] [size m6 l] [size m6 fingers] $fingers_per_row $x_buffer [expr {[dict get $m5 top] + 1.0}] $strap 1.0 0]
 
 # out: m5 drains up to the m6 lane
 set out_lane [dict get $m6 drain_lane]
 set y_out [expr {[dict get $m5 top] + 0.3}]
-draw::wire m2 [dict get $m5 drain_lane] [lindex [dict get $m5 drain_span] 1] [dict get $m5 drain_lane] $y_out 1.0
-draw::wire m2 [dict get $m5 drain_lane] $y_out $out_lane $y_out 1.0
-draw::wire m2 $out_lane $y_out $out_lane [expr {[lindex [dict get $m6 drain_span] 1] + 1.0}] 1.0
+draw::wire m2 [dict get $m5 drain_lane] [lindex [dict get $m5 drain_span] 1] [dict get $m5 drain_lane] [expr {$y_out + $strap / 2.0}] $strap
+draw::wire m2 [expr {[dict get $m5 drain_lane] + $strap / 2.0}] $y_out [expr {$out_lane - $strap / 2.0}] $y_out $strap
+draw::wire m2 $out_lane [expr {$y_out - $strap / 2.0}] $out_lane [expr {[lindex [dict get $m6 drain_span] 1] + 1.0}] $strap
 
 # vdd: m6's source lane up to the rail
 set vdd_lane [dict get $m6 source_lane]
-draw::wire m2 $vdd_lane [lindex [dict get $m6 source_span] 0] $vdd_lane [expr {$top_edge - 1.5}] 1.0
+draw::wire m2 $vdd_lane [lindex [dict get $m6 source_span] 0] $vdd_lane [expr {$top_edge - 1.5}] $strap
 draw::via via1 $vdd_lane [expr {$top_edge - 1.5}]
 
 # ib5: the m5 gate lane to the edge and to the diode
 set ib5_lane [dict get $m5 gate_lane]
 draw::wire m3 $ib5_lane 0 $ib5_lane [dict get $m5 low_gate] 0.46
 draw::label_port ib5 m3 [expr {$ib5_lane - 0.23}] 0 [expr {$ib5_lane + 0.23}] 0.5 c
-set m5d [draw::transistor nfet [size m5d w] [size m5d l] [size m5d fingers] $fingers_per_row [expr {$ib5_lane + 2.0 + 0.44 + 0.55 + 1.2}] $margin 1.0 3.0 1]
+set m5d [draw::transistor nfet [size m5d w] [size m5d l] [size m5d fingers] $fingers_per_row [expr {$ib5_lane + 2.0 + 0.44 + 0.55 + 1.5}] $margin 1.0 1.5 1]
 set diode_lane [dict get $m5d gate_lane]
 set y_diode [expr {[lindex [dict get $m5d drain_span] 1] + 0.5}]
 draw::wire m2 [dict get $m5d drain_lane] [lindex [dict get $m5d drain_span] 1] [dict get $m5d drain_lane] $y_diode 1.0
