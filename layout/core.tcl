@@ -614,9 +614,9 @@ set x_g4 [expr {[dict get $c7 right] + 0.8}]
 draw::wire m3 [expr {[dict get $c7 right] - 0.1}] $y_g4 [expr {$x_g4 + 0.3}] $y_g4 1.0
 draw::via via2 $x_g4 $y_g4
 set x_g4_up [expr {$y_lane - $strap / 2.0 - 1.0}]
-draw::wire m2 $x_g4 $y_g4 $x_g4_up $y_g4 0.6
+draw::wire m2 $x_g4 $y_g4 $x_g4_up $y_g4 0.3
 draw::via via2 $x_g4_up $y_g4
-draw::wire m3 $x_g4_up $y_g4 $g4_lane $y_g4 0.6
+draw::wire m3 $x_g4_up $y_g4 $g4_lane $y_g4 0.4
 set g4_low [expr {min([dict get $r4 bottom], $y_g4) - 0.3}]
 set g4_high [expr {max([dict get $m4 high_gate], $y_g4 + 0.3)}]
 draw::wire m3 $g4_lane $g4_low $g4_lane $g4_high 0.46
@@ -638,7 +638,7 @@ draw::via via2 $g3_lane $channel_bottom
 set r3 [draw::resistor xr3 [size r3 w] [size r3 l] [expr {$g4_lane + 4.5}] [expr {$margin + 2.0 + ([size r3 l] - 0.16) / 2.0 + 1.08}]]
 draw::stack m1 m2 [dict get $r3 x] [dict get $r3 bottom]
 draw::wire m2 [dict get $r3 x] [dict get $r3 bottom] [dict get $r3 x] $channel_bottom 0.46
-draw::wire m2 $x_g3 $channel_bottom [dict get $r3 x] $channel_bottom 0.6
+draw::wire m2 $x_g3 $channel_bottom [dict get $r3 x] $channel_bottom 0.3
 
 # ib3: the diode, r3's other end and the edge
 set x_m3d [expr {[dict get $r3 x] + 2.0 + 0.915 + 1.2}]
