@@ -87,12 +87,13 @@ namespace eval draw {
     variable enclosure {li 0.0 m1 0.06 m2 0.06 m3 0.11 m4 0.11}
 }
 
-proc draw::via {name x y} {
+# a contact of at least the given size; Magic cuts a large one into an array
+proc draw::via {name x y {size 0}} {
     variable cut
     variable below
     variable above
     variable enclosure
-    set half [expr {[dict get $cut $name] / 2.0}]
+    set half [expr {max([dict get $cut $name], $size) / 2.0}]
     foreach layer [list [dict get $below $name] [dict get $above $name]] {
         if {$layer ne "li"} {
             draw::square $layer $x $y [expr {$half + [dict get $enclosure $layer]}]
@@ -102,13 +103,13 @@ proc draw::via {name x y} {
 }
 
 # a stack of vias from one metal up to another
-proc draw::stack {from to x y} {
+proc draw::stack {from to x y {size 0}} {
     set order {li m1 m2 m3 m4}
     set names {mcon via1 via2 via3}
     set first [lsearch $order $from]
     set last [lsearch $order $to]
     for {set index $first} {$index < $last} {incr index} {
-        draw::via [lindex $names $index] $x $y
+        draw::via [lindex $names $index] $x $y $size
     }
 }
 
@@ -193,6 +194,7 @@ proc draw::finger_row {type w l kinds side x0 yc drain_width source_width} {
     }
     set drain_ring [expr {$yc + $side * $ring_y}]
     draw::wire m1 $ring_left $drain_ring $ring_right $drain_ring 0.5
+    draw::wire m1 $ring_left [expr {$yc - $side * $ring_y}] $ring_right [expr {$yc - $side * $ring_y}] 0.29
 
     # contact straps cover the half of each column at its bus end
     variable strap_share
@@ -357,11 +359,11 @@ proc draw::transistor {type w l fingers per_row x0 y0 strap {gate_step 1.0} {tie
         set gate [dict get $info a_gate]
         draw::wire m1 [dict get $info exit] $gate $gate_lane $gate 0.29
         draw::stack m1 m3 $gate_lane $gate
-        # a source on the body net is tied to the ring strip left of the rows
+        # a source on the body net is tied to the ring strip under the source lane
         if {$tie_source} {
             set tie [expr {([lindex [dict get $info source_bus] 0] + [lindex [dict get $info source_bus] 1]) / 2.0}]
-            draw::via via1 $source_lane $tie
-            draw::wire m1 $source_lane $tie $ring_left $tie 0.5
+            draw::rect via1 [expr {$source_lane - $lane_width / 2.0 + 0.2}] [expr {$tie - $strap / 2.0 + 0.3}] \
+                [expr {$ring_left - 1.1}] [expr {$tie + $strap / 2.0 - 0.3}]
         }
     }
     set low_drain [lindex [dict get $first drain_bus] 0]
@@ -381,6 +383,8 @@ proc draw::transistor {type w l fingers per_row x0 y0 strap {gate_step 1.0} {tie
     dict set result drain_span [list $low_drain $high_drain]
     dict set result source_span [list $low_source $high_source]
     dict set result ring_left $ring_left
+    # met1 strip over the ring's left side and under the source lane, as wide as the branch
+    dict set result strip [list [expr {$source_lane - $lane_width / 2.0 + 0.1}] [expr {$ring_left + 0.2}]]
     dict set result right [expr {$gate_lane + 0.5}]
     dict set result top [expr {[dict get $last top] + $strap + 1.5}]
     dict set result bottom [expr {[dict get $first bottom] - $strap - 1.5}]
@@ -528,19 +532,18 @@ draw::wire m1 [dict get $rin x] [dict get $rin bottom] [dict get $rin x] 1.5 0.5
 
 # s1: source bus out to c1's plate, and down to the edge
 lassign [dict get $n_row source_bus] s0 s1
-draw::rect m2 [expr {[dict get $c1 right] + 0.5}] $s0 [dict get $n_row source_right] $s1
+draw::rect m2 [expr {[dict get $c1 right] + 0.2}] $s0 [dict get $n_row source_right] $s1
 set y_s1 [expr {($s0 + $s1) / 2.0}]
-draw::rect m3 [expr {[dict get $c1 right] - 0.1}] [expr {$y_s1 - 1.0}] [expr {[dict get $c1 right] + 2.0}] [expr {$y_s1 + 1.0}]
-draw::via via2 [expr {[dict get $c1 right] + 1.2}] [expr {$y_s1 - 0.4}]
-draw::via via2 [expr {[dict get $c1 right] + 1.2}] [expr {$y_s1 + 0.4}]
-port_stub s1 m3 [expr {[dict get $c1 x] + 8.0}] [expr {[dict get $c1 bottom] + 0.1}] 0 1.0
+draw::rect m3 [expr {[dict get $c1 right] - 0.1}] [expr {$y_s1 - $strap / 2.0}] [expr {[dict get $c1 right] + $strap}] [expr {$y_s1 + $strap / 2.0}]
+draw::via via2 [expr {[dict get $c1 right] + $strap / 2.0 + 0.1}] $y_s1 [expr {$strap - 0.6}]
+port_stub s1 m3 [expr {[dict get $c1 x] + 8.0}] [expr {[dict get $c1 bottom] + 0.1}] 0 $strap
 
 # s2: the source lane into c2's plate, and up to the edge
 lassign [span $p_rows source_bus] low high
 set y_s2 [expr {(max($low, [dict get $c2 bottom]) + min($high, [dict get $c2 top])) / 2.0}]
-draw::wire m3 [expr {[dict get $c2 right] - 0.1}] $y_s2 [expr {$lane(s2) + 0.3}] $y_s2 1.0
-draw::via via2 $lane(s2) $y_s2
-port_stub s2 m3 [dict get $c2 x] [expr {[dict get $c2 top] - 0.1}] $top_edge 1.0
+draw::wire m3 [expr {[dict get $c2 right] - 0.1}] $y_s2 [expr {$lane(s2) + $strap / 2.0}] $y_s2 $strap
+draw::via via2 $lane(s2) $y_s2 [expr {$strap - 0.6}]
+port_stub s2 m3 [dict get $c2 x] [expr {[dict get $c2 top] - 0.1}] $top_edge $strap
 
 # d1: a narrow run from the drain bus to c4 and a stub to the edge
 lassign [dict get $n_row drain_bus] d0 d1
@@ -549,7 +552,7 @@ set x_d1 [expr {[dict get $c4 left] - 1.5}]
 draw::wire m2 [dict get $n_row drain_right] $y_d1 $x_d1 $y_d1 0.5
 draw::stack m2 m4 $x_d1 $y_d1
 plate_strap $x_d1 $y_d1 $c4 0.5
-port_stub d1 m2 [expr {[dict get $n_row drain_right] - 0.25}] $d0 0 0.5
+port_stub d1 m2 [expr {[dict get $n_row drain_right] - $strap / 2.0}] $d0 0 $strap
 
 # vb1 into cvb1
 set y_vb1 [expr {[dict get $cvb1 plate_bottom] + 1.5}]
@@ -580,15 +583,15 @@ draw::stack m2 m3 $lane(g2r) [expr {$pair_top + 0.7}]
 port_stub g2r m3 $lane(g2r) [expr {$pair_top + 0.7}] $top_edge 0.6
 
 # c7 above the pair rows, so that d2 stays short and g4 takes the long run
-set y_c7 [expr {max($pair_top + 2.0, [dict get $c2 top] + 1.0) + [size c7 l] / 2.0 + 0.2}]
+set y_c7 [expr {max($pair_top + 3.5, [dict get $c2 top] + 1.0) + [size c7 l] / 2.0 + 0.2}]
 set c7 [draw::capacitor xc7 [size c7 w] [size c7 l] [expr {$lane(d2) - $strap / 2.0 - 1.0 - [size c7 w] / 2.0 - 0.93}] $y_c7]
-set y_d2 [expr {$pair_top + 1.0}]
-draw::wire m2 $lane(d2) $high $lane(d2) [expr {$y_d2 + 0.5}] $strap
-draw::stack m2 m4 $lane(d2) $y_d2
+set y_d2 [expr {$pair_top + 1.5}]
+draw::wire m2 $lane(d2) $high $lane(d2) [expr {$y_d2 + $strap / 2.0}] $strap
+draw::stack m2 m4 $lane(d2) $y_d2 [expr {$strap - 0.6}]
 set x_d2 [dict get $c7 plate_x]
-draw::wire m4 $lane(d2) $y_d2 [expr {$x_d2 - 0.5}] $y_d2 1.0
-draw::wire m4 $x_d2 [expr {$y_d2 - 0.5}] $x_d2 [expr {[dict get $c7 plate_bottom] + 1.0}] 1.0
-port_stub d2 m4 $x_d2 [expr {[dict get $c7 plate_top] - 1.0}] $top_edge 1.0
+draw::wire m4 $lane(d2) $y_d2 [expr {$x_d2 - $strap / 2.0}] $y_d2 $strap
+draw::wire m4 $x_d2 [expr {$y_d2 - $strap / 2.0}] $x_d2 [expr {[dict get $c7 plate_bottom] + $strap}] $strap
+port_stub d2 m4 $x_d2 [expr {[dict get $c7 plate_top] - $strap}] $top_edge $strap
 
 # ring ties of the pair rows
 draw::wire m1 $ring_left [expr {[dict get $n_row yc] + $ring_n}] $ring_left 1.5 0.5
@@ -656,9 +659,9 @@ draw::label_port ib3 m3 [expr {$ib3_lane - 0.23}] 0 [expr {$ib3_lane + 0.23}] 0.
 
 # ring ties of the gain stage
 foreach block [list $m3 $m3d] {
-    draw::wire m1 [dict get $block ring_left] [dict get $block ring_top] [dict get $block ring_left] 1.5 0.5
+    draw::rect m1 [lindex [dict get $block strip] 0] 1.5 [lindex [dict get $block strip] 1] [dict get $block ring_top]
 }
-draw::wire m1 [dict get $m4 ring_left] [dict get $m4 bottom] [dict get $m4 ring_left] [expr {$top_edge - 1.5}] 0.5
+draw::rect m1 [lindex [dict get $m4 strip] 0] [dict get $m4 bottom] [lindex [dict get $m4 strip] 1] [expr {$top_edge - 1.5}]
 
 # buffer: m5 rows low, m6 above them, r6 and c8 above m6, the m5 diode beside m5
 set x_buffer [expr {[dict get $m3d right] + 4.0 + 0.915 + 1.2}]
@@ -676,7 +679,7 @@ draw::wire m2 $out_lane [expr {$y_out - $strap / 2.0}] $out_lane [expr {[lindex 
 # vdd: m6's source lane up to the rail
 set vdd_lane [dict get $m6 source_lane]
 draw::wire m2 $vdd_lane [lindex [dict get $m6 source_span] 0] $vdd_lane [expr {$top_edge - 1.5}] $strap
-draw::via via1 $vdd_lane [expr {$top_edge - 1.5}]
+draw::via via1 $vdd_lane [expr {$top_edge - 1.5}] [expr {$strap - 0.6}]
 
 # ib5: the m5 gate lane to the edge and to the diode
 set ib5_lane [dict get $m5 gate_lane]
@@ -731,9 +734,9 @@ draw::wire m3 [dict get $rout x] [dict get $rout top] [dict get $rout x] [dict g
 draw::wire m1 [dict get $rout x] [dict get $rout bottom] [dict get $rout x] 1.5 0.5
 
 # ring ties of the buffer
-foreach block [list $m5 $m6 $m5d] {
-    draw::wire m1 [dict get $block ring_left] [dict get $block ring_top] [dict get $block ring_left] 1.5 0.5
-}
+draw::rect m1 [lindex [dict get $m5 strip] 0] 1.5 [lindex [dict get $m5 strip] 1] [dict get $m5 ring_top]
+draw::rect m1 [lindex [dict get $m6 strip] 0] [expr {[dict get $m5 ring_top] - 1.0}] [lindex [dict get $m6 strip] 1] [dict get $m6 ring_top]
+draw::rect m1 [lindex [dict get $m5d strip] 0] 1.5 [lindex [dict get $m5d strip] 1] [dict get $m5d ring_top]
 
 # rails
 draw::rect m1 0 0 $right_edge $rail
