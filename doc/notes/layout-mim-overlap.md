@@ -4,4 +4,4 @@ The extraction of the drawn core (`signoff extract signoff/core.toml core`) puts
 
 Magic's sky130A extraction rules count the overlap of met4 over met3 (84 aF per um²) across the whole MIM, although the capm top plate between the two metals is tied to met4 and stands in the way. The MIM device already carries its area and perimeter capacitance, so about 4 % of every MIM is counted twice.
 
-The extra capacitors lie in parallel with the MIMs they belong to and do not load any node to ground. Removing them from the extracted netlist moved core_s21 at tt by 0.02 dB (14.81 dB with, 14.79 dB without). They do swell the wiring figures of the nets on a top plate, so the report of the core gives each net's wiring capacitance both with and without them. Nothing in the layout changes this.
+The extra capacitors lie in parallel with the MIMs they belong to and do not load any node to ground. Removing them from the extracted netlist moved core_s21 at tt by 0.02 dB (14.68 dB with, 14.67 dB without). They do swell the wiring figures of the nets on a top plate, so the report of the core gives each net's wiring capacitance both with and without them. Nothing in the layout changes this.
