@@ -141,13 +141,8 @@ proc draw::device_cell {type w l} {
     return [dict get $cells $key]
 }
 
-proc draw::place {cell x y {name ""}} {
-    if {$name eq ""} {
-        getcell $cell child 0 0 parent [draw::snap $x]um [draw::snap $y]um
-    } else {
-        getcell $cell child 0 0 parent [draw::snap $x]um [draw::snap $y]um
-        identify $name
-    }
+proc draw::place {cell x y} {
+    getcell $cell child 0 0 parent [draw::snap $x]um [draw::snap $y]um
 }
 
 proc draw::gate_offset {type} {
