@@ -615,15 +615,15 @@ set x_g4_up [expr {$y_lane - $strap / 2.0 - 1.0}]
 draw::wire m2 $x_g4 $y_g4 $x_g4_up $y_g4 0.3
 draw::via via2 $x_g4_up $y_g4
 draw::wire m3 $x_g4_up $y_g4 $g4_lane $y_g4 0.4
-set g4_low [expr {min([dict get $r4 bottom], $y_g4) - 0.3}]
+set g4_low [expr {min([dict get $r4 top], $y_g4) - 0.3}]
 set g4_high [expr {max([dict get $m4 high_gate], $y_g4 + 0.3)}]
 draw::wire m3 $g4_lane $g4_low $g4_lane $g4_high 0.46
-draw::stack m1 m3 [dict get $r4 x] [dict get $r4 bottom]
-draw::wire m3 $g4_lane [dict get $r4 bottom] [dict get $r4 x] [dict get $r4 bottom] 0.46
+draw::stack m1 m3 [dict get $r4 x] [dict get $r4 top]
+draw::wire m3 $g4_lane [dict get $r4 top] [dict get $r4 x] [dict get $r4 top] 0.46
 
-# y: r4's other end onto the drain lane
-draw::stack m1 m2 [dict get $r4 x] [dict get $r4 top]
-draw::wire m2 $y_lane [dict get $r4 top] [dict get $r4 x] [dict get $r4 top] 0.46
+# y: r4's lower end onto the drain lane
+draw::stack m1 m2 [dict get $r4 x] [dict get $r4 bottom]
+draw::wire m2 $y_lane [dict get $r4 bottom] [dict get $r4 x] [dict get $r4 bottom] 0.46
 
 
 # g3: c4's bottom plate along the bottom channel to the m3 gate lane and r3
