@@ -141,12 +141,54 @@ proc draw::device_cell {type w l} {
     return [dict get $cells $key]
 }
 
+# a device of several fingers sharing diffusion: its cell and the pitch of its contact
+# columns, which the generator's bounding box gives (the pfet's well reaches 0.18 um further)
+proc draw::shared_cell {type w l fingers} {
+    variable cells
+    set key "$type $w $l $fingers"
+    if {[dict exists $cells $key]} {
+        return [dict get $cells $key]
+    }
+    set generator sky130::sky130_fd_pr__${type}_01v8
+    set parameters [dict merge [${generator}_defaults] [list w $w l $l nf $fingers m 1 guard 0 \
+        topc 1 botc 1 viasrc 0 viadrn 0 viagate 0]]
+    box values 0 0 0 0
+    set instance unit_[dict size $cells]
+    magic::gencell $generator $instance {*}$parameters
+    select cell $instance
+    lassign [box values] x1 y1 x2 y2
+    set width [expr {[magic::i2u [expr {$x2 - $x1}]] - 0.29 - ($type eq "pfet" ? 0.36 : 0.0)}]
+    dict set cells $key [list [instance list celldef $instance] [expr {$width / $fingers}]]
+    delete
+    select clear
+    return [dict get $cells $key]
+}
+
 proc draw::place {cell x y} {
     getcell $cell child 0 0 parent [draw::snap $x]um [draw::snap $y]um
 }
 
 proc draw::gate_offset {type} {
     return [expr {$type eq "nfet" ? 0.275 : 0.32}]
+}
+
+# a guard ring round a row, with met1 along its long sides: a p+ ring for nfets, an
+# n-tap ring in the row's well for pfets
+proc draw::guard_ring {type ring_left ring_right yc ring_y side} {
+    if {$type eq "nfet"} {
+        set ring [dict create plus_diff_type psd plus_contact_type psc sub_type psub]
+    } else {
+        set ring [dict create plus_diff_type nsd plus_contact_type nsc sub_type nwell]
+    }
+    set ring [dict merge $sky130::ruleset $ring [dict create viagl 80 viagt 80 viagb 80 viagr 0 full_metal 1]]
+    set ring_x [expr {($ring_left + $ring_right) / 2.0}]
+    box values [draw::snap $ring_x]um [draw::snap $yc]um [draw::snap $ring_x]um [draw::snap $yc]um
+    sky130::guard_ring [draw::snap [expr {$ring_right - $ring_left}]] [draw::snap [expr {2 * $ring_y}]] $ring
+    if {$type eq "pfet"} {
+        draw::rect nwell [expr {$ring_left - 0.5}] [expr {$yc - $ring_y - 0.5}] [expr {$ring_right + 0.5}] [expr {$yc + $ring_y + 0.5}]
+    }
+    draw::wire m1 $ring_left [expr {$yc + $side * $ring_y}] $ring_right [expr {$yc + $side * $ring_y}] 0.5
+    draw::wire m1 $ring_left [expr {$yc - $side * $ring_y}] $ring_right [expr {$yc - $side * $ring_y}] 0.29
 }
 
 # a row of single-finger units between dummies, in its own guard ring
@@ -174,22 +216,8 @@ proc draw::finger_row {type w l kinds side x0 yc drain_width source_width} {
     set source_bus [list [expr {$yc - $side * ($ring_y + 0.6)}] [expr {$yc - $side * ($ring_y + 0.6 + $source_width)}]]
     set outer_bus [list [expr {$yc - $side * ($ring_y + 1.1 + $source_width)}] [expr {$yc - $side * ($ring_y + 1.7 + $source_width)}]]
 
-    # guard ring
-    if {$type eq "nfet"} {
-        set ring [dict create plus_diff_type psd plus_contact_type psc sub_type psub]
-    } else {
-        set ring [dict create plus_diff_type nsd plus_contact_type nsc sub_type nwell]
-    }
-    set ring [dict merge $sky130::ruleset $ring [dict create viagl 80 viagt 80 viagb 80 viagr 0 full_metal 1]]
-    set ring_x [expr {($ring_left + $ring_right) / 2.0}]
-    box values [draw::snap $ring_x]um [draw::snap $yc]um [draw::snap $ring_x]um [draw::snap $yc]um
-    sky130::guard_ring [draw::snap [expr {$ring_right - $ring_left}]] [draw::snap [expr {2 * $ring_y}]] $ring
-    if {$type eq "pfet"} {
-        draw::rect nwell [expr {$ring_left - 0.5}] [expr {$yc - $ring_y - 0.5}] [expr {$ring_right + 0.5}] [expr {$yc + $ring_y + 0.5}]
-    }
+    draw::guard_ring $type $ring_left $ring_right $yc $ring_y $side
     set drain_ring [expr {$yc + $side * $ring_y}]
-    draw::wire m1 $ring_left $drain_ring $ring_right $drain_ring 0.5
-    draw::wire m1 $ring_left [expr {$yc - $side * $ring_y}] $ring_right [expr {$yc - $side * $ring_y}] 0.29
 
     # contact straps cover the half of each column at its bus end
     variable strap_share
@@ -318,6 +346,67 @@ proc draw::move_instance {name x y} {
     identify $name
 }
 
+# a row of one device's fingers sharing diffusion, drains up, in its own guard ring
+#
+# x0 is the first contact column, a source. Below the minimum length for gate contacts at
+# every finger the generator puts them alternately below (even fingers) and above, so the
+# gates are strapped on both sides.
+
+proc draw::shared_row {type w l fingers x0 yc strap} {
+    lassign [draw::shared_cell $type $w $l $fingers] cell pitch
+    set half [expr {$w / 2.0}]
+    set gate [expr {$half + [draw::gate_offset $type]}]
+    set ring_y [expr {$gate + 0.7}]
+    set x_last [expr {$x0 + $fingers * $pitch}]
+    set ring_left [expr {$x0 - 0.145 - 0.55}]
+    set ring_right [expr {$x_last + 0.145 + 0.55}]
+    draw::place $cell [expr {($x0 + $x_last) / 2.0}] $yc
+    draw::guard_ring $type $ring_left $ring_right $yc $ring_y 1
+    variable strap_share
+    set reach [expr {max($strap_share * $w, 0.5)}]
+    set alternate [expr {$l < 0.26 && $fingers > 1}]
+
+    set drains {}
+    set sources {}
+    for {set index 0} {$index <= $fingers} {incr index} {
+        set column [expr {$x0 + $index * $pitch}]
+        set direction [expr {$index % 2 ? 1 : -1}]
+        draw::rect mcon [expr {$column - 0.085}] [expr {$yc + $direction * ($half - $reach + 0.06)}] [expr {$column + 0.085}] [expr {$yc + $direction * ($half - 0.07)}]
+        draw::rect m1 [expr {$column - 0.115}] [expr {$yc + $direction * ($half - $reach)}] [expr {$column + 0.115}] [expr {$yc + $direction * ($half - 0.01)}]
+        draw::via via1 $column [expr {$yc + $direction * ($half - 0.2)}]
+        draw::wire m2 $column [expr {$yc + $direction * ($half - 0.36)}] $column [expr {$yc + $direction * ($ring_y + 0.7)}] 0.32
+        if {$direction > 0} {
+            lappend drains $column
+        } else {
+            lappend sources $column
+        }
+    }
+
+    # gate contacts and straps, leaving the ring to the right
+    set exit [expr {$ring_right + 1.0}]
+    set below [expr {$yc - $gate}]
+    set above [expr {$yc + $gate}]
+    for {set index 0} {$index < $fingers} {incr index} {
+        set x [expr {$x0 + ($index + 0.5) * $pitch}]
+        draw::square mcon $x [expr {$alternate && $index % 2 ? $above : $below}] 0.085
+    }
+    draw::wire m1 [expr {$x0 + 0.5 * $pitch - 0.3}] $below $exit $below 0.29
+    if {$alternate} {
+        draw::wire m1 [expr {$x0 + 1.5 * $pitch - 0.3}] $above $exit $above 0.29
+    }
+
+    set drain_bus [list [expr {$yc + $ring_y + 0.6}] [expr {$yc + $ring_y + 0.6 + $strap}]]
+    set source_bus [list [expr {$yc - $ring_y - 0.6}] [expr {$yc - $ring_y - 0.6 - $strap}]]
+    draw::rect m2 [expr {[lindex $drains 0] - 0.16}] {*}[lindex $drain_bus 0] [expr {[lindex $drains end] + 0.16}] [lindex $drain_bus 1]
+    draw::rect m2 [expr {[lindex $sources 0] - 0.16}] [lindex $source_bus 0] [expr {[lindex $sources end] + 0.16}] [lindex $source_bus 1]
+
+    return [dict create ring_left $ring_left ring_right $ring_right ring_y $ring_y yc $yc side 1 \
+        drain_bus $drain_bus source_bus $source_bus a_gate $below b_gate [expr {$alternate ? $above : ""}] exit $exit \
+        drain_left [expr {[lindex $drains 0] - 0.16}] drain_right [expr {[lindex $drains end] + 0.16}] \
+        source_left [expr {[lindex $sources 0] - 0.16}] source_right [expr {[lindex $sources end] + 0.16}] \
+        top [expr {$yc + $ring_y + 0.5}] bottom [expr {$yc - $ring_y - 0.5}]]
+}
+
 # one transistor in rows of at most a given number of fingers, drains up
 #
 # drain buses reach a met2 lane right of the rows, gate straps a met3 lane gate_step beyond
@@ -333,8 +422,7 @@ proc draw::transistor {type w l fingers per_row x0 y0 strap {gate_step 1.0} {tie
         set left [expr {$left - $count}]
         set half [expr {$w / 2.0 + [draw::gate_offset $type] + 0.7}]
         set yc [expr {$y + $half + 0.95 + $strap}]
-        set kinds [lrepeat $count A]
-        set info [draw::finger_row $type $w $l $kinds 1 $x0 $yc $strap $strap]
+        set info [draw::shared_row $type $w $l $count $x0 $yc $strap]
         dict lappend result rows $info
         set y [expr {$yc + $half + 0.95 + $strap + 0.8}]
     }
@@ -351,9 +439,12 @@ proc draw::transistor {type w l fingers per_row x0 y0 strap {gate_step 1.0} {tie
         draw::rect m2 [dict get $info drain_left] $d0 [expr {$drain_lane + $lane_width / 2.0}] $d1
         lassign [dict get $info source_bus] s0 s1
         draw::rect m2 [expr {$source_lane - $lane_width / 2.0}] $s0 [dict get $info source_right] $s1
-        set gate [dict get $info a_gate]
-        draw::wire m1 [dict get $info exit] $gate $gate_lane $gate 0.29
-        draw::stack m1 m3 $gate_lane $gate
+        foreach gate [list [dict get $info a_gate] [dict get $info b_gate]] {
+            if {$gate ne ""} {
+                draw::wire m1 [dict get $info exit] $gate $gate_lane $gate 0.29
+                draw::stack m1 m3 $gate_lane $gate
+            }
+        }
         # a source on the body net is tied to the ring strip under the source lane
         if {$tie_source} {
             set tie [expr {([lindex [dict get $info source_bus] 0] + [lindex [dict get $info source_bus] 1]) / 2.0}]
@@ -368,7 +459,7 @@ proc draw::transistor {type w l fingers per_row x0 y0 strap {gate_step 1.0} {tie
     draw::wire m2 $drain_lane $low_drain $drain_lane $high_drain $lane_width
     draw::wire m2 $source_lane $low_source $source_lane $high_source $lane_width
     set low_gate [dict get $first a_gate]
-    set high_gate [dict get $last a_gate]
+    set high_gate [expr {[dict get $last b_gate] eq "" ? [dict get $last a_gate] : [dict get $last b_gate]}]
     draw::wire m3 $gate_lane [expr {$low_gate - 0.23}] $gate_lane [expr {$high_gate + 0.23}] 0.46
     dict set result drain_lane $drain_lane
     dict set result gate_lane $gate_lane
