@@ -372,9 +372,16 @@ proc draw::shared_row {type w l fingers x0 yc strap} {
         set column [expr {$x0 + $index * $pitch}]
         set direction [expr {$index % 2 ? 1 : -1}]
         draw::rect mcon [expr {$column - 0.085}] [expr {$yc + $direction * ($half - $reach + 0.06)}] [expr {$column + 0.085}] [expr {$yc + $direction * ($half - 0.07)}]
-        draw::rect m1 [expr {$column - 0.115}] [expr {$yc + $direction * ($half - $reach)}] [expr {$column + 0.115}] [expr {$yc + $direction * ($half - 0.01)}]
-        draw::via via1 $column [expr {$yc + $direction * ($half - 0.2)}]
-        draw::wire m2 $column [expr {$yc + $direction * ($half - 0.36)}] $column [expr {$yc + $direction * ($ring_y + 0.7)}] 0.32
+        if {$pitch >= 0.46} {
+            # a column shared by two fingers carries both currents, so its strap has a via array
+            draw::rect m1 [expr {$column - 0.16}] [expr {$yc + $direction * ($half - $reach)}] [expr {$column + 0.16}] [expr {$yc + $direction * ($half - 0.01)}]
+            draw::rect via1 [expr {$column - 0.13}] [expr {$yc + $direction * ($half - $reach + 0.06)}] [expr {$column + 0.13}] [expr {$yc + $direction * ($half - 0.07)}]
+            draw::wire m2 $column [expr {$yc + $direction * ($half - $reach)}] $column [expr {$yc + $direction * ($ring_y + 0.7)}] 0.32
+        } else {
+            draw::rect m1 [expr {$column - 0.115}] [expr {$yc + $direction * ($half - $reach)}] [expr {$column + 0.115}] [expr {$yc + $direction * ($half - 0.01)}]
+            draw::via via1 $column [expr {$yc + $direction * ($half - 0.2)}]
+            draw::wire m2 $column [expr {$yc + $direction * ($half - 0.36)}] $column [expr {$yc + $direction * ($ring_y + 0.7)}] 0.32
+        }
         if {$direction > 0} {
             lappend drains $column
         } else {
