@@ -605,7 +605,7 @@ proc port_stub {name layer x y1 y2 width} {
     draw::label_port $name $layer [expr {$x - $width / 2.0}] $edge [expr {$x + $width / 2.0}] [expr {$edge + 0.5}] c
 }
 
-# bounds of an m4 strap from a point into a plate
+# an m4 strap from a point onto a top plate
 proc plate_strap {from_x from_y plate width} {
     set x [expr {[dict get $plate plate_left] + 1.0}]
     draw::wire m4 $from_x $from_y $x $from_y $width
