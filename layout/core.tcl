@@ -168,6 +168,19 @@ proc draw::place {cell x y} {
     getcell $cell child 0 0 parent [draw::snap $x]um [draw::snap $y]um
 }
 
+# right edge of the ring of a draw::transistor block's first, widest row
+proc draw::block_right {type w l fingers per_row x0} {
+    lassign [draw::shared_cell $type $w $l [expr {min($fingers, $per_row)}]] cell pitch
+    return [expr {$x0 + min($fingers, $per_row) * $pitch + 0.145 + 0.55}]
+}
+
+# height of a draw::transistor block up to the top of its last drain bus
+proc draw::block_height {type w fingers per_row strap} {
+    set rows [expr {($fingers + $per_row - 1) / $per_row}]
+    set half [expr {$w / 2.0 + [draw::gate_offset $type] + 0.7}]
+    return [expr {2 * $half + 1.55 + 2 * $strap + ($rows - 1) * (2 * $half + 2.7 + 2 * $strap)}]
+}
+
 proc draw::gate_offset {type} {
     return [expr {$type eq "nfet" ? 0.275 : 0.32}]
 }
@@ -419,7 +432,7 @@ proc draw::shared_row {type w l fingers x0 yc strap} {
 # drain buses reach a met2 lane right of the rows, gate straps a met3 lane gate_step beyond
 # it, and source buses a met2 lane left of the rows; the lanes are as wide as the straps
 
-proc draw::transistor {type w l fingers per_row x0 y0 strap {gate_step 1.0} {tie_source 1}} {
+proc draw::transistor {type w l fingers per_row x0 y0 strap {gate_step 1.0} {tie_source 1} {lane_edge ""}} {
     set rows [expr {($fingers + $per_row - 1) / $per_row}]
     set left $fingers
     set y $y0
@@ -436,6 +449,9 @@ proc draw::transistor {type w l fingers per_row x0 y0 strap {gate_step 1.0} {tie
     set first [lindex [dict get $result rows] 0]
     set last [lindex [dict get $result rows] end]
     set ring_right [dict get $first ring_right]
+    if {$lane_edge ne ""} {
+        set ring_right [expr {max($ring_right, $lane_edge)}]
+    }
     set ring_left [dict get $first ring_left]
     set lane_width $strap
     set drain_lane [expr {$ring_right + 1.0 + $lane_width / 2.0}]
@@ -692,20 +708,26 @@ draw::wire m1 $ring_left [expr {[dict get [lindex $p_rows 0] yc] - $ring_p}] $ri
 
 # gain stage: m3 low, m4 high, r4, r3 and the m3 diode to the right
 set x_gain [expr {[dict get $c5a right] + 6.0 + 0.915 + 1.2}]
-set m3 [draw::transistor nfet [size m3 w] [size m3 l] [size m3 fingers] $fingers_per_row $x_gain $margin $strap 1.0 1]
-set m4_height [expr {2 * ([size m4 w] / 2.0 + [draw::gate_offset pfet] + 0.7) + 1.9 + 2 * $strap}]
-set m4 [draw::transistor pfet [size m4 w] [size m4 l] [size m4 fingers] $fingers_per_row $x_gain [expr {$channel_top - 1.5 - $m4_height}] $strap 2.5 1]
+# both blocks put their drain lanes right of the wider one, so that y runs straight; m4
+# stays one row, so that g4 can pass below it
+set m4_row [expr {max($fingers_per_row, [size m4 fingers])}]
+set y_edge [expr {max([draw::block_right nfet [size m3 w] [size m3 l] [size m3 fingers] $fingers_per_row $x_gain], \
+    [draw::block_right pfet [size m4 w] [size m4 l] [size m4 fingers] $m4_row $x_gain])}]
+set m3 [draw::transistor nfet [size m3 w] [size m3 l] [size m3 fingers] $fingers_per_row $x_gain $margin $strap 1.0 1 $y_edge]
+set y_m4 [expr {$channel_top - 1.5 - [draw::block_height pfet [size m4 w] [size m4 fingers] $m4_row $strap]}]
+set m4 [draw::transistor pfet [size m4 w] [size m4 l] [size m4 fingers] $m4_row $x_gain $y_m4 $strap 2.5 1 $y_edge]
 set y_lane [dict get $m3 drain_lane]
-if {$y_lane != [dict get $m4 drain_lane]} {
-    error "m3 and m4 rows differ in width"
-}
 draw::wire m2 $y_lane [lindex [dict get $m3 drain_span] 1] $y_lane [lindex [dict get $m4 drain_span] 0] $strap
+set x_side [dict get $m4 gate_lane]
 
 # g4: c7's bottom plate, the m4 gate lane and r4
 set g4_lane [dict get $m4 gate_lane]
-set r4 [draw::resistor xr4 [size r4 w] [size r4 l] [expr {$g4_lane + 2.0}] \
+set r4 [draw::resistor xr4 [size r4 w] [size r4 l] [expr {$x_side + 2.0}] \
     [expr {([lindex [dict get $m3 drain_span] 1] + [lindex [dict get $m4 source_span] 0]) / 2.0}]]
 set y_g4 [dict get $c7 y]
+if {$y_g4 < [dict get $m3 top] + 0.5 || $y_g4 > [dict get $m4 bottom] - 0.5} {
+    error "the g4 run from c7 would cross the rows of m3 or m4"
+}
 set x_g4 [expr {[dict get $c7 right] + 0.8}]
 draw::wire m3 [expr {[dict get $c7 right] - 0.1}] $y_g4 [expr {$x_g4 + 0.3}] $y_g4 1.0
 draw::via via2 $x_g4 $y_g4
@@ -731,7 +753,7 @@ draw::wire m3 $x_g3 [expr {[dict get $c4 bottom] + 0.1}] $x_g3 [expr {$channel_b
 draw::via via2 $x_g3 $channel_bottom
 draw::wire m3 $g3_lane [expr {$channel_bottom - 0.3}] $g3_lane [dict get $m3 low_gate] 0.46
 draw::via via2 $g3_lane $channel_bottom
-set r3 [draw::resistor xr3 [size r3 w] [size r3 l] [expr {$g4_lane + 4.5}] [expr {$margin + 2.0 + ([size r3 l] - 0.16) / 2.0 + 1.08}]]
+set r3 [draw::resistor xr3 [size r3 w] [size r3 l] [expr {$x_side + 4.5}] [expr {$margin + 2.0 + ([size r3 l] - 0.16) / 2.0 + 1.08}]]
 draw::stack m1 m2 [dict get $r3 x] [dict get $r3 bottom]
 draw::wire m2 [dict get $r3 x] [dict get $r3 bottom] [dict get $r3 x] $channel_bottom 0.46
 draw::wire m2 $x_g3 $channel_bottom [dict get $r3 x] $channel_bottom 0.3
@@ -764,7 +786,7 @@ set m6 [draw::transistor nfet [size m6 w] [size m6 l] [size m6 fingers] $fingers
 
 # out: m5 drains up to the m6 lane
 set out_lane [dict get $m6 drain_lane]
-set y_out [expr {[dict get $m5 top] + 0.3}]
+set y_out [expr {[dict get $m5 top] - 0.6}]
 draw::wire m2 [dict get $m5 drain_lane] [lindex [dict get $m5 drain_span] 1] [dict get $m5 drain_lane] [expr {$y_out + $strap / 2.0}] $strap
 draw::wire m2 [expr {[dict get $m5 drain_lane] + $strap / 2.0}] $y_out [expr {$out_lane - $strap / 2.0}] $y_out $strap
 draw::wire m2 $out_lane [expr {$y_out - $strap / 2.0}] $out_lane [expr {[lindex [dict get $m6 drain_span] 1] + 1.0}] $strap
@@ -812,9 +834,9 @@ plate_strap $y_lane $y_c8 $c8 1.0
 set x_out [expr {max([dict get $m5d right], [dict get $c8 right]) + 3.0}]
 set couta [draw::capacitor xcouta [size couta w] [size couta l] [expr {$x_out + [size couta w] / 2.0 + 0.93}] [expr {$margin + [size couta l] / 2.0 + 0.2}]]
 set coutb [draw::capacitor xcoutb [size coutb w] [size coutb l] [dict get $couta x] [expr {[dict get $couta top] + 2.0 + [size coutb l] / 2.0 + 0.2}]]
-set y_cout [expr {[lindex [dict get $m6 drain_span] 1] + 0.5}]
-draw::stack m2 m4 $out_lane $y_cout
-plate_strap $out_lane $y_cout $coutb 1.0
+# out reaches couta at the jog below m6, clear of c8
+draw::stack m2 m4 [dict get $m5 drain_lane] $y_out
+plate_strap [dict get $m5 drain_lane] $y_out $couta 1.0
 set x_top [expr {[dict get $couta plate_left] + 1.0}]
 draw::wire m4 $x_top [expr {[dict get $couta plate_top] - 1.0}] $x_top [expr {[dict get $coutb plate_bottom] + 1.0}] 1.0
 draw::rect m3 [expr {[dict get $couta right] - 2.5}] [expr {[dict get $couta top] - 0.1}] [expr {[dict get $couta right] - 0.02}] [expr {[dict get $coutb bottom] + 0.1}]
