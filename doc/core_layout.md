@@ -51,7 +51,7 @@ Every port is labelled on metal at the cell's edge in the top cell.
 | wiring on S1 | 119.7 fF, of which 79.5 fF is C1's plate overlap | the same, `s1` |
 | wiring on S2 | 165.3 fF, of which 79.3 fF is C2's plate overlap | the same, `s2` |
 | wiring on RFIN | 164.6 fF, of which 158.8 fF is the plate overlap of C1 and C2 | the same, `rfin` |
-| core_s21 | 15.66 dB at tt, 15.82 dB at ss_cold, 14.07 dB at ss_hot, 17.93 dB at ff_cold, 14.95 dB at ff_hot | `signoff run signoff/core.toml` |
+| core_s21 | 15.66 dB at tt, 15.82 dB at ss_cold, 14.08 dB at ss_hot, 17.93 dB at ff_cold, 14.95 dB at ff_hot | `signoff run signoff/core.toml` |
 
 The plate overlaps are met4 over met3 inside the MIM capacitors, which the extraction counts beside each device (doc/notes/layout-mim-overlap.md). The coupling between drain and source is mostly that of the fingers' own contacts (doc/notes/layout-contact-coupling.md), and the loss of S21 against the schematic is traced in doc/notes/layout-extracted-s21.md.
 
