@@ -1,6 +1,7 @@
 LAYOUT_DIR := $(BUILD)/layout
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 EXTRACTED  := $(BUILD)/extracted/core.spice
+PYTHON_EXE ?= python3
 
 .PHONY: layout layout-picture coupling coupling-test
 
