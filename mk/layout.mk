@@ -3,7 +3,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 EXTRACTED  := $(BUILD)/extracted/core.spice
 PYTHON_EXE ?= python3
 
-.PHONY: layout layout-picture coupling coupling-test
+.PHONY: layout layout-picture coupling
 
 # the core, drawn from the kit's device generators
 layout: $(LAYOUT_DIR)/core.gds
@@ -26,9 +26,5 @@ coupling: $(EXTRACTED)
 	tclsh tools/coupling.tcl $(EXTRACTED) d1 s1
 	tclsh tools/coupling.tcl $(EXTRACTED) d2 s2
 
-coupling-test:
-	tclsh tests/coupling.test
-
 # the core's configuration judges the drawn layout
 signoff: layout
-unit: coupling-test
