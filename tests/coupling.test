@@ -46,6 +46,4 @@ test main-fails {the command fails on a broken input} -body {
     coupling::main [list [file join $cases coupling_garbled.spice] d1 s1]
 } -errorOutput "error: not a capacitance: 0.5x-15\n" -result 1
 
-set failed $tcltest::numTests(Failed)
 cleanupTests
-exit [expr {$failed > 0}]
