@@ -18,8 +18,12 @@ CLOCK_PERIOD = 62.5e-9
 EN_RISE = 101.3e-9  # not a multiple of the clock period, so EN is asynchronous to CLK
 DONE_BY = EN_RISE + 40 * CLOCK_PERIOD
 TONE_FREQUENCY = 3.7e9
-TONE_EMF = 6.325e-3  # -40 dBm available from 50 ohm, below compression
+TONE_DBM = -40.0  # available from 50 ohm, below compression
 TONE_CYCLES = 30
+# compression sweep after the small tone, one level every LEVEL_CYCLES, judged over the last LEVEL_WINDOW
+SWEEP_LEVELS_DBM = (-26, -22, -19, -16, -13, -10)
+LEVEL_CYCLES = 20
+LEVEL_WINDOW = 12
 MID_SCALE = 16
 REXT = 102.0  # precision resistor on RREF, set from the coupling ratio k = 0.98
 
@@ -144,15 +148,28 @@ def saved_currents():
 
 # whole circuit
 
-def search_deck(corner, stop, tone):
+def available_emf(dbm, ohms=50.0):
+    """Source amplitude whose available power into a matched load is dbm."""
+    return float(np.sqrt(8 * ohms * 1e-3 * 10 ** (dbm / 10)))
+
+
+def tone_segments():
+    """The small tone, then the sweep levels, as (amplitude, cycles) in order."""
+    return [(available_emf(TONE_DBM), TONE_CYCLES), *((available_emf(level), LEVEL_CYCLES) for level in SWEEP_LEVELS_DBM)]
+
+
+def search_deck(corner, stop, tone_start=None):
     lines = [common(corner), logic(corner)]
-    if tone:
-        start = stop - TONE_CYCLES / TONE_FREQUENCY
-        # a sampled sine, so that its corners force ngspice's step to 1/32 of a period
-        points = [(0.0, 0.0), (start, 0.0)]
-        for n in range(1, TONE_CYCLES * 32 + 1):
-            time = start + n / (32 * TONE_FREQUENCY)
-            points.append((time, TONE_EMF * np.sin(2 * np.pi * TONE_FREQUENCY * (time - start))))
+    if tone_start is not None:
+        # a sampled sine, so that its corners force ngspice's step to 1/32 of a period;
+        # the amplitude steps at whole cycles, where the sine passes zero
+        points = [(0.0, 0.0), (tone_start, 0.0)]
+        n = 0
+        for amplitude, cycles in tone_segments():
+            for _ in range(cycles * 32):
+                n += 1
+                time = tone_start + n / (32 * TONE_FREQUENCY)
+                points.append((time, amplitude * np.sin(2 * np.pi * TONE_FREQUENCY * (time - tone_start))))
         table = " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
         lines.append(f"vtone tone 0 pwl({table})\nrsource tone rfin 50\n")
     else:
@@ -173,8 +190,8 @@ wrdata search.txt {' '.join(saves)}
     return "\n".join(lines), saves
 
 
-def run_search(corner, stem, stop, tone=False):
-    text, saves = search_deck(corner, stop, tone)
+def run_search(corner, stem, stop, tone_start=None):
+    text, saves = search_deck(corner, stop, tone_start)
     run_ngspice(corner, stem, text)
     return measure.read_columns(corner.folder / "search.txt", saves)
 
@@ -188,8 +205,9 @@ def held_code(corner, columns):
 
 def whole(corner):
     tone_start = 3.0e-6
-    stop = tone_start + TONE_CYCLES / TONE_FREQUENCY
-    columns = run_search(corner, "whole", stop, tone=True)
+    # a quarter cycle past the last level, so that its window lies inside the run
+    stop = tone_start + (sum(cycles for _, cycles in tone_segments()) + 0.25) / TONE_FREQUENCY
+    columns = run_search(corner, "whole", stop, tone_start)
     time = columns["x"]
     code = held_code(corner, columns)
     done_at = time[np.argmax(columns["v(lg_done)"] > corner.vdd / 2)]
@@ -208,15 +226,24 @@ def whole(corner):
     startup = measure.worst([settled(name) for name in saved_currents()], "max")
     power = -corner.vdd * measure.average(time, columns["i(vdd)"], tone_start - 200e-9, tone_start)
 
-    # gain from the last two thirds of the tone
-    window = (time[-1] - 20 / TONE_FREQUENCY, time[-1])
-    output = measure.tone_amplitude(time, columns["v(rfout)"], TONE_FREQUENCY, *window)
+    # gain of each level from the end of its segment, the small tone's over its last two thirds
+    gains = []
+    elapsed = 0
+    for number, (amplitude, cycles) in enumerate(tone_segments()):
+        elapsed += cycles
+        window = 20 if number == 0 else LEVEL_WINDOW
+        start, end = tone_start + (elapsed - window) / TONE_FREQUENCY, tone_start + elapsed / TONE_FREQUENCY
+        output = measure.tone_amplitude(time, columns["v(rfout)"], TONE_FREQUENCY, start, end)
+        gains.append(measure.transducer_gain_db(amplitude, output))
     print(f"code = {code}")
     print(f"done_us = {(done_at - EN_RISE) * 1e6:.4f}")
     print(f"settle_us = {max(code_final, pair) * 1e6:.4f}")
     print(f"startup_us = {startup * 1e6:.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
-    print(f"gain_db = {measure.transducer_gain_db(TONE_EMF, output):.4f}")
+    print(f"gain_db = {gains[0]:.4f}")
+    for level, gain in zip(SWEEP_LEVELS_DBM, gains[1:]):
+        print(f"gain_m{-level}dbm_db = {gain:.4f}")
+    print(f"p1db_dbm = {measure.compression_point([TONE_DBM, *SWEEP_LEVELS_DBM], gains):.4f}")
 
 
 # rf: the code that the whole circuit reaches, then .sp and .noise
@@ -250,6 +277,8 @@ print all
     print(f"s21_min_db = {measure.band_extreme(frequency, measure.db20(sp['s21']), 3.2e9, 4.2e9, 'min'):.4f}")
     print(f"s11_max_db = {measure.band_extreme(frequency, measure.db20(sp['s11']), 3.2e9, 4.2e9, 'max'):.4f}")
     print(f"s21_mid_db = {float(np.interp(TONE_FREQUENCY, frequency, measure.db20(sp['s21']))):.4f}")
+    s21_band = [measure.band_extreme(frequency, measure.db20(sp["s21"]), 3.2e9, 4.2e9, worst) for worst in ("max", "min")]
+    print(f"s21_ripple_db = {s21_band[0] - s21_band[1]:.4f}")
     print(f"nf_db = {measure.noise_figure_db(float(found[1])):.4f}")
     print(f"mu_min = {float(mu.min()):.4f}")
     for group, share in groups.items():

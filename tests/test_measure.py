@@ -246,3 +246,44 @@ def test_nearest_ratio_in_both_orders():
         measure.nearest_ratio(1.0, 0.0, 2.0)
     with pytest.raises(measure.MeasureError):
         measure.nearest_ratio(float("nan"), 1.0, 2.0)
+
+
+# compression
+
+def test_compression_point_between_levels_in_either_order():
+    levels = np.array([-40.0, -30.0, -20.0, -16.0, -12.0])
+    gains = np.array([17.0, 16.9, 16.5, 15.5, 12.0])
+    # 0.5 dB down at -20 dBm and 1.5 dB down at -16 dBm: 1 dB down at -18 dBm
+    assert measure.compression_point(levels, gains) == pytest.approx(-18.0)
+    assert measure.compression_point(levels[::-1], gains[::-1]) == pytest.approx(-18.0)
+    assert measure.compression_point(levels, gains, drop=3.0) == pytest.approx(-16.0 + 4 * 1.5 / 3.5)
+
+
+def test_compression_point_takes_the_first_crossing():
+    # the gain recovers above the first 1 dB drop, which still counts
+    levels = [-40.0, -20.0, -10.0, -5.0]
+    gains = [10.0, 8.0, 9.5, 7.0]
+    assert measure.compression_point(levels, gains) == pytest.approx(-30.0)
+    assert measure.compression_point(levels[::-1], gains[::-1]) == pytest.approx(-30.0)
+
+
+def test_compression_point_fails_on_a_sweep_that_never_compresses():
+    with pytest.raises(measure.MeasureError):
+        measure.compression_point([-40.0, -20.0, -10.0], [17.0, 16.5, 16.2])
+    with pytest.raises(measure.MeasureError):
+        measure.compression_point([-40.0, -20.0, -10.0], [17.0, 17.5, 18.0])
+
+
+def test_compression_point_rejects_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.compression_point([], [])
+    with pytest.raises(measure.MeasureError):
+        measure.compression_point([-40.0], [17.0])
+    with pytest.raises(measure.MeasureError):
+        measure.compression_point([-40.0, -20.0], [17.0])
+    with pytest.raises(measure.MeasureError):
+        measure.compression_point([-40.0, float("nan")], [17.0, 10.0])
+    with pytest.raises(measure.MeasureError):
+        measure.compression_point([-40.0, -20.0, -20.0], [17.0, 16.0, 10.0])
+    with pytest.raises(measure.MeasureError):
+        measure.compression_point([-40.0, -20.0], [17.0, 10.0], drop=0.0)

@@ -251,3 +251,29 @@ def nearest_ratio(error, below, above):
     if nearest == 0:
         raise MeasureError("a neighbouring code lands exactly on target, so the ratio has no value")
     return abs(values[0]) / nearest
+
+
+def compression_point(levels, gains, drop=1.0):
+    """Input level at which the gain has fallen by drop below its value at the lowest level.
+
+    levels and gains are in dB and may come in any order. The point is
+    interpolated linearly between the last level above the drop and the first
+    below it, and a sweep whose gain never falls that far has no point.
+    """
+    levels = _vector(levels, "levels")
+    gains = _vector(gains, "gains", levels.size)
+    if levels.size < 2:
+        raise MeasureError("a compression point needs at least two levels")
+    if drop <= 0:
+        raise MeasureError("the gain drop is not positive")
+    order = np.argsort(levels)
+    levels, gains = levels[order], gains[order]
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("a level appears twice")
+    loss = gains[0] - gains
+    below = np.nonzero(loss >= drop)[0]
+    if below.size == 0:
+        raise MeasureError(f"the gain falls by {loss.max():.2f} dB at most, never by {drop:g} dB")
+    last = below[0]
+    fraction = (drop - loss[last - 1]) / (loss[last] - loss[last - 1])
+    return float(levels[last - 1] + fraction * (levels[last] - levels[last - 1]))
