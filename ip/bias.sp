@@ -1,4 +1,4 @@
-.subckt bias iref en en_b cal_b nbias vb6 vcm vdd vss
+.subckt bias iref en en_b cal_b nbias vb6 ib5 vcm vdd vss
 
 * reference diode
 * the bench keeps pushing iref with en low, so the diode is never gated and sinks it without supply current
@@ -17,6 +17,10 @@ xmpoff pbias en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 
 * vb6
 xmp6 vb6 pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 10.7 ua copy
 xr6 vb6 vss vss sky130_fd_pr__res_high_po w=0.35 l=139 ; 131 kohm gives 1.40 v at tt, which keeps m5 out of triode at ss_hot
+
+* buffer sink reference
+* a fixed copy, so the follower keeps its current where the trimmed code is small (ff_cold)
+xmp5 ib5 pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 ; 6 copies, 64 ua
 
 * vcm, on only while the search runs
 xmpc vcmsrc pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; 21 ua copy

@@ -7,14 +7,14 @@
 xc8 y g6 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * vb6 draws no current through the 20 kohm
 xr6 g6 vb6 vss sky130_fd_pr__res_high_po w=0.35 l=19.13
-* 12 fingers of 5 um, about 25 mS at 3.5 ma
-xm6 vdd g6 out vss sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+* 24 fingers of 5 um, about 48 ms at 6.2 ma
+xm6 vdd g6 out vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 
 * sink mirror
 * l = 0.3 because out sits 0.4 v below the diode, and at l = 0.15 the ratio fell by a quarter
 xm5d ib5 ib5 vss vss sky130_fd_pr__nfet_01v8 l=0.3 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 75 fingers of the diode for about 3.5 ma at 1 ma pair current
-xm5 out ib5 vss vss sky130_fd_pr__nfet_01v8 l=0.3 w=225 nf=75 ad=33.06 as=33.06 pd=250.04 ps=250.04
+* 110 fingers of the diode, 6.2 ma from the fixed 64 ua, which keeps the follower linear to 0.25 v into 50 ohm
+xm5 out ib5 vss vss sky130_fd_pr__nfet_01v8 l=0.3 w=330 nf=110 ad=47.85 as=48.72 pd=361.9 ps=368.48
 
 * output coupling
 * 3.6 pf, 12 ohm at 3.7 ghz

@@ -1,4 +1,4 @@
-.subckt idac code0 code0_b code1 code1_b code2 code2_b code3 code3_b code4 code4_b half half_b cal cal_b en en_b nbias vb1 ib3 ib5 istep_ref istep_xr vdd vss
+.subckt idac code0 code0_b code1 code1_b code2 code2_b code3 code3_b code4 code4_b half half_b cal cal_b en en_b nbias vb1 ib3 istep_ref istep_xr vdd vss
 
 * current cells
 * a cell that is off is steered to vdd, so its mirror node does not move with the code
@@ -40,11 +40,9 @@ xmv1c vb1 vcp v1top vdd sky130_fd_pr__pfet_01v8 l=0.5 w=128 nf=32 ad=18.56 as=19
 xmv1 vb1 vb1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; one finger of m1
 xmv1off vb1 en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds m1 and m1r off
 
-* gain stage and buffer bias, one unit each
+* gain stage bias, one unit
 xm3p b3top pg vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; one output unit
 xm3c ib3 vcp b3top vdd sky130_fd_pr__pfet_01v8 l=0.5 w=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 ; one cascode unit
-xm5p b5top pg vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; one output unit
-xm5c ib5 vcp b5top vdd sky130_fd_pr__pfet_01v8 l=0.5 w=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 ; one cascode unit
 
 * step currents, 4 units each, on only while the search runs
 xmsgn pg cal pgs vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; passes a gate voltage only

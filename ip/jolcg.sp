@@ -32,9 +32,9 @@ xinv_strobe_b lg_strobe vss vss vdd vdd strobe_b sky130_fd_sc_hd__inv_2
 xinv_strobe strobe_b vss vss vdd vdd strobe sky130_fd_sc_hd__inv_2
 
 * bias and dac
-xbias iref en_i en_b cal_b nbias vb6 vcm vdd vss bias
+xbias iref en_i en_b cal_b nbias vb6 ib5 vcm vdd vss bias
 xidac code0 code0_b code1 code1_b code2 code2_b code3 code3_b code4 code4_b half half_b cal cal_b en_i en_b
-+ nbias vb1 ib3 ib5 istep_ref istep_xr vdd vss idac
++ nbias vb1 ib3 istep_ref istep_xr vdd vss idac
 
 * gm sensing and comparator
 xsense vb1 g1r g2r xr rref istep_ref istep_xr vcm inp inn track track_b rst rst_b step step_b cal cal_b vdd vss gm_sense
@@ -46,8 +46,8 @@ xcore rfin rfout s1 s2 d1 d2 x vb1 ib3 ib5 vb6 g1r g2r xr vdd vss core
 * coils, outside the drawn core
 xl1 s1 vss ind_q8 l=10n
 xl3 vdd s2 ind_q8 l=10n
-xl2 d1 x ind_q8 l=18n
-xl4 x d2 ind_q8 l=8n
+xl2 d1 x ind_q8 l=20n
+xl4 x d2 ind_q8 l=8.5n
 
 * wire load estimate
 * rref and iref reach the pads
