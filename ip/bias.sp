@@ -19,7 +19,7 @@ xmp6 vb6 pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=8 nf=2 ad=1.16 as=2.32 pd=8
 xr6 vb6 vss vss sky130_fd_pr__res_high_po w=0.35 l=139 ; 131 kohm gives 1.40 v at tt, which keeps m5 out of triode at ss_hot
 
 * buffer sink reference
-* a fixed copy, so the follower keeps its current where the trimmed code is small (ff_cold)
+* fixed rather than a dac unit, because the follower needs its full current at the small codes of ff_cold
 xmp5 ib5 pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 ; 6 copies, 64 ua
 
 * vcm, on only while the search runs

@@ -23,8 +23,8 @@ xc4 d1 g3 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xc7 d2 g4 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 
 * load at y
-* 0.68 pf sets the stage gain near 1.3 from d1, so that y stays well inside its swing at -20 dbm.
-* a capacitor rather than a resistor, because it adds no noise and its miller conductance damps the drain tanks
+* 0.68 pf takes about 7 db of gain out of y. a capacitor adds no noise, and through the
+* gate-drain capacitance of m3 and m4 it damps the drain tanks, which a resistor here would not
 xcy y vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 .ends gain_stage
