@@ -21,7 +21,7 @@ TONE_FREQUENCY = 3.7e9
 TONE_DBM = -40.0  # available from 50 ohm, below compression
 TONE_CYCLES = 30
 # compression sweep after the small tone, one level every LEVEL_CYCLES, judged over the last LEVEL_WINDOW
-SWEEP_LEVELS_DBM = (-26, -22, -19, -16, -13, -10)
+SWEEP_LEVELS_DBM = (-30, -26, -22, -19, -16, -13)
 LEVEL_CYCLES = 20
 LEVEL_WINDOW = 12
 MID_SCALE = 16
