@@ -161,7 +161,7 @@ def tone_segments():
 def search_deck(corner, stop, tone_start=None):
     lines = [common(corner), logic(corner)]
     if tone_start is not None:
-        # a sampled sine, so that its corners force ngspice's step to 1/32 of a period;
+        # a sampled sine, so that its corners force ngspice's step to 1/32 of a period.
         # the amplitude steps at whole cycles, where the sine passes zero
         points = [(0.0, 0.0), (tone_start, 0.0)]
         n = 0
