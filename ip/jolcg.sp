@@ -44,8 +44,8 @@ xcomparator inp inn strobe cmp vdd vss strongarm
 xcore rfin rfout s1 s2 d1 d2 x vb1 ib3 ib5 vb6 g1r g2r xr vdd vss core
 
 * coils, outside the drawn core
-xl1 s1 vss ind_q8 l=10n
-xl3 vdd s2 ind_q8 l=10n
+xl1 s1 vss ind_q8 l=9n
+xl3 vdd s2 ind_q8 l=9n
 xl2 d1 x ind_q8 l=21n
 xl4 x d2 ind_q8 l=9.5n
 
