@@ -23,7 +23,7 @@ xc4 d1 g3 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xc7 d2 g4 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 
 * load at y
-* 0.75 pf takes about 9 db of gain out of y. a capacitor adds no noise, and through the
+* 0.75 pf takes about 11 db of gain out of y. a capacitor adds no noise, and through the
 * gate-drain capacitance of m3 and m4 it damps the drain tanks, which a resistor here would not
 xcy y vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
