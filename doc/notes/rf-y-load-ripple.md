@@ -4,4 +4,4 @@ The first attempt to take gain out of Y was 65 ohm (two res_high_po in parallel)
 
 In the first cut Y carried a gain of about 15 from the gate of M3, so the gate-drain capacitances of M3 and M4 appeared multiplied at their gates and loaded D1 and D2, which set their resonance and part of their damping. With a resistive load the stage gain fell to about 3, that Miller capacitance shrank, the two drains resonated higher, and their tanks were left with the coils' own Q of 8. Retuning L2 alone to 24 nH flattened the band to 2.5 dB but raised NF from 4.3 to 5.0 dB at tt, because the weights of D1 and D2 at Y moved apart.
 
-A capacitor at Y behaves better. Its load current leads Y by 90 degrees, so the Miller path through the gate-drain capacitance has a real part (about gm Cgd / C_Y) that damps the drain tanks, and it adds no noise. With 0.68 pF at Y, L2 at 20 nH and L4 at 8.5 nH the ripple was 3.1 dB and NF 4.14 dB at tt (rf bench, schematic), and with the narrower gain stage that followed the ripple is at most 3.4 dB at every corner (rf-gain-linearity-trade.md).
+A capacitor at Y behaves better. Its load current leads Y by 90 degrees, so the Miller path through the gate-drain capacitance has a real part (about gm Cgd / C_Y) that damps the drain tanks, and it adds no noise. With 0.68 pF at Y, L2 at 20 nH and L4 at 8.5 nH the ripple was 3.1 dB and NF 4.14 dB at tt (rf bench, schematic), and with the narrower gain stage that followed the ripple is at most 3.5 dB at every corner (rf-gain-linearity-trade.md).
