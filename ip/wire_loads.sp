@@ -12,3 +12,4 @@ cw_x xdut.x vss 20f
 * gain stage and follower
 cw_y xdut.xcore.y vss 10f
 cw_out xdut.xcore.xbuffer.out vss 10f
+cw_d6 xdut.xcore.xbuffer.d6 vss 10f
