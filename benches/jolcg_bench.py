@@ -2,6 +2,7 @@
 """Command benches of jolcg: whole, rf and gm. Run by signoff, which sets the SIGNOFF_* variables."""
 
 import argparse
+import copy
 import os
 import re
 import subprocess
@@ -17,11 +18,12 @@ import measure  # noqa: E402
 CLOCK_PERIOD = 62.5e-9
 EN_RISE = 101.3e-9  # not a multiple of the clock period, so EN is asynchronous to CLK
 DONE_BY = EN_RISE + 40 * CLOCK_PERIOD
+LAST_STROBE_BY = EN_RISE + 36 * CLOCK_PERIOD
 TONE_FREQUENCY = 3.7e9
 TONE_EMF = 6.325e-3  # -40 dBm available from 50 ohm, below compression
 TONE_CYCLES = 30
 MID_SCALE = 16
-REXT = 102.0  # precision resistor on RREF, set from the coupling ratio k = 0.98
+REXT = 101.6  # precision resistor on RREF, from the coupling ratio k = 0.982 and the step nonlinearity at 6 units
 
 # probe points inside the top, as the schematic names them
 PAIR_NFET = "@m.xdut.xcore.xpair.xm1.msky130_fd_pr__nfet_01v8"
@@ -34,6 +36,8 @@ BIAS_CURRENTS = ["@m.xdut.xidac.xmv1.msky130_fd_pr__nfet_01v8[id]", "@m.xdut.xbi
 ISTEP_TO_RREF = "@m.xdut.xidac.xmrc.msky130_fd_pr__pfet_01v8"
 ISTEP_TO_XR = "@m.xdut.xidac.xmxc.msky130_fd_pr__pfet_01v8"
 XR_NODE = "v(xdut.xr)"
+COMPARATOR_INP = "v(xdut.inp)"
+COMPARATOR_INN = "v(xdut.inn)"
 NOISE_GROUPS = {"pair": r"xcore\.xpair\.xm[12]\.", "tanks": r"\.xl[24]\.r1$", "later": r"xcore\.x(gain|buffer)\."}
 LOGIC_OUTPUTS = ["code4", "code3", "code2", "code1", "code0", "half", "cal", "track", "rst", "step", "strobe", "done"]
 
@@ -144,7 +148,7 @@ def saved_currents():
 
 # whole circuit
 
-def search_deck(corner, stop, tone):
+def search_deck(corner, stem, stop, tone):
     lines = [common(corner), logic(corner)]
     if tone:
         start = stop - TONE_CYCLES / TONE_FREQUENCY
@@ -159,14 +163,14 @@ def search_deck(corner, stop, tone):
         lines.append("rsource rfin 0 50\n")
     lines.append("rload rfout 0 50\n")
     lines.append(top())
-    saves = ["v(en)", "i(vdd)", "v(rfout)", "v(rfin)", XR_NODE, *(f"v(lg_{name})" for name in LOGIC_OUTPUTS),
+    saves = ["v(en)", "i(vdd)", "v(rfout)", "v(rfin)", XR_NODE, COMPARATOR_INP, COMPARATOR_INN, *(f"v(lg_{name})" for name in LOGIC_OUTPUTS),
              *saved_currents(), f"{PAIR_NFET}[gm]", f"{PAIR_PFET}[gm]", f"{REPLICA_NFET}[gm]", f"{REPLICA_PFET}[gm]",
              f"{ISTEP_TO_RREF}[id]", f"{ISTEP_TO_XR}[id]"]
     lines.append(f"""
 .control
 save {' '.join(saves)}
 tran 20p {stop:.6e} 0 1n
-wrdata search.txt {' '.join(saves)}
+wrdata {stem}.txt {' '.join(saves)}
 .endc
 .end
 """)
@@ -174,9 +178,9 @@ wrdata search.txt {' '.join(saves)}
 
 
 def run_search(corner, stem, stop, tone=False):
-    text, saves = search_deck(corner, stop, tone)
+    text, saves = search_deck(corner, stem, stop, tone)
     run_ngspice(corner, stem, text)
-    return measure.read_columns(corner.folder / "search.txt", saves)
+    return measure.read_columns(corner.folder / f"{stem}.txt", saves)
 
 
 def held_code(corner, columns):
@@ -262,49 +266,117 @@ def gm_sum_at_end(columns):
     return float(columns[f"{PAIR_NFET}[gm]"][-1] + columns[f"{PAIR_PFET}[gm]"][-1])
 
 
-def xr_step_per_pct(corner, columns):
-    """Change of the X_r step per 1% of replica gm, from the last three trials of the search."""
+def trial_edges(corner, columns):
+    """Sample indices of the five step rises and the five strobe rises of the search."""
     step = columns["v(lg_step)"] > corner.vdd / 2
     strobe = columns["v(lg_strobe)"] > corner.vdd / 2
     starts = np.nonzero(np.diff(step.astype(int)) == 1)[0] + 1
     decisions = np.nonzero(np.diff(strobe.astype(int)) == 1)[0] + 1
     if starts.size != 5 or decisions.size != 5:
         raise BenchError(f"the search made {starts.size} steps and {decisions.size} strobes, not 5")
+    return starts, decisions
+
+
+def xr_step_per_pct(corner, columns):
+    """Change of the X_r step per 1% of replica gm, from the last three trials of the search."""
+    starts, decisions = trial_edges(corner, columns)
     xr = columns[XR_NODE]
     replica = columns[f"{REPLICA_NFET}[gm]"] + columns[f"{REPLICA_PFET}[gm]"]
     steps = xr[decisions - 1] - xr[starts - 1]
     return measure.step_per_percent(replica[starts - 1][2:], steps[2:])
 
 
+def balance_code(corner, columns):
+    """Trial code at which the comparator's input difference at the strobe crosses zero.
+
+    The trials within three codes of the last one are fitted. The final code
+    and the one above it are always among them, so the fit brackets the
+    balance unless the search ended at code 31.
+    """
+    _, decisions = trial_edges(corner, columns)
+    sample = decisions - 1
+    codes = sum((columns[f"v(lg_code{bit})"][sample] > corner.vdd / 2).astype(int) << bit for bit in range(5))
+    inputs = columns[COMPARATOR_INP][sample] - columns[COMPARATOR_INN][sample]
+    near = np.abs(codes - codes[-1]) <= 3
+    return measure.balance_point(codes[near], inputs[near])
+
+
+def with_half_step(corner):
+    """A copy of the netlist with both step copies at half their width, for the step nonlinearity."""
+    text = corner.netlist.read_text()
+    halved = 0
+
+    def halve(found):
+        nonlocal halved
+        halved += 1
+        line = re.sub(r"\b(w|ad|as|pd|ps)=([0-9.eE+-]+)", lambda size: f"{size[1]}={float(size[2]) / 2:g}", found[0])
+        return re.sub(r"\bnf=(\d+)", lambda fingers: f"nf={int(fingers[1]) // 2}", line)
+
+    changed = re.sub(r"(?im)^x(mrp|mrc|mxp|mxc) .*$", halve, text)
+    if halved != 4:
+        raise BenchError(f"found {halved} of the four step copies in the netlist")
+    halved_corner = copy.copy(corner)
+    halved_corner.netlist = corner.folder / "netlist_half_step.spice"
+    halved_corner.netlist.write_text(changed)
+    return halved_corner
+
+
 def gm(corner):
-    columns = run_search(corner, "search", DONE_BY + 0.3e-6)
+    columns = run_search(corner, "search", DONE_BY + 0.1e-6)
     code = held_code(corner, columns)
     trimmed = gm_sum_at_end(columns)
     per_pct = xr_step_per_pct(corner, columns)
 
-    # the same circuit held at other codes through OVR
-    codes = {"again": code, "below": max(code - 1, 0), "above": min(code + 1, 31), "mid": MID_SCALE}
-    runs = []
-    for label, value in codes.items():
-        alters = "\n".join(f"alter vtrim{bit} dc = {corner.vdd if value >> bit & 1 else 0}" for bit in range(5))
-        runs.append(f"{alters}\ntran 20p 1.2u 0 1n\nwrdata held_{label}.txt {PAIR_NFET}[gm] {PAIR_PFET}[gm] v(lg_done)")
+    # the same circuit held at its code through OVR
+    alters = "\n".join(f"alter vtrim{bit} dc = {corner.vdd if code >> bit & 1 else 0}" for bit in range(5))
     text = common(corner) + logic(corner, ovr=1) + "rsource rfin 0 50\nrload rfout 0 50\n" + top() + f"""
 .control
 save {PAIR_NFET}[gm] {PAIR_PFET}[gm] v(lg_done)
-{chr(10).join(runs)}
+{alters}
+tran 20p 0.65u 0 1n
+wrdata held_again.txt {PAIR_NFET}[gm] {PAIR_PFET}[gm] v(lg_done)
 .endc
 .end
 """
     run_ngspice(corner, "held", text)
+    table = measure.read_columns(corner.folder / "held_again.txt", ["gm1", "gm2", "done"])
+    if table["done"][-1] < corner.vdd / 2:
+        raise BenchError(f"DONE did not rise with OVR at code {code}")
+    again = float(table["gm1"][-1] + table["gm2"][-1])
+
+    # operating points with the logic's outputs held at other codes
+    codes = {"at": code, "below": max(code - 1, 0), "above": min(code + 1, 31), "mid": MID_SCALE}
+    points = []
+    for label, value in codes.items():
+        points.append("\n".join(f"alter vlg_code{bit} dc = {corner.vdd if value >> bit & 1 else 0}" for bit in range(5)))
+        points.append(f"op\necho gm_{label} = $&{PAIR_NFET}[gm] $&{PAIR_PFET}[gm]")
+    text = common(corner) + fixed_logic(corner, code) + "rsource rfin 0 50\nrload rfout 0 50\n" + top() + f"""
+.control
+{chr(10).join(points)}
+.endc
+.end
+"""
+    log = run_ngspice(corner, "held_op", text)
     held = {}
     for label in codes:
-        table = measure.read_columns(corner.folder / f"held_{label}.txt", ["gm1", "gm2", "done"])
-        if table["done"][-1] < corner.vdd / 2:
-            raise BenchError(f"DONE did not rise with OVR at code {codes[label]}")
-        held[label] = float(table["gm1"][-1] + table["gm2"][-1])
+        found = re.search(rf"(?m)^gm_{label} = (\S+) (\S+)$", log)
+        if not found:
+            raise BenchError(f"the operating point at code {codes[label]} printed no gm")
+        held[label] = float(found[1]) + float(found[2])
 
     error = measure.gm_error_pct(trimmed)
     below, above = measure.gm_error_pct(held["below"]), measure.gm_error_pct(held["above"])
+
+    # balance between codes, at the step's design size and at half of it
+    # A held code carries the half-step cell, so trial code t has the current of held code t - 0.5.
+    neighbours = [codes["below"], code, codes["above"]]
+    gm_held = [held["below"], held["at"], held["above"]]
+    balance = balance_code(corner, columns)
+    half_columns = run_search(with_half_step(corner), "search_half", LAST_STROBE_BY)
+    half_balance = balance_code(corner, half_columns)
+    gm_balance = measure.interpolate_code(neighbours, gm_held, balance - 0.5)
+    gm_half_balance = measure.interpolate_code(neighbours, gm_held, half_balance - 0.5)
+    balance_error = measure.gm_error_pct(gm_balance)
     print(f"code = {code}")
     print(f"gm_sum_ms = {trimmed * 1e3:.4f}")
     print(f"gm_err_pct = {abs(error):.4f}")
@@ -313,8 +385,14 @@ save {PAIR_NFET}[gm] {PAIR_PFET}[gm] v(lg_done)
     print(f"gm_err_below_pct = {below:.4f}")
     print(f"gm_err_above_pct = {above:.4f}")
     print(f"gm_nearest_ratio = {measure.nearest_ratio(error, below, above):.4f}")
-    print(f"gm_override_check_pct = {100 * (held['again'] - trimmed) / trimmed:.4f}")
+    print(f"gm_override_check_pct = {100 * (again - trimmed) / trimmed:.4f}")
+    print(f"gm_operating_point_check_pct = {100 * (held['at'] - trimmed) / trimmed:.4f}")
     print(f"xr_step_mv_per_pct = {per_pct * 1e3:.4f}")
+    print(f"balance_code = {balance:.3f}")
+    print(f"gm_err_balance_pct = {balance_error:.4f}")
+    print(f"gm_err_decision_pct = {error - balance_error:.4f}")
+    print(f"balance_code_half_step = {half_balance:.3f}")
+    print(f"gm_step_nonlinearity_pct = {200 * (gm_balance - gm_half_balance) / gm_half_balance:.4f}")
     on = columns["v(lg_step)"] > corner.vdd / 2
     ratio = np.mean(columns[f"{ISTEP_TO_XR}[id]"][on]) / np.mean(columns[f"{ISTEP_TO_RREF}[id]"][on])
     print(f"istep_ratio = {abs(ratio):.5f}")

@@ -22,16 +22,16 @@ xcc2 rref g2r sky130_fd_pr__cap_mim_m3_1 w=45.6 l=45.6 ; 4.2 pf, k = 0.980 at tt
 
 * step into rref through a level diode, dump to vss
 * the diode lifts the drain of this copy to about the level of xr, so both cascoded copies see nearly the same drain voltage
-xmlvl istep_ref istep_ref level vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; same as xmdump
-xmsr1 level step rref vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 0.45 ma at 50 mv
-xmsr0 level step_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 0.45 ma at 50 mv
+xmlvl istep_ref istep_ref level vss sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; same as xmdump
+xmsr1 level step rref vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; 0.68 ma at 50 mv
+xmsr0 level step_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; 0.68 ma at 50 mv
 
 * step into xr, dump near the level of xr
-xmsx1n istep_xr step xr vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; wide, so the drop keeps the cascode saturated at code 31
-xmsx1p istep_xr step_b xr vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; wide, so the drop keeps the cascode saturated at code 31
-xmsx0n istep_xr step_b dump vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; same as the path into xr
-xmsx0p istep_xr step dump vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; same as the path into xr
-xmdump dump dump vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 0.84 v at 0.17 ma at code 10, near xr at tt
+xmsx1n istep_xr step xr vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; wide, so the drop keeps the cascode saturated at code 31
+xmsx1p istep_xr step_b xr vdd sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 ; wide, so the drop keeps the cascode saturated at code 31
+xmsx0n istep_xr step_b dump vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; same as the path into xr
+xmsx0p istep_xr step dump vdd sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 ; same as the path into xr
+xmdump dump dump vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; near xr at tt, at the density of the first cut's 6 um at 4 units
 
 * comparator coupling and reset
 * inn couples from a copy of the network on xr, so the kickback of the latch lands equally on both inputs

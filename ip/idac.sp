@@ -2,7 +2,7 @@
 
 * current cells
 * a cell that is off is steered to vdd, so its mirror node does not move with the code
-xmbase pg nbias vss vss sky130_fd_pr__nfet_01v8 l=2 w=14 nf=14 ad=2.03 as=2.32 pd=18.06 ps=20.64 ; 14 units, 18 ua at code 0
+xmbase pg nbias vss vss sky130_fd_pr__nfet_01v8 l=2 w=27 nf=27 ad=4.06 as=4.06 pd=36.12 ps=36.12 ; 27 units, so ff_cold trims near code 4 and ss_hot near code 27
 xmhalf chalf nbias vss vss sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one unit, half a step
 xmh1 chalf half pg vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, 1.3 ua
 xmh0 chalf half_b vdd vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, 1.3 ua
@@ -23,13 +23,13 @@ xms4a cb4 code4 pg vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=2 ad=0.29 as=0.58 p
 xms4b cb4 code4_b vdd vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; 43 ua with 10 mv drop
 
 * summing mirror, low-voltage cascode
-xmpd ptop pg vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; one output unit, 0.19 v overdrive at code 31 at tt
-xmpc pg vcp ptop vdd sky130_fd_pr__pfet_01v8 l=0.5 w=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 ; twice the width for a small drop, long for output resistance
+xmpd ptop pg vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=56 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 ; 1.75 output units, so one code is 1/1.75 of an input step
+xmpc pg vcp ptop vdd sky130_fd_pr__pfet_01v8 l=0.5 w=112 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7 ; twice the width for a small drop, long for output resistance
 xmoff pg en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the pfet line off
 
 * cascode bias
-xmcs vcp nbias vss vss sky130_fd_pr__nfet_01v8 l=2 w=16 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22 ; 16 units, 21 ua, so vcp slews onto 3.5 pf of cascode gates within 0.1 us at ss_cold
-xmcb vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long and narrow, so vcp sits near 0.3 v and leaves 0.3 v across each top device
+xmcs vcp nbias vss vss sky130_fd_pr__nfet_01v8 l=2 w=22 nf=22 ad=3.19 as=3.48 pd=28.38 ps=30.96 ; 22 units, 29 ua, so vcp slews onto 4.8 pf of cascode gates within 0.1 us at ss_cold
+xmcb vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 ; long and narrow, so vcp sits near 0.3 v and leaves 0.3 v across each top device
 xmcoff vcp en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the cascode line off
 
 * vb1 diode
@@ -46,12 +46,12 @@ xm3c ib3 vcp b3top vdd sky130_fd_pr__pfet_01v8 l=0.5 w=64 nf=16 ad=9.28 as=10.44
 xm5p b5top pg vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; one output unit
 xm5c ib5 vcp b5top vdd sky130_fd_pr__pfet_01v8 l=0.5 w=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 ; one cascode unit
 
-* step currents, 4 units each, on only while the search runs
+* step currents, 6 units each, on only while the search runs
 xmsgn pg cal pgs vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; passes a gate voltage only
 xmsgp pg cal_b pgs vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; passes a gate voltage only
 xmsoff pgs cal vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the step line off
-xmrp rtop pgs vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=128 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86 ; 4 output units
-xmrc istep_ref vcp rtop vdd sky130_fd_pr__pfet_01v8 l=0.5 w=256 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14 ; 4 cascode units
-xmxp xtop pgs vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=128 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86 ; 4 output units
-xmxc istep_xr vcp xtop vdd sky130_fd_pr__pfet_01v8 l=0.5 w=256 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14 ; 4 cascode units
+xmrp rtop pgs vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=192 nf=48 ad=27.84 as=29.0 pd=205.92 ps=214.5 ; 6 output units, 1.5 times the x_r signal of 4 units with the step nonlinearity still near 1%
+xmrc istep_ref vcp rtop vdd sky130_fd_pr__pfet_01v8 l=0.5 w=384 nf=96 ad=55.68 as=56.84 pd=411.84 ps=420.42 ; 6 cascode units
+xmxp xtop pgs vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=192 nf=48 ad=27.84 as=29.0 pd=205.92 ps=214.5 ; 6 output units
+xmxc istep_xr vcp xtop vdd sky130_fd_pr__pfet_01v8 l=0.5 w=384 nf=96 ad=55.68 as=56.84 pd=411.84 ps=420.42 ; 6 cascode units
 .ends idac

@@ -1,9 +1,9 @@
 .subckt strongarm inp inn clk out vdd vss
 
 * tail and input pair
-xmtail tail clk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; a quarter of the input pair width
-xmin1 xp inp tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; 8 um2 per side for about 1.5 mv offset sigma
-xmin2 xn inn tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; same as xmin1
+xmtail tail clk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; a quarter of the input pair width
+xmin1 xp inp tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 16 um2 per side, twice the first cut's 8 um2 for an offset sigma near 1.1 mv
+xmin2 xn inn tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; same as xmin1
 
 * cross-coupled pair
 xmln1 outa outb xp vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small against the input pair

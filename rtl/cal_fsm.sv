@@ -133,9 +133,9 @@ module cal_fsm (
       code       <= code_next;
       half       <= state_next == SETTLE || state_next == HOLD;
       cal        <= state_next == BIAS || (cal && state_next != HOLD);
-      track      <= state_next == SEARCH && count_next < 3'd2;
-      reset_rise <= state_next == SEARCH && count_next < 3'd3;
-      step       <= state_next == SEARCH && count_next >= 3'd3;
+      track      <= state_next == BIAS || (state_next == SEARCH && count_next < 3'd3);
+      reset_rise <= state_next == BIAS || (state_next == SEARCH && count_next < 3'd4);
+      step       <= state_next == SEARCH && count_next >= 3'd4;
       strobe     <= state_next == SEARCH && count_next == LAST_PHASE;
       done       <= state_next == HOLD;
     end
@@ -148,7 +148,7 @@ module cal_fsm (
     if (!reset_n)
       reset_fall <= 1'b0;
     else
-      reset_fall <= state == SEARCH && count == 3'd2;
+      reset_fall <= state == SEARCH && count == 3'd3;
 
   // The two flops never change on the same edge, so the gate cannot glitch.
   assign rst = reset_rise & ~reset_fall;

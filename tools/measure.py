@@ -251,3 +251,40 @@ def nearest_ratio(error, below, above):
     if nearest == 0:
         raise MeasureError("a neighbouring code lands exactly on target, so the ratio has no value")
     return abs(values[0]) / nearest
+
+
+def balance_point(positions, steps, reach=1.0):
+    """Position at which a straight line fitted through the trials' steps crosses zero.
+
+    The crossing may lie at most reach beyond the outer trials, since a
+    comparator that decides a trial near balance with the wrong sign leaves
+    every step of one sign.
+    """
+    positions = _vector(positions, "positions")
+    steps = _vector(steps, "steps", positions.size)
+    if np.unique(positions).size < 2:
+        raise MeasureError("the trials need at least two different positions")
+    slope, offset = np.polyfit(positions, steps, 1)
+    if slope == 0:
+        raise MeasureError("the steps do not change with position")
+    crossing = -offset / slope
+    if not positions.min() - reach <= crossing <= positions.max() + reach:
+        raise MeasureError(f"the fitted crossing {crossing:.3f} lies outside the trials")
+    return float(crossing)
+
+
+def interpolate_code(codes, values, at, reach=0.5):
+    """Value at a fractional code, linear between held codes, at most reach codes beyond the outer ones."""
+    codes = _vector(codes, "codes")
+    values = _vector(values, "values", codes.size)
+    order = np.argsort(codes)
+    codes, values = codes[order], values[order]
+    if np.any(np.diff(codes) <= 0):
+        raise MeasureError("the held codes repeat")
+    if not math.isfinite(at) or not codes[0] - reach <= at <= codes[-1] + reach:
+        raise MeasureError(f"code {at!r} lies outside the held codes {codes[0]:g} to {codes[-1]:g}")
+    if at < codes[0]:
+        return float(values[0] + (at - codes[0]) * (values[1] - values[0]) / (codes[1] - codes[0]))
+    if at > codes[-1]:
+        return float(values[-1] + (at - codes[-1]) * (values[-1] - values[-2]) / (codes[-1] - codes[-2]))
+    return float(np.interp(at, codes, values))

@@ -81,16 +81,16 @@ module cal_fsm_tb;
     if (r == 0)
       return outputs == 12'd0;
     if (r == 1)
-      return outputs == 12'b00000_0100000;
+      return outputs == 12'b00000_0111000;
     if (r < 32) begin
       k = (r - 2) % 6;
       j = (r - 2) / 6;
       low_mask = 5'((1 << (5 - j)) - 1);
       return (code & low_mask) == 5'(1 << (4 - j))
           && half == 1'b0 && cal == 1'b1 && done == 1'b0
-          && track == (k < 2)
-          && rst == (k < 2 || (k == 2 && !late_half))
-          && step == (k >= 3)
+          && track == (k < 3)
+          && rst == (k < 3 || (k == 3 && !late_half))
+          && step == (k >= 4)
           && strobe == (k == 5);
     end
     if (r < 36)
