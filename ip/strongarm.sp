@@ -2,14 +2,14 @@
 
 * tail and input pair
 xmtail tail clk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; a quarter of the input pair width
-xmin1 xp inp tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 16 um2 per side, twice the first cut's 8 um2 for an offset sigma near 1.1 mv
-xmin2 xn inn tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; same as xmin1
+xmin1 xp inp tail vss sky130_fd_pr__nfet_01v8 l=1 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 32 um2 per side, since 16 um2 gave an offset sigma near 1.8 mv, and l = 1 um matches better than w = 64 um
+xmin2 xn inn tail vss sky130_fd_pr__nfet_01v8 l=1 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; same as xmin1
 
 * cross-coupled pair
-xmln1 outa outb xp vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small against the input pair
-xmln2 outb outa xn vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as xmln1
-xmlp1 outa outb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; restores the high side
-xmlp2 outb outa vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as xmlp1
+xmln1 outa outb xp vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 4 um2, since a 0.3 um2 latch pair added as much offset as the input pair
+xmln2 outb outa xn vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; same as xmln1
+xmlp1 outa outb vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; restores the high side, four times the first cut's area for matching
+xmlp2 outb outa vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; same as xmlp1
 
 * precharge
 xmpa outa clk vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; precharges the output within the low phase
