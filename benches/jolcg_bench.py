@@ -287,18 +287,12 @@ def xr_step_per_pct(corner, columns):
 
 
 def balance_code(corner, columns):
-    """Trial code at which the comparator's input difference at the strobe crosses zero.
-
-    The trials within three codes of the last one are fitted. The final code
-    and the one above it are always among them, so the fit brackets the
-    balance unless the search ended at code 31.
-    """
+    """Trial code at which the comparator's input difference at the strobe crosses zero."""
     _, decisions = trial_edges(corner, columns)
     sample = decisions - 1
     codes = sum((columns[f"v(lg_code{bit})"][sample] > corner.vdd / 2).astype(int) << bit for bit in range(5))
     inputs = columns[COMPARATOR_INP][sample] - columns[COMPARATOR_INN][sample]
-    near = np.abs(codes - codes[-1]) <= 3
-    return measure.balance_point(codes[near], inputs[near])
+    return measure.balance_point(codes, inputs)
 
 
 def with_half_step(corner):
@@ -345,7 +339,8 @@ wrdata held_again.txt {PAIR_NFET}[gm] {PAIR_PFET}[gm] v(lg_done)
     again = float(table["gm1"][-1] + table["gm2"][-1])
 
     # operating points with the logic's outputs held at other codes
-    codes = {"at": code, "below": max(code - 1, 0), "above": min(code + 1, 31), "mid": MID_SCALE}
+    start = min(max(code - 2, 0), 27)
+    codes = {f"code{value}": value for value in range(start, start + 5)} | {"mid": MID_SCALE}
     points = []
     for label, value in codes.items():
         points.append("\n".join(f"alter vlg_code{bit} dc = {corner.vdd if value >> bit & 1 else 0}" for bit in range(5)))
@@ -365,12 +360,13 @@ wrdata held_again.txt {PAIR_NFET}[gm] {PAIR_PFET}[gm] v(lg_done)
         held[label] = float(found[1]) + float(found[2])
 
     error = measure.gm_error_pct(trimmed)
-    below, above = measure.gm_error_pct(held["below"]), measure.gm_error_pct(held["above"])
+    below = measure.gm_error_pct(held[f"code{max(code - 1, 0)}"])
+    above = measure.gm_error_pct(held[f"code{min(code + 1, 31)}"])
 
     # balance between codes, at the step's design size and at half of it
     # A held code carries the half-step cell, so trial code t has the current of held code t - 0.5.
-    neighbours = [codes["below"], code, codes["above"]]
-    gm_held = [held["below"], held["at"], held["above"]]
+    neighbours = list(range(start, start + 5))
+    gm_held = [held[f"code{value}"] for value in neighbours]
     balance = balance_code(corner, columns)
     half_columns = run_search(with_half_step(corner), "search_half", LAST_STROBE_BY)
     half_balance = balance_code(corner, half_columns)
@@ -386,7 +382,7 @@ wrdata held_again.txt {PAIR_NFET}[gm] {PAIR_PFET}[gm] v(lg_done)
     print(f"gm_err_above_pct = {above:.4f}")
     print(f"gm_nearest_ratio = {measure.nearest_ratio(error, below, above):.4f}")
     print(f"gm_override_check_pct = {100 * (again - trimmed) / trimmed:.4f}")
-    print(f"gm_operating_point_check_pct = {100 * (held['at'] - trimmed) / trimmed:.4f}")
+    print(f"gm_operating_point_check_pct = {100 * (held[f'code{code}'] - trimmed) / trimmed:.4f}")
     print(f"xr_step_mv_per_pct = {per_pct * 1e3:.4f}")
     print(f"balance_code = {balance:.3f}")
     print(f"gm_err_balance_pct = {balance_error:.4f}")

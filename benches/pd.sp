@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iiref 0 iref 20u
 riref iref 0 1meg
-rref rref 0 105
+rref rref 0 101.6
 rsource rfin 0 50
 rload rfout 0 50
 ven en_drive 0 0

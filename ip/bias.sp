@@ -22,6 +22,6 @@ xr6 vb6 vss vss sky130_fd_pr__res_high_po w=0.35 l=139 ; 131 kohm gives 1.40 v a
 * vcm starts with cal, 170 ns before the first reset release, so its time constant against 3.8 pf is held to 27 ns
 xmpc vcmsrc pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=128 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86 ; 171 ua copy
 xmsw vcmsrc cal_b vcm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; drop under 20 mv
-xrc vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=7.5 ; 7.1 kohm gives 1.21 v at tt
+xrc vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=6.65 ; 7.1 kohm gives 1.21 v at tt
 xcc vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pf holds vcm while the reset switches recharge the coupling capacitors
 .ends bias

@@ -2,7 +2,7 @@
 
 * current cells
 * a cell that is off is steered to vdd, so its mirror node does not move with the code
-xmbase pg nbias vss vss sky130_fd_pr__nfet_01v8 l=2 w=27 nf=27 ad=4.06 as=4.06 pd=36.12 ps=36.12 ; 27 units, so ff_cold trims near code 4 and ss_hot near code 27
+xmbase pg nbias vss vss sky130_fd_pr__nfet_01v8 l=2 w=17 nf=17 ad=2.61 as=2.61 pd=23.22 ps=23.22 ; 17 units, so ff_cold trims near code 6 and ss_hot near code 26
 xmhalf chalf nbias vss vss sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one unit, half a step
 xmh1 chalf half pg vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, 1.3 ua
 xmh0 chalf half_b vdd vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, 1.3 ua
@@ -23,8 +23,8 @@ xms4a cb4 code4 pg vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=2 ad=0.29 as=0.58 p
 xms4b cb4 code4_b vdd vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; 43 ua with 10 mv drop
 
 * summing mirror, low-voltage cascode
-xmpd ptop pg vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=56 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 ; 1.75 output units, so one code is 1/1.75 of an input step
-xmpc pg vcp ptop vdd sky130_fd_pr__pfet_01v8 l=0.5 w=112 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7 ; twice the width for a small drop, long for output resistance
+xmpd ptop pg vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 ; 1.5 output units, so one code moves the pair current by 4% to 7%
+xmpc pg vcp ptop vdd sky130_fd_pr__pfet_01v8 l=0.5 w=96 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54 ; twice the width for a small drop, long for output resistance
 xmoff pg en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the pfet line off
 
 * cascode bias

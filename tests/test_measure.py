@@ -249,22 +249,31 @@ def test_nearest_ratio_in_both_orders():
 
 
 def test_balance_point_in_both_orders():
-    codes = np.array([3.0, 4.0, 6.0])
-    steps = -2e-3 * (codes - 4.25)
-    assert measure.balance_point(codes, steps) == pytest.approx(4.25)
-    assert measure.balance_point(codes[::-1], steps[::-1]) == pytest.approx(4.25)
+    codes = np.array([16.0, 8.0, 4.0, 6.0, 5.0])
+    steps = -2e-3 * (codes - 5.25)
+    assert measure.balance_point(codes, steps) == pytest.approx(5.25)
+    assert measure.balance_point(codes[::-1], steps[::-1]) == pytest.approx(5.25)
     # a rising line crosses at the same place
-    assert measure.balance_point(codes, -steps) == pytest.approx(4.25)
+    assert measure.balance_point(codes, -steps) == pytest.approx(5.25)
 
 
-def test_balance_point_just_beyond_the_trials():
-    # the trial at 16 was decided on -0.1 mV, so every step is negative
-    assert measure.balance_point([16.0, 17.0, 18.0], [-0.1e-3, -2.0e-3, -3.9e-3]) == pytest.approx(15.95, abs=0.01)
+def test_balance_point_interpolates_between_the_trials_around_the_crossing():
+    # not a fit: the far trial at 16 does not pull the crossing
+    assert measure.balance_point([2.0, 3.0, 16.0], [1e-3, -3e-3, -100e-3]) == pytest.approx(2.25)
+
+
+def test_balance_point_just_beyond_the_trials_at_either_end():
+    # the trial at 8 was kept on -1 mV, so every step is negative
+    assert measure.balance_point([16.0, 8.0, 12.0, 10.0, 9.0], [-45e-3, -1e-3, -24e-3, -12.6e-3, -7e-3]) == pytest.approx(7.833, abs=1e-3)
+    # the same case mirrored, with every step positive and the crossing above the trials
+    assert measure.balance_point([0.0, 8.0, 4.0, 6.0, 7.0], [45e-3, 1e-3, 24e-3, 12e-3, 7e-3]) == pytest.approx(8.1667, abs=1e-3)
 
 
 def test_balance_point_fails_far_from_the_trials_or_on_garbled_input():
     with pytest.raises(measure.MeasureError):
         measure.balance_point([3.0, 4.0, 5.0], [1e-3, 1.5e-3, 2e-3])
+    with pytest.raises(measure.MeasureError):
+        measure.balance_point([3.0, 4.0, 5.0], [1e-3, -1e-3, 1e-3])
     with pytest.raises(measure.MeasureError):
         measure.balance_point([4.0, 4.0], [1e-3, -1e-3])
     with pytest.raises(measure.MeasureError):
@@ -278,12 +287,12 @@ def test_interpolate_code_inside_and_just_beyond():
     assert measure.interpolate_code(codes, values, 4.5) == pytest.approx(19.5e-3)
     assert measure.interpolate_code(codes[::-1], values[::-1], 5.25) == pytest.approx(20.5e-3)
     assert measure.interpolate_code(codes, values, 3.5) == pytest.approx(18.5e-3)
-    assert measure.interpolate_code(codes, values, 6.5) == pytest.approx(23.0e-3)
+    assert measure.interpolate_code(codes, values, 7.0) == pytest.approx(24.0e-3)
 
 
 def test_interpolate_code_fails_far_outside_or_on_garbled_codes():
     with pytest.raises(measure.MeasureError):
-        measure.interpolate_code([4, 5, 6], [19e-3, 20e-3, 22e-3], 7.0)
+        measure.interpolate_code([4, 5, 6], [19e-3, 20e-3, 22e-3], 7.5)
     with pytest.raises(measure.MeasureError):
         measure.interpolate_code([4, 4, 6], [19e-3, 20e-3, 22e-3], 5.0)
     with pytest.raises(measure.MeasureError):

@@ -254,26 +254,36 @@ def nearest_ratio(error, below, above):
 
 
 def balance_point(positions, steps, reach=1.0):
-    """Position at which a straight line fitted through the trials' steps crosses zero.
+    """Position at which the trials' steps cross zero, linear between the two trials around the crossing.
 
-    The crossing may lie at most reach beyond the outer trials, since a
-    comparator that decides a trial near balance with the wrong sign leaves
-    every step of one sign.
+    Ordered by position, the steps must change sign at most once. Where they
+    keep one sign (the comparator kept a trial on the wrong side of the
+    balance), the line through the two trials at the end nearer zero is
+    extended, at most reach beyond that end.
     """
     positions = _vector(positions, "positions")
     steps = _vector(steps, "steps", positions.size)
-    if np.unique(positions).size < 2:
-        raise MeasureError("the trials need at least two different positions")
-    slope, offset = np.polyfit(positions, steps, 1)
-    if slope == 0:
+    order = np.argsort(positions)
+    positions, steps = positions[order], steps[order]
+    if positions.size < 2 or np.any(np.diff(positions) <= 0):
+        raise MeasureError("the trials need at least two different positions, none repeated")
+    changes = np.nonzero(np.sign(steps[1:]) != np.sign(steps[:-1]))[0]
+    if changes.size > 1:
+        raise MeasureError(f"the steps change sign {changes.size} times along the trials")
+    if changes.size == 1:
+        low = changes[0]
+    else:
+        low = 0 if abs(steps[0]) < abs(steps[-1]) else positions.size - 2
+    p_a, p_b, s_a, s_b = positions[low], positions[low + 1], steps[low], steps[low + 1]
+    if s_a == s_b:
         raise MeasureError("the steps do not change with position")
-    crossing = -offset / slope
-    if not positions.min() - reach <= crossing <= positions.max() + reach:
-        raise MeasureError(f"the fitted crossing {crossing:.3f} lies outside the trials")
-    return float(crossing)
+    crossing = float(p_a + (p_b - p_a) * s_a / (s_a - s_b))
+    if not positions[0] - reach <= crossing <= positions[-1] + reach:
+        raise MeasureError(f"the crossing {crossing:.3f} lies more than {reach:g} beyond the trials")
+    return crossing
 
 
-def interpolate_code(codes, values, at, reach=0.5):
+def interpolate_code(codes, values, at, reach=1.0):
     """Value at a fractional code, linear between held codes, at most reach codes beyond the outer ones."""
     codes = _vector(codes, "codes")
     values = _vector(values, "values", codes.size)
