@@ -31,7 +31,7 @@ The plan was reviewed by reading and hand calculation before design work. DR-1 t
      - The comparator baseline is sampled while the charge injected by the opening gate switches is still settling.
      - blocks gm_sum at ff_hot
      - The comparator reset is released on the falling edge half a cycle after the switches open, and the switches have half-size dummies.
-     - gm row at every corner. The logic test checks the edge of the reset release. The recorded X_r waveform around the hold edge at ff_hot is not made yet and is listed in signoff/pending.
+     - gm row at every corner. The logic test checks the edge of the reset release. doc/hold_edge_ff_hot.txt (``make hold-edge``) records X_r around the hold edge at ff_hot and the residue that the comparator still sees after its reset release.
    * - DR-5
      - The X_r signal per percent of gm halves at the hot corners, where ro falls.
      - degrades margin

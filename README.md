@@ -68,7 +68,7 @@ The tests, which .ci/run calls on a fresh clone (the Verilator model for d_cosim
 make check
 ```
 
-`make check` builds the d_cosim library, runs the measurement tests (pytest), the logic's self-checking testbench in Icarus, and `signoff run signoff/jolcg.toml`. `make rdc-sweep` records the trimmed gm against a DC resistance of 0 to 5 ohm in L1 and L3 in doc/rdc_sweep.txt.
+`make check` builds the d_cosim library, runs the measurement tests (pytest and tcltest), the logic's self-checking testbench in Icarus, and `signoff run signoff/jolcg.toml`. `make rdc-sweep` records the trimmed gm against a DC resistance of 0 to 5 ohm in L1 and L3 in doc/rdc_sweep.txt. `make comparator-offset` records the StrongARM's input offset over 20 fixed-seed mismatch samples in doc/comparator_offset.txt, and `make hold-edge` records X_r around the hold edge at ff_hot in doc/hold_edge_ff_hot.txt.
 
 The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45 with d_cosim, Verilator, Icarus, Yosys and the sky130A kit under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on signoff/pending, which CI prints, and is not signed off.
 
@@ -79,17 +79,17 @@ The project needs `signoff`, the sign-off command installed on this machine, as 
 | VDD, VSS | supply | 1.7 to 1.9 V |
 | RFIN, RFOUT | analog | 50 ohm, AC-coupled on chip |
 | IREF | input | 20 uA into the pin from the bench |
-| RREF | analog | precision resistor to VSS, 102.0 ohm (0.1%) |
+| RREF | analog | precision resistor to VSS, 101.6 ohm (0.1%) |
 | CLK | input | 16 MHz calibration clock |
 | EN | input | enable, asynchronous to CLK, low is power-down and reset |
 | OVR, TRIM[4:0] | input | trim override and its code |
 | DONE, CODE[4:0] | output | calibration finished, code in use |
 
-RREF is 102.0 ohm because the coupling capacitors carry k = 0.980 of the RREF step to the replica gates, and the balance is gm1r + gm2r = 1 / (k Rext) = 10 mS.
+The balance is gm1r + gm2r = 1 / (k Rext), where the coupling capacitors carry k = 0.982 of the RREF step to the replica gates. RREF is 101.6 ohm rather than 1 / (k 10 mS) = 101.8 ohm, because the step nonlinearity of the replica (-1.1% to -3.2% of gm at 6 units, largest at ff_cold) and the reading of the core's gm from the model's operating point leave the balance off target by amounts that differ by corner, and 101.6 ohm puts every corner's held code nearest to target.
 
 ## Calibration
 
-The search runs once after EN rises. Each bit takes six clock cycles: two of tracking with the replica gates on VB1 and X_r, one of hold (the comparator reset is released on the falling edge), two of step, in which Istep flows into RREF and an equal copy into X_r, and one of strobe. The comparator returns 1 while the replica's gm is below target, and the bit is then kept. The half-step cell of the DAC is off during the trials and on whenever a code is held, so the floor search ends within half a step of the target. DONE rises 38 cycles after EN (2.34 us at 16 MHz). doc/cal_fsm.md describes the logic, its ports and its testbench.
+The search runs once after EN rises. Each bit takes six clock cycles: three of tracking with the replica gates on VB1 and X_r, one of hold (the comparator reset is released on the falling edge), and two of step, in which Istep (6 DAC output units) flows into RREF and an equal copy into X_r, with the strobe in the second. The comparator returns 1 while the replica's gm is below target, and the bit is then kept. The half-step cell of the DAC is off during the trials and on whenever a code is held, so the floor search ends within half a step of the target. DONE rises 38 cycles after EN (2.34 us at 16 MHz). doc/cal_fsm.md describes the logic, its ports and its testbench.
 
 ## Files
 

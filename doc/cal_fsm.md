@@ -31,7 +31,7 @@ Edges are counted from the first rising edge of CLK after EN rises.
 | Edge | State | Outputs after the edge |
 |---|---|---|
 | 2 | reset released | all low |
-| 3 | BIAS | cal = 1, or with OVR: code = TRIM, half = 1 |
+| 3 | BIAS | cal = 1, track = 1, rst = 1, or with OVR: code = TRIM, half = 1 |
 | 4 to 33 | SEARCH, bits 4 down to 0 | six cycles a bit, below |
 | 34 | SETTLE | final code loaded, half = 1 |
 | 38 | HOLD | done = 1, cal = 0 |
@@ -42,10 +42,12 @@ Each bit takes six cycles c0 to c5, starting on edge 4 + 6j for bit 4 - j:
 
 | Cycle | track | rst | step | strobe |
 |---|---|---|---|---|
-| c0, c1 | 1 | 1 | 0 | 0 |
-| c2 | 0 | 1, falls at the falling edge | 0 | 0 |
-| c3, c4 | 0 | 0 | 1 | 0 |
+| c0, c1, c2 | 1 | 1 | 0 | 0 |
+| c3 | 0 | 1, falls at the falling edge | 0 | 0 |
+| c4 | 0 | 0 | 1 | 0 |
 | c5 | 0 | 0 | 1 | 1 |
+
+The replica gates track for three cycles, and the BIAS cycle adds a fourth before the first trial, because at ss_cold the gate switch settles g1r with a time constant near 55 ns and g1r starts from VSS. The step needs only one cycle before the strobe, since X_r settles within 40 ns.
 
 The trial code (bits already decided, with the current bit set) is on CODE from c0. CMP is sampled on the edge that ends c5. The bit is kept when CMP is 1 and cleared when it is 0 or unknown, and the next trial is loaded on the same edge. An ideal comparator (CMP = 1 while the trial is at or below the target) therefore ends on the target code. DONE rises on edge 38 whatever CMP does, against a limit of 40.
 
