@@ -38,10 +38,13 @@ xmdump dump dump vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61
 xcx xr vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; 4 pf makes xr quiet at the latch edge, 5 ns with the replica output resistance
 xcq quiet vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; same as xcx
 xrq quiet vss vss sky130_fd_pr__res_high_po w=2 l=7 ; 1.2 kohm, near the 1.3 kohm output resistance of the held replica at tt
-xcap xr inp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pf, about 0.97 of the step reaches the latch gates
-xcan quiet inn sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; same as xcap
-xmrpn inp rst vcm vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; resets 1 pf in a cycle
-xmrpp inp rst_b vcm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; carries vcm at 1.2 v
-xmrnn inn rst vcm vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as inp
-xmrnp inn rst_b vcm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as inp
+* the latch's kickback meets the mismatch of these capacitors, so each side has 2 pf: at 1 pf that share of the offset was near 2 mv
+xcap1 xr inp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pf
+xcap2 xr inp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pf
+xcan1 quiet inn sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; same as xcap1
+xcan2 quiet inn sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; same as xcap2
+xmrpn inp rst vcm vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; resets 2 pf in a cycle
+xmrpp inp rst_b vcm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; carries vcm at 1.2 v
+xmrnn inn rst vcm vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as inp
+xmrnp inn rst_b vcm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as inp
 .ends gm_sense

@@ -50,7 +50,7 @@ xm5c ib5 vcp b5top vdd sky130_fd_pr__pfet_01v8 l=0.5 w=64 nf=16 ad=9.28 as=10.44
 xmsgn pg cal pgs vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; passes a gate voltage only
 xmsgp pg cal_b pgs vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; passes a gate voltage only
 xmsoff pgs cal vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the step line off
-xmrp rtop pgs vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=192 nf=48 ad=27.84 as=29.0 pd=205.92 ps=214.5 ; 6 output units, 1.5 times the x_r signal of 4 units with the step nonlinearity still near 1%
+xmrp rtop pgs vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=192 nf=48 ad=27.84 as=29.0 pd=205.92 ps=214.5 ; 6 output units for 1.5 times the x_r signal of 4 units, since a larger step grows the step nonlinearity of the replica
 xmrc istep_ref vcp rtop vdd sky130_fd_pr__pfet_01v8 l=0.5 w=384 nf=96 ad=55.68 as=56.84 pd=411.84 ps=420.42 ; 6 cascode units
 xmxp xtop pgs vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=192 nf=48 ad=27.84 as=29.0 pd=205.92 ps=214.5 ; 6 output units
 xmxc istep_xr vcp xtop vdd sky130_fd_pr__pfet_01v8 l=0.5 w=384 nf=96 ad=55.68 as=56.84 pd=411.84 ps=420.42 ; 6 cascode units
