@@ -158,9 +158,9 @@ for {set sample $first} {$sample <= $samples} {incr sample} {
     set difference [lmap p [dict get $columns inp] n [dict get $columns inn] {expr {$p - $n}}]
     set flips {}
     foreach {from to} [list $rise_start $rise_end $rise_end $fall_end] {
-        lassign [window [dict get $columns x] $from $to] first last
-        set pairs [offset::decisions [lrange [dict get $columns strobe] $first $last] \
-            [lrange $difference $first $last] [lrange [dict get $columns out] $first $last] [expr {$vdd / 2}]]
+        lassign [window [dict get $columns x] $from $to] low high
+        set pairs [offset::decisions [lrange [dict get $columns strobe] $low $high] \
+            [lrange $difference $low $high] [lrange [dict get $columns out] $low $high] [expr {$vdd / 2}]]
         lappend flips [offset::flip $pairs]
     }
     lassign [offset::from_ramps {*}$flips] value hysteresis

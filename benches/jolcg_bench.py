@@ -387,6 +387,11 @@ wrdata held_again.txt {PAIR_NFET}[gm] {PAIR_PFET}[gm] v(lg_done)
     print(f"balance_code = {balance:.3f}")
     print(f"gm_err_balance_pct = {balance_error:.4f}")
     print(f"gm_err_decision_pct = {error - balance_error:.4f}")
+    # an ideal comparator keeps every trial below the balance, so it holds the floor of the balance
+    ideal = min(max(int(np.floor(balance)), start), start + 4)
+    ideal_error = measure.gm_error_pct(held[f"code{ideal}"])
+    print(f"gm_err_rounding_pct = {ideal_error - balance_error:.4f}")
+    print(f"gm_err_comparator_pct = {error - ideal_error:.4f}")
     print(f"balance_code_half_step = {half_balance:.3f}")
     print(f"gm_step_nonlinearity_pct = {200 * (gm_balance - gm_half_balance) / gm_half_balance:.4f}")
     on = columns["v(lg_step)"] > corner.vdd / 2

@@ -38,7 +38,7 @@ xmdump dump dump vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61
 xcx xr vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; 4 pf makes xr quiet at the latch edge, 5 ns with the replica output resistance
 xcq quiet vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; same as xcx
 xrq quiet vss vss sky130_fd_pr__res_high_po w=2 l=7 ; 1.2 kohm, near the 1.3 kohm output resistance of the held replica at tt
-* the latch's kickback meets the mismatch of these capacitors, so each side has 2 pf: at 1 pf that share of the offset was near 2 mv
+* each side has 2 pf, because the latch's kickback on 1 pf met the mismatch of these capacitors as about 2 mv of offset
 xcap1 xr inp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pf
 xcap2 xr inp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pf
 xcan1 quiet inn sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; same as xcap1
