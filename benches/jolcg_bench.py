@@ -363,16 +363,6 @@ wrdata held_again.txt {PAIR_NFET}[gm] {PAIR_PFET}[gm] v(lg_done)
     below = measure.gm_error_pct(held[f"code{max(code - 1, 0)}"])
     above = measure.gm_error_pct(held[f"code{min(code + 1, 31)}"])
 
-    # balance between codes, at the step's design size and at half of it
-    # A held code carries the half-step cell, so trial code t has the current of held code t - 0.5.
-    neighbours = list(range(start, start + 5))
-    gm_held = [held[f"code{value}"] for value in neighbours]
-    balance = balance_code(corner, columns)
-    half_columns = run_search(with_half_step(corner), "search_half", LAST_STROBE_BY)
-    half_balance = balance_code(corner, half_columns)
-    gm_balance = measure.interpolate_code(neighbours, gm_held, balance - 0.5)
-    gm_half_balance = measure.interpolate_code(neighbours, gm_held, half_balance - 0.5)
-    balance_error = measure.gm_error_pct(gm_balance)
     print(f"code = {code}")
     print(f"gm_sum_ms = {trimmed * 1e3:.4f}")
     print(f"gm_err_pct = {abs(error):.4f}")
@@ -384,19 +374,36 @@ wrdata held_again.txt {PAIR_NFET}[gm] {PAIR_PFET}[gm] v(lg_done)
     print(f"gm_override_check_pct = {100 * (again - trimmed) / trimmed:.4f}")
     print(f"gm_operating_point_check_pct = {100 * (held[f'code{code}'] - trimmed) / trimmed:.4f}")
     print(f"xr_step_mv_per_pct = {per_pct * 1e3:.4f}")
-    print(f"balance_code = {balance:.3f}")
-    print(f"gm_err_balance_pct = {balance_error:.4f}")
-    print(f"gm_err_decision_pct = {error - balance_error:.4f}")
+    on = columns["v(lg_step)"] > corner.vdd / 2
+    ratio = np.mean(columns[f"{ISTEP_TO_XR}[id]"][on]) / np.mean(columns[f"{ISTEP_TO_RREF}[id]"][on])
+    print(f"istep_ratio = {abs(ratio):.5f}")
+
+    # A search that ends at either end of the range has no balance between codes, and gm_err already fails.
+    if code in (0, 31):
+        print(f"note: code {code} ends the range, so the balance terms are not printed", file=sys.stderr)
+        return
+
+    # balance between codes, at the step's design size and at half of it
+    # A held code carries the half-step cell, so trial code t has the current of held code t - 0.5.
+    neighbours = list(range(start, start + 5))
+    gm_held = [held[f"code{value}"] for value in neighbours]
+    balance = balance_code(corner, columns)
+    half_columns = run_search(with_half_step(corner), "search_half", LAST_STROBE_BY)
+    half_balance = balance_code(corner, half_columns)
+    gm_balance = measure.interpolate_code(neighbours, gm_held, balance - 0.5)
+    gm_half_balance = measure.interpolate_code(neighbours, gm_held, half_balance - 0.5)
+    balance_error = measure.gm_error_pct(gm_balance)
+
     # an ideal comparator keeps every trial below the balance, so it holds the floor of the balance
     ideal = min(max(int(np.floor(balance)), start), start + 4)
     ideal_error = measure.gm_error_pct(held[f"code{ideal}"])
+    print(f"balance_code = {balance:.3f}")
+    print(f"gm_err_balance_pct = {balance_error:.4f}")
+    print(f"gm_err_decision_pct = {error - balance_error:.4f}")
     print(f"gm_err_rounding_pct = {ideal_error - balance_error:.4f}")
     print(f"gm_err_comparator_pct = {error - ideal_error:.4f}")
     print(f"balance_code_half_step = {half_balance:.3f}")
     print(f"gm_step_nonlinearity_pct = {200 * (gm_balance - gm_half_balance) / gm_half_balance:.4f}")
-    on = columns["v(lg_step)"] > corner.vdd / 2
-    ratio = np.mean(columns[f"{ISTEP_TO_XR}[id]"][on]) / np.mean(columns[f"{ISTEP_TO_RREF}[id]"][on])
-    print(f"istep_ratio = {abs(ratio):.5f}")
 
 
 def with_coil_resistance(corner, ohms):
