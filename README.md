@@ -85,11 +85,25 @@ The project needs `signoff`, the sign-off command installed on this machine, as 
 | OVR, TRIM[4:0] | input | trim override and its code |
 | DONE, CODE[4:0] | output | calibration finished, code in use |
 
-The balance is gm1r + gm2r = 1 / (k Rext), where the coupling capacitors carry k = 0.982 of the RREF step to the replica gates. RREF is 101.6 ohm rather than 1 / (k 10 mS) = 101.8 ohm, because the step nonlinearity of the replica (-1.1% to -3.2% of gm at 6 units, largest at ff_cold) and the reading of the core's gm from the model's operating point leave the balance off target by amounts that differ by corner, and 101.6 ohm puts every corner's held code nearest to target.
+The balance is gm1r + gm2r = 1 / (k Rext), where the coupling capacitors carry k = 0.982 of the RREF step to the replica gates. RREF is 101.6 ohm rather than 1 / (k 10 mS) = 101.8 ohm, because the step nonlinearity of the replica (-1.3% to -3.2% of gm at 6 units, largest at ff_cold) and the reading of the core's gm from the model's operating point leave the balance off target by amounts that differ by corner, and 101.6 ohm puts every corner's held code nearest to target.
 
 ## Calibration
 
 The search runs once after EN rises. Each bit takes six clock cycles: three of tracking with the replica gates on VB1 and X_r, one of hold (the comparator reset is released on the falling edge), and two of step, in which Istep (6 DAC output units) flows into RREF and an equal copy into X_r, with the strobe in the second. The comparator returns 1 while the replica's gm is below target, and the bit is then kept. The half-step cell of the DAC is off during the trials and on whenever a code is held, so the floor search ends within half a step of the target. DONE rises 38 cycles after EN (2.34 us at 16 MHz). doc/cal_fsm.md describes the logic, its ports and its testbench.
+
+The gm bench separates the terms of the gm error that it can. The balance is where the comparator's input difference at the strobe crosses zero between trial codes, and a second search with both step copies at half width gives the step nonlinearity. The figures below are from `signoff sim signoff/jolcg.toml gm --corner ff_cold --samples 0` on the schematic.
+
+| Figure | Meaning | ff_cold |
+|---|---|---|
+| gm_err_signed_pct | gm1 + gm2 of the held code from 20 mS | -0.26 |
+| gm_err_balance_pct | gm at the balance from 20 mS (replica mismatch, step nonlinearity, k, Istep ratio, residues) | -0.17 |
+| gm_err_rounding_pct | held code of an ideal comparator from the balance | -0.09 |
+| gm_err_comparator_pct | held code from that of an ideal comparator | 0.00 |
+| gm_step_nonlinearity_pct | twice the shift of the balance from half to full step | -3.22 |
+| xr_step_mv_per_pct | X_r step per 1% of replica gm | 1.43 |
+| istep_ratio | step current into X_r over that into RREF | 0.9993 |
+
+Over the 20 mismatch samples at ff_cold (row gm_sum_mismatch_fast) the worst sample is 6.73%, with the balance term between -7.5% and +4.1% and the rounding and comparator terms between -1.9% and +1.8%. The StrongARM alone has an input offset sigma of 1.26 mV over 20 seeds at tt (doc/comparator_offset.txt), and X_r around the hold edge at ff_hot leaves a residue of -0.18% of gm after the reset release (doc/hold_edge_ff_hot.txt).
 
 ## Files
 
