@@ -292,7 +292,7 @@ def balance_code(corner, columns):
     sample = decisions - 1
     codes = sum((columns[f"v(lg_code{bit})"][sample] > corner.vdd / 2).astype(int) << bit for bit in range(5))
     inputs = columns[COMPARATOR_INP][sample] - columns[COMPARATOR_INN][sample]
-    return measure.balance_point(codes, inputs)
+    return measure.balance_point(codes, inputs, reach=2.0)
 
 
 def with_half_step(corner):
@@ -381,22 +381,31 @@ wrdata held_again.txt {PAIR_NFET}[gm] {PAIR_PFET}[gm] v(lg_done)
     # A search that ends at either end of the range has no balance between codes, and gm_err already fails.
     if code in (0, 31):
         print(f"note: code {code} ends the range, so the balance terms are not printed", file=sys.stderr)
+        print("balance_found = 0")
         return
 
     # balance between codes, at the step's design size and at half of it
     # A held code carries the half-step cell, so trial code t has the current of held code t - 0.5.
+    # The balance terms are diagnostics, so a sample whose comparator offset keeps them out of reach
+    # prints balance_found = 0 and a note, and its gm figures stand.
     neighbours = list(range(start, start + 5))
     gm_held = [held[f"code{value}"] for value in neighbours]
-    balance = balance_code(corner, columns)
     half_columns = run_search(with_half_step(corner), "search_half", LAST_STROBE_BY)
-    half_balance = balance_code(corner, half_columns)
-    gm_balance = measure.interpolate_code(neighbours, gm_held, balance - 0.5)
-    gm_half_balance = measure.interpolate_code(neighbours, gm_held, half_balance - 0.5)
+    try:
+        balance = balance_code(corner, columns)
+        half_balance = balance_code(corner, half_columns)
+        gm_balance = measure.interpolate_code(neighbours, gm_held, balance - 0.5, reach=2.0)
+        gm_half_balance = measure.interpolate_code(neighbours, gm_held, half_balance - 0.5, reach=2.0)
+    except measure.MeasureError as error:
+        print(f"note: no balance between codes: {error}", file=sys.stderr)
+        print("balance_found = 0")
+        return
     balance_error = measure.gm_error_pct(gm_balance)
 
     # an ideal comparator keeps every trial below the balance, so it holds the floor of the balance
     ideal = min(max(int(np.floor(balance)), start), start + 4)
     ideal_error = measure.gm_error_pct(held[f"code{ideal}"])
+    print("balance_found = 1")
     print(f"balance_code = {balance:.3f}")
     print(f"gm_err_balance_pct = {balance_error:.4f}")
     print(f"gm_err_decision_pct = {error - balance_error:.4f}")

@@ -2,7 +2,7 @@
 
 * tail and input pair
 xmtail tail clk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; a quarter of the input pair width
-xmin1 xp inp tail vss sky130_fd_pr__nfet_01v8 l=1 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 32 um2 per side, since 16 um2 gave an offset sigma near 1.8 mv, and l = 1 um matches better than w = 64 um
+xmin1 xp inp tail vss sky130_fd_pr__nfet_01v8 l=1 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 32 um2 per side, since 16 um2 left an offset sigma near 2 mv, and l = 1 um matches better than w = 64 um
 xmin2 xn inn tail vss sky130_fd_pr__nfet_01v8 l=1 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; same as xmin1
 
 * cross-coupled pair
