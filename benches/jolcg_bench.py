@@ -23,7 +23,7 @@ TONE_FREQUENCY = 3.7e9
 TONE_EMF = 6.325e-3  # -40 dBm available from 50 ohm, below compression
 TONE_CYCLES = 30
 MID_SCALE = 16
-REXT = 101.6  # precision resistor on RREF, from the coupling ratio k = 0.982 and the step nonlinearity at 6 units
+REXT = 101.6  # precision resistor on RREF, from the coupling ratio k = 0.98 and the step nonlinearity at 6 units
 
 # probe points inside the top, as the schematic names them
 PAIR_NFET = "@m.xdut.xcore.xpair.xm1.msky130_fd_pr__nfet_01v8"

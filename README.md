@@ -85,7 +85,7 @@ The project needs `signoff`, the sign-off command installed on this machine, as 
 | OVR, TRIM[4:0] | input | trim override and its code |
 | DONE, CODE[4:0] | output | calibration finished, code in use |
 
-The balance is gm1r + gm2r = 1 / (k Rext), where the coupling capacitors carry k = 0.982 of the RREF step to the replica gates. RREF is 101.6 ohm rather than 1 / (k 10 mS) = 101.8 ohm, because the step nonlinearity of the replica (-1.3% to -3.2% of gm at 6 units, largest at ff_cold) and the reading of the core's gm from the model's operating point leave the balance off target by amounts that differ by corner, and 101.6 ohm puts every corner's held code nearest to target.
+The balance is gm1r + gm2r = 1 / (k Rext), where the coupling capacitors carry k = 0.98 of the RREF step to the replica gates (0.977 to 0.983 over the corners, from the gate steps in the gm bench's search). RREF is 101.6 ohm rather than 1 / (k 10 mS) = 102.0 ohm, because the step nonlinearity of the replica (-1.3% to -3.2% of gm at 6 units, largest at ff_cold) and the reading of the core's gm from the model's operating point leave the balance off target by amounts that differ by corner, and 101.6 ohm puts every corner's held code nearest to target.
 
 ## Calibration
 
