@@ -103,7 +103,7 @@ The gm bench separates the terms of the gm error that it can. The balance is whe
 | xr_step_mv_per_pct | X_r step per 1% of replica gm | 1.43 |
 | istep_ratio | step current into X_r over that into RREF | 0.9993 |
 
-Over the 20 mismatch samples at ff_cold (row gm_sum_mismatch_fast) the worst sample is 6.73%, with the balance term between -7.5% and +4.1% and the rounding and comparator terms between -1.9% and +1.8%. The StrongARM alone has an input offset sigma of 1.26 mV over 20 seeds at tt (doc/comparator_offset.txt), and X_r around the hold edge at ff_hot leaves a residue of -0.18% of gm after the reset release (doc/hold_edge_ff_hot.txt).
+Over the 20 mismatch samples at ff_cold (row gm_sum_mismatch_fast, `signoff sim signoff/jolcg.toml gm --corner ff_cold --samples 20`) the worst sample is 6.73%, with the balance term between -7.5% and +4.1% and the rounding and comparator terms between -1.9% and +1.8%. At tt (row gm_sum_mismatch) the worst sample is 4.80%. The StrongARM alone has an input offset sigma of 1.26 mV over 20 seeds at tt (doc/comparator_offset.txt), and X_r around the hold edge at ff_hot leaves a residue of -0.18% of gm after the reset release (doc/hold_edge_ff_hot.txt).
 
 ## Files
 
