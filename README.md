@@ -111,11 +111,11 @@ Over the 20 mismatch samples at ff_cold (row gm_sum_mismatch_fast, `signoff sim 
 |---|---|
 | ip/ | one subcircuit a block: input_pair, replica, gain_stage, buffer, core, bias, idac, gm_sense, strongarm, inductor (ind_q8), and the top jolcg |
 | rtl/ | cal_fsm.sv and its d_cosim wrapper |
-| benches/ | the whole, rf and gm benches (jolcg_bench.py), the pd deck, and the Rdc sweep |
-| tools/ | measure.py, the figures computed from ngspice's output |
-| tests/ | tests of measure.py, the logic testbench, and the planted fault |
+| benches/ | the whole, rf and gm benches (jolcg_bench.py), the pd deck, the Rdc sweep, and the comparator offset and hold-edge scripts (Tcl) |
+| tools/ | measure.py, the figures computed from ngspice's output, and offset.tcl and hold.tcl for the Tcl scripts |
+| tests/ | tests of measure.py, tcltest suites of the Tcl figures with their cases, the logic testbench, and the planted fault |
 | signoff/ | jolcg.toml, the locked limits and the pending list |
-| doc/ | design_review.rst, cal_fsm.md, rdc_sweep.txt, and notes/ with each design failure met so far |
+| doc/ | design_review.rst, cal_fsm.md, rdc_sweep.txt, comparator_offset.txt, hold_edge_ff_hot.txt, and notes/ with each design failure met so far |
 
 ## Status
 
