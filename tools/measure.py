@@ -284,3 +284,50 @@ def compression_point(levels, gains, drop=1.0):
     last = below[0]
     fraction = (drop - loss[last - 1]) / (loss[last] - loss[last - 1])
     return float(levels[last - 1] + fraction * (levels[last] - levels[last - 1]))
+
+
+def balance_point(positions, steps, reach=1.0):
+    """Position at which the trials' steps cross zero, linear between the two trials around the crossing.
+
+    Ordered by position, the steps must change sign at most once. Where they
+    keep one sign (the comparator kept a trial on the wrong side of the
+    balance), the line through the two trials at the end nearer zero is
+    extended, at most reach beyond that end.
+    """
+    positions = _vector(positions, "positions")
+    steps = _vector(steps, "steps", positions.size)
+    order = np.argsort(positions)
+    positions, steps = positions[order], steps[order]
+    if positions.size < 2 or np.any(np.diff(positions) <= 0):
+        raise MeasureError("the trials need at least two different positions, none repeated")
+    changes = np.nonzero(np.sign(steps[1:]) != np.sign(steps[:-1]))[0]
+    if changes.size > 1:
+        raise MeasureError(f"the steps change sign {changes.size} times along the trials")
+    if changes.size == 1:
+        low = changes[0]
+    else:
+        low = 0 if abs(steps[0]) < abs(steps[-1]) else positions.size - 2
+    p_a, p_b, s_a, s_b = positions[low], positions[low + 1], steps[low], steps[low + 1]
+    if s_a == s_b:
+        raise MeasureError("the steps do not change with position")
+    crossing = float(p_a + (p_b - p_a) * s_a / (s_a - s_b))
+    if not positions[0] - reach <= crossing <= positions[-1] + reach:
+        raise MeasureError(f"the crossing {crossing:.3f} lies more than {reach:g} beyond the trials")
+    return crossing
+
+
+def interpolate_code(codes, values, at, reach=1.0):
+    """Value at a fractional code, linear between held codes, at most reach codes beyond the outer ones."""
+    codes = _vector(codes, "codes")
+    values = _vector(values, "values", codes.size)
+    order = np.argsort(codes)
+    codes, values = codes[order], values[order]
+    if np.any(np.diff(codes) <= 0):
+        raise MeasureError("the held codes repeat")
+    if not math.isfinite(at) or not codes[0] - reach <= at <= codes[-1] + reach:
+        raise MeasureError(f"code {at!r} lies outside the held codes {codes[0]:g} to {codes[-1]:g}")
+    if at < codes[0]:
+        return float(values[0] + (at - codes[0]) * (values[1] - values[0]) / (codes[1] - codes[0]))
+    if at > codes[-1]:
+        return float(values[-1] + (at - codes[-1]) * (values[-1] - values[-2]) / (codes[-1] - codes[-2]))
+    return float(np.interp(at, codes, values))
