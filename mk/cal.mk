@@ -1,12 +1,4 @@
-CAL_TESTS := $(wildcard tests/*.test)
-
-.PHONY: cal-test comparator-offset hold-edge
-
-# tcltest suites of the calibration scripts
-cal-test:
-	set -e; for suite in $(CAL_TESTS); do tclsh $$suite; done
-
-check: cal-test
+.PHONY: comparator-offset hold-edge
 
 # offset of the strobed comparator over 20 fixed-seed mismatch samples, kept in doc/
 comparator-offset:

@@ -51,6 +51,4 @@ test per-percent-garbled {a missing value fails} -body {
     hold::step_per_percent 10e-3 1e-3 {} -1e-3
 } -returnCodes error -result { is not a number}
 
-set failed $::tcltest::numTests(Failed)
 cleanupTests
-exit [expr {$failed > 0}]

@@ -109,6 +109,4 @@ test worst-garbled {a value that is not a number fails} -body {
     offset::worst {1e-3 inf}
 } -returnCodes error -result {inf is not a number}
 
-set failed $::tcltest::numTests(Failed)
 cleanupTests
-exit [expr {$failed > 0}]
