@@ -7,7 +7,7 @@ CORNER ?= tt
 
 -include $(wildcard mk/*.mk)
 
-.PHONY: all whole check unit tcl-test signoff rdc-sweep crossings venv
+.PHONY: all whole check unit tcl-test signoff rdc-sweep crossings noise-shares venv
 
 all: cosim
 
@@ -18,7 +18,7 @@ $(VENV)/bin/python:
 venv: $(VENV)/bin/python
 
 # the main job: calibrate from EN, then a 3.7 GHz tone
-whole: cosim
+whole: cosim layout
 	signoff sim signoff/jolcg.toml whole --corner $(CORNER)
 
 unit: venv
@@ -39,6 +39,11 @@ rdc-sweep: cosim
 	$(PYTHON) benches/rdc_sweep.py > doc/rdc_sweep.txt
 
 # gm and rf at the crossings of the specification's ranges, kept in doc/
-crossings: cosim
+crossings: cosim layout
 	tclsh benches/crossings.tcl > $(BUILD)/crossings.txt
 	mv $(BUILD)/crossings.txt doc/crossings.txt
+
+# noise shares by device group, from the schematic core, kept in doc/
+noise-shares: cosim
+	tclsh benches/noise_shares.tcl > $(BUILD)/noise_shares.txt
+	mv $(BUILD)/noise_shares.txt doc/noise_shares.txt

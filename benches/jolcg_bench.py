@@ -34,9 +34,10 @@ PAIR_NFET = "@m.xdut.xcore.xpair.xm1.msky130_fd_pr__nfet_01v8"
 PAIR_PFET = "@m.xdut.xcore.xpair.xm2.msky130_fd_pr__pfet_01v8"
 REPLICA_NFET = "@m.xdut.xcore.xreplica.xm1r.msky130_fd_pr__nfet_01v8"
 REPLICA_PFET = "@m.xdut.xcore.xreplica.xm2r.msky130_fd_pr__pfet_01v8"
-GAIN_NFET = "@m.xdut.xcore.xgain.xm3.msky130_fd_pr__nfet_01v8"
-BUFFER_SINK = "@m.xdut.xcore.xbuffer.xm5.msky130_fd_pr__nfet_01v8"
-BIAS_CURRENTS = ["@m.xdut.xidac.xmv1.msky130_fd_pr__nfet_01v8[id]", "@m.xdut.xbias.xmsink.msky130_fd_pr__nfet_01v8[id]"]
+# currents taken outside the core, which extraction flattens and renumbers
+PAIR_CURRENT = "@l.xdut.xl1.l1[i]"
+BIAS_CURRENTS = ["@m.xdut.xidac.xmv1.msky130_fd_pr__nfet_01v8[id]", "@m.xdut.xbias.xmsink.msky130_fd_pr__nfet_01v8[id]",
+                 "@m.xdut.xidac.xm3c.msky130_fd_pr__pfet_01v8[id]", "@m.xdut.xbias.xmp5.msky130_fd_pr__pfet_01v8[id]"]
 ISTEP_TO_RREF = "@m.xdut.xidac.xmrc.msky130_fd_pr__pfet_01v8"
 ISTEP_TO_XR = "@m.xdut.xidac.xmxc.msky130_fd_pr__pfet_01v8"
 XR_NODE = "v(xdut.xr)"
@@ -66,6 +67,7 @@ class Corner:
         self.temp = float(setting("TEMP"))
         self.name = setting("CORNER")
         self.top = ROOT / "ip" / "jolcg.sp"
+        self.core = core_form(self.netlist)
         self.cosim = ROOT / "build" / "cosim" / "cal_cosim.so"
         if not self.cosim.is_file():
             raise BenchError(f"{self.cosim} is missing: run make cosim first")
@@ -89,13 +91,23 @@ def run_ngspice(corner, stem, text):
     return output
 
 
+def core_form(netlist):
+    """How the netlist holds the core: "extracted" (drawn and flat), "schematic" (its blocks), or "absent"."""
+    found = re.search(r"(?ims)^\.subckt core\b(.*?)^\.ends", netlist.read_text(errors="replace"))
+    if not found:
+        return "absent"
+    return "schematic" if re.search(r"(?im)^x\S*\s.*\binput_pair\s*$", found[1]) else "extracted"
+
+
 def common(corner):
-    return f"""* jolcg bench at {corner.name}
+    # the extracted core carries its own capacitance, and a second core.sp would be ignored as a redefinition
+    includes = {"absent": [ROOT / "ip" / "core.sp", ROOT / "ip" / "wire_loads.sp"],
+                "schematic": [ROOT / "ip" / "wire_loads.sp"], "extracted": []}[corner.core]
+    lines = "".join(f'.include "{path}"\n' for path in includes)
+    return f"""* jolcg bench at {corner.name}, {corner.core} core
 .include "{corner.header}"
 .include "{corner.netlist}"
-.include "{ROOT}/ip/core.sp"
-.include "{ROOT}/ip/wire_loads.sp"
-.include "{corner.top}"
+{lines}.include "{corner.top}"
 
 * supplies and bench parts
 vdd vdd 0 {corner.vdd}
@@ -147,7 +159,7 @@ def fixed_logic(corner, code):
 
 
 def saved_currents():
-    return [f"{PAIR_NFET}[id]", f"{GAIN_NFET}[id]", f"{BUFFER_SINK}[id]", *BIAS_CURRENTS]
+    return [PAIR_CURRENT, *BIAS_CURRENTS]
 
 
 # whole circuit
@@ -183,6 +195,8 @@ def search_deck(corner, stem, stop, tone_start=None):
     saves = ["v(en)", "i(vdd)", "v(rfout)", "v(rfin)", XR_NODE, COMPARATOR_INP, COMPARATOR_INN, *(f"v(lg_{name})" for name in LOGIC_OUTPUTS),
              *saved_currents(), f"{PAIR_NFET}[gm]", f"{PAIR_PFET}[gm]", f"{REPLICA_NFET}[gm]", f"{REPLICA_PFET}[gm]",
              f"{ISTEP_TO_RREF}[id]", f"{ISTEP_TO_XR}[id]"]
+    if corner.core == "extracted":
+        saves = [name for name in saves if ".xcore." not in name]
     lines.append(f"""
 .control
 save {' '.join(saves)}
@@ -226,7 +240,7 @@ def whole(corner):
         final = measure.average(time, columns[name], tone_start - 200e-9, tone_start)
         return measure.settle_time(time[before], values, EN_RISE, 0.02, final=final)
 
-    pair = settled(f"{PAIR_NFET}[id]")
+    pair = settled(PAIR_CURRENT)
     startup = measure.worst([settled(name) for name in saved_currents()], "max")
     power = -corner.vdd * measure.average(time, columns["i(vdd)"], tone_start - 200e-9, tone_start)
 
@@ -276,7 +290,8 @@ print all
     found = re.search(r"(?m)^inoise_spectrum = (\S+)$", log)
     if not found:
         raise BenchError("the noise run printed no inoise_spectrum")
-    groups = measure.noise_shares(log, NOISE_GROUPS)
+    # the flat extracted core matches no group, so its shares come from a schematic run (make noise-shares)
+    groups = measure.noise_shares(log, NOISE_GROUPS) if corner.core != "extracted" else {}
     print(f"code = {code}")
     print(f"s21_min_db = {measure.band_extreme(frequency, measure.db20(sp['s21']), 3.2e9, 4.2e9, 'min'):.4f}")
     print(f"s11_max_db = {measure.band_extreme(frequency, measure.db20(sp['s11']), 3.2e9, 4.2e9, 'max'):.4f}")
@@ -345,6 +360,8 @@ def with_half_step(corner):
 
 
 def gm(corner):
+    if corner.core == "extracted":
+        raise BenchError("the gm rows are judged on the schematic, and this netlist holds the extracted core")
     columns = run_search(corner, "search", DONE_BY + 0.1e-6)
     code = held_code(corner, columns)
     trimmed = gm_sum_at_end(columns)
