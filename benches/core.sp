@@ -1,10 +1,11 @@
 * core alone between 50 ohm ports, with its four coils and fixed bias currents
 
-* bias that ss_hot's calibration holds at code 16, from an operating point of the
-* rf bench's deck (signoff sim signoff/jolcg.toml rf --corner ss_hot, schematic)
+* bias that ss_hot's calibration holds at code 16, from an operating point of the rf bench's
+* deck (signoff sim signoff/jolcg.toml rf --corner ss_hot --samples 0 --schematic): the vb1
+* diode, ib3 from the dac, ib5 from the fixed copy of iref and vb6 from the bias block
 .param ivb1 = 120.8u
 .param iib3 = 60.37u
-.param iib5 = 60.39u
+.param iib5 = 61.15u
 .param ivb6 = 9.24u
 
 * supplies

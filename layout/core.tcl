@@ -17,18 +17,22 @@ set size(m2r) {w 5 l 0.15 fingers 15}
 # ip/gain_stage.sp
 set size(m3d) {w 1 l 0.15 fingers 1}
 set size(r3) {w 0.35 l 19.13}
-set size(m3) {w 1 l 0.15 fingers 64}
-set size(m4) {w 5 l 0.15 fingers 32}
+set size(m3) {w 1 l 0.15 fingers 48}
+set size(m4) {w 5 l 0.15 fingers 24}
 set size(r4) {w 0.35 l 49.29}
 set size(c4) {w 6.92 l 6.92}
 set size(c7) {w 27.24 l 27.24}
+set size(cy) {w 19 l 19}
 
 # ip/buffer.sp
 set size(c8) {w 22.21 l 22.21}
 set size(r6) {w 0.35 l 19.13}
-set size(m6) {w 5 l 0.15 fingers 12}
+set size(m6) {w 5 l 0.15 fingers 24}
+set size(rd) {w 5.73 l 1.5 count 4}
+set size(cf) {w 22.21 l 22.21}
 set size(m5d) {w 3 l 0.3 fingers 1}
-set size(m5) {w 3 l 0.3 fingers 75}
+set size(r5) {w 0.35 l 19.13}
+set size(m5) {w 3 l 0.3 fingers 100}
 set size(couta) {w 30 l 30}
 set size(coutb) {w 30 l 30}
 set size(rout) {w 0.69 l 3.13}
@@ -745,6 +749,17 @@ draw::wire m3 $g4_lane [dict get $r4 top] [dict get $r4 x] [dict get $r4 top] 0.
 draw::stack m1 m2 [dict get $r4 x] [dict get $r4 bottom]
 draw::wire m2 $y_lane [dict get $r4 bottom] [dict get $r4 x] [dict get $r4 bottom] 0.46
 
+# cy between m3 and m4, left of the drain lane: its top plate is reached from above, and
+# its bottom plate joins c5a's, which is on vss
+set cy [draw::capacitor xcy [size cy w] [size cy l] [expr {$y_lane - $strap / 2.0 - 1.5 - [size cy w] / 2.0 - 0.93}] [dict get $c5a y]]
+if {[dict get $cy left] < [dict get $c5a right] + 1.2 || [dict get $cy top] + 2.0 > $y_g4 - 0.5 || [dict get $cy bottom] < [dict get $m3 top]} {
+    error "cy does not fit between c5a, m3, m4 and the g4 run"
+}
+set y_cy [expr {[dict get $cy top] + 1.0}]
+draw::stack m2 m4 $y_lane $y_cy
+plate_strap $y_lane $y_cy $cy 1.0
+draw::rect m3 [expr {[dict get $c5a right] - 2.5}] [expr {[dict get $cy y] - 2.0}] [expr {[dict get $cy left] + 2.5}] [expr {[dict get $cy y] + 2.0}]
+
 
 # g3: c4's bottom plate along the bottom channel to the m3 gate lane and r3
 set g3_lane [dict get $m3 gate_lane]
@@ -778,10 +793,11 @@ foreach block [list $m3 $m3d] {
 }
 draw::rect m1 [lindex [dict get $m4 strip] 0] [dict get $m4 bottom] [lindex [dict get $m4 strip] 1] [expr {$top_edge - 1.5}]
 
-# buffer: m5 rows low, m6 above them, r6 and c8 above m6, the m5 diode beside m5
+# buffer: m5 rows low, m6 above them, the drain resistors above m6, r6 and c8 beside them,
+# and r5, the m5 diode and cf right of m5
 set x_buffer [expr {[dict get $m3d right] + 4.0 + 0.915 + 1.2}]
 set m5 [draw::transistor nfet [size m5 w] [size m5 l] [size m5 fingers] $fingers_per_row $x_buffer $margin $strap 1.0 1]
-# m6 is drawn with out on its drain side and vdd on its source side
+# m6 is drawn with out on its drain side and d6 on its source side
 set m6 [draw::transistor nfet [size m6 w] [size m6 l] [size m6 fingers] $fingers_per_row $x_buffer [expr {[dict get $m5 top] + 1.0}] $strap 1.0 0]
 
 # out: m5 drains up to the m6 lane
@@ -790,27 +806,6 @@ set y_out [expr {[dict get $m5 top] - 0.6}]
 draw::wire m2 [dict get $m5 drain_lane] [lindex [dict get $m5 drain_span] 1] [dict get $m5 drain_lane] [expr {$y_out + $strap / 2.0}] $strap
 draw::wire m2 [expr {[dict get $m5 drain_lane] + $strap / 2.0}] $y_out [expr {$out_lane - $strap / 2.0}] $y_out $strap
 draw::wire m2 $out_lane [expr {$y_out - $strap / 2.0}] $out_lane [expr {[lindex [dict get $m6 drain_span] 1] + 1.0}] $strap
-
-# vdd: m6's source lane up to the rail
-set vdd_lane [dict get $m6 source_lane]
-draw::wire m2 $vdd_lane [lindex [dict get $m6 source_span] 0] $vdd_lane [expr {$top_edge - 1.5}] $strap
-draw::via via1 $vdd_lane [expr {$top_edge - 1.5}] [expr {$strap - 0.6}]
-
-# ib5: the m5 gate lane to the edge and to the diode
-set ib5_lane [dict get $m5 gate_lane]
-draw::wire m3 $ib5_lane 0 $ib5_lane [dict get $m5 low_gate] 0.46
-draw::label_port ib5 m3 [expr {$ib5_lane - 0.23}] 0 [expr {$ib5_lane + 0.23}] 0.5 c
-set m5d [draw::transistor nfet [size m5d w] [size m5d l] [size m5d fingers] $fingers_per_row [expr {$ib5_lane + 2.0 + 0.44 + 0.55 + 1.5}] $margin 1.0 1.5 1]
-set diode_lane [dict get $m5d gate_lane]
-set y_diode [expr {[lindex [dict get $m5d drain_span] 1] + 0.5}]
-draw::wire m2 [dict get $m5d drain_lane] [lindex [dict get $m5d drain_span] 1] [dict get $m5d drain_lane] $y_diode 1.0
-draw::wire m2 [dict get $m5d drain_lane] $y_diode $diode_lane $y_diode 0.5
-draw::wire m3 $diode_lane [dict get $m5d low_gate] $diode_lane [expr {$y_diode + 0.23}] 0.46
-draw::via via2 $diode_lane $y_diode
-set y_ib5 [expr {$y_diode + 1.5}]
-draw::wire m3 $diode_lane $y_diode $diode_lane $y_ib5 0.46
-draw::wire m3 $ib5_lane [dict get $m5 low_gate] $ib5_lane $y_ib5 0.46
-draw::wire m3 $ib5_lane $y_ib5 $diode_lane $y_ib5 0.46
 
 # g6: the m6 gate lane, r6 and c8
 set g6_lane [dict get $m6 gate_lane]
@@ -830,13 +825,61 @@ set y_c8 [expr {[dict get $c8 y] - 3.0}]
 draw::stack m2 m4 $y_lane $y_c8
 plate_strap $y_lane $y_c8 $c8 1.0
 
+# d6: the drain resistors in a row under the vdd rail, left of r6, each on its own m1 to
+# the rail and all on one m1 bus below, which the m6 source lane meets
+set rd_pitch [expr {[size rd w] + 2.0}]
+set rd_end [expr {([size rd l] - 0.16) / 2.0 + 1.08}]
+set y_rd [expr {$top_edge - $rail - 1.5 - $rd_end}]
+set x_rd [expr {[dict get $r6 x] - 2.0 - [size rd w] / 2.0 - ([size rd count] - 1) * $rd_pitch}]
+set rds {}
+for {set index 0} {$index < [size rd count]} {incr index} {
+    set rd [draw::resistor xrd[expr {$index + 1}] [size rd w] [size rd l] [expr {$x_rd + $index * $rd_pitch}] $y_rd]
+    draw::rect m1 [expr {[dict get $rd x] - [size rd w] / 2.0 + 0.1}] [expr {[dict get $rd top] - 0.3}] \
+        [expr {[dict get $rd x] + [size rd w] / 2.0 - 0.1}] [expr {$top_edge - $rail + 0.1}]
+    lappend rds $rd
+}
+set d6_bus [list [expr {[dict get [lindex $rds 0] bottom] - 2.6}] [expr {[dict get [lindex $rds 0] bottom] + 0.3}]]
+draw::rect m1 [expr {$x_rd - [size rd w] / 2.0 + 0.1}] [lindex $d6_bus 0] \
+    [expr {[dict get [lindex $rds end] x] + [size rd w] / 2.0 - 0.1}] [lindex $d6_bus 1]
+set d6_lane [dict get $m6 source_lane]
+set y_d6 [expr {[lindex $d6_bus 0] + ($strap - 0.2) / 2.0}]
+draw::wire m2 $d6_lane [lindex [dict get $m6 source_span] 0] $d6_lane [expr {$y_d6 + $strap / 2.0 - 0.1}] $strap
+draw::via via1 $d6_lane $y_d6 [expr {$strap - 0.6}]
+
+# g5 and ib5: the m5 gate lane to r5 and cf, r5's other end to the diode and the edge
+set g5_lane [dict get $m5 gate_lane]
+set r5 [draw::resistor xr5 [size r5 w] [size r5 l] [expr {$g5_lane + 2.0}] [expr {$margin + 2.0 + ([size r5 l] - 0.16) / 2.0 + 1.08}]]
+draw::stack m1 m3 [dict get $r5 x] [dict get $r5 top]
+draw::wire m3 $g5_lane [dict get $r5 top] [dict get $r5 x] [dict get $r5 top] 0.46
+set m5d [draw::transistor nfet [size m5d w] [size m5d l] [size m5d fingers] $fingers_per_row [expr {[dict get $r5 x] + 2.0 + 0.44 + 0.55 + 1.5}] $margin 1.0 1.5 1]
+set ib5_lane [dict get $m5d gate_lane]
+set y_diode [expr {[lindex [dict get $m5d drain_span] 1] + 0.5}]
+draw::wire m2 [dict get $m5d drain_lane] [lindex [dict get $m5d drain_span] 1] [dict get $m5d drain_lane] $y_diode 1.0
+draw::wire m2 [dict get $m5d drain_lane] $y_diode $ib5_lane $y_diode 0.5
+draw::via via2 $ib5_lane $y_diode
+draw::wire m3 $ib5_lane 0 $ib5_lane [expr {$y_diode + 0.23}] 0.46
+draw::label_port ib5 m3 [expr {$ib5_lane - 0.23}] 0 [expr {$ib5_lane + 0.23}] 0.5 c
+draw::stack m1 m3 [dict get $r5 x] [dict get $r5 bottom]
+draw::wire m3 [dict get $r5 x] [dict get $r5 bottom] $ib5_lane [dict get $r5 bottom] 0.46
+# fill the notch between this run and the diode's gate via
+draw::rect m3 [expr {$ib5_lane - 0.6}] [expr {[dict get $r5 bottom] - 0.23}] [expr {$ib5_lane + 0.23}] [expr {[dict get $m5d low_gate] + 0.27}]
+
+# cf above r5 and the diode: bottom plate on the g5 lane, top plate from the d6 bus of m6
+set y_cf [expr {max([dict get $r5 top], [dict get $m5d top]) + 2.0 + [size cf l] / 2.0 + 0.2}]
+set cf [draw::capacitor xcf [size cf w] [size cf l] [expr {$g5_lane + 1.5 + [size cf w] / 2.0 + 0.93}] $y_cf]
+draw::wire m3 $g5_lane $y_cf [expr {[dict get $cf left] + 0.1}] $y_cf 1.0
+set y_cf_strap [expr {([lindex [dict get $m6 source_span] 0] + [lindex [dict get $m6 source_span] 1]) / 2.0}]
+draw::stack m2 m4 $d6_lane $y_cf_strap
+plate_strap $d6_lane $y_cf_strap $cf 1.0
+
 # output capacitors and rout
-set x_out [expr {max([dict get $m5d right], [dict get $c8 right]) + 3.0}]
+set x_out [expr {max([dict get $m5d right], [dict get $c8 right], [dict get $cf right]) + 3.0}]
 set couta [draw::capacitor xcouta [size couta w] [size couta l] [expr {$x_out + [size couta w] / 2.0 + 0.93}] [expr {$margin + [size couta l] / 2.0 + 0.2}]]
 set coutb [draw::capacitor xcoutb [size coutb w] [size coutb l] [dict get $couta x] [expr {[dict get $couta top] + 2.0 + [size coutb l] / 2.0 + 0.2}]]
-# out reaches couta at the jog below m6, clear of c8
-draw::stack m2 m4 [dict get $m5 drain_lane] $y_out
-plate_strap [dict get $m5 drain_lane] $y_out $couta 1.0
+# out reaches couta low, below cf, clear of the d6 strap
+set y_out_strap [expr {max([lindex [dict get $m5 drain_span] 0] + 0.5, [dict get $couta y])}]
+draw::stack m2 m4 [dict get $m5 drain_lane] $y_out_strap
+plate_strap [dict get $m5 drain_lane] $y_out_strap $couta 1.0
 set x_top [expr {[dict get $couta plate_left] + 1.0}]
 draw::wire m4 $x_top [expr {[dict get $couta plate_top] - 1.0}] $x_top [expr {[dict get $coutb plate_bottom] + 1.0}] 1.0
 draw::rect m3 [expr {[dict get $couta right] - 2.5}] [expr {[dict get $couta top] - 0.1}] [expr {[dict get $couta right] - 0.02}] [expr {[dict get $coutb bottom] + 0.1}]
