@@ -189,23 +189,27 @@ proc draw::gate_offset {type} {
     return [expr {$type eq "nfet" ? 0.275 : 0.32}]
 }
 
-# a guard ring round a row, with met1 along its long sides: a p+ ring for nfets, an
-# n-tap ring in the row's well for pfets
-proc draw::guard_ring {type ring_left ring_right yc ring_y side} {
+# a guard ring round a row: a p+ ring for nfets, an n-tap ring in the row's well for pfets.
+# met1 runs along its long sides only where long_metal is set; elsewhere those sides stay in
+# local interconnect, which keeps the gate straps beside them off a met1 rail
+proc draw::guard_ring {type ring_left ring_right yc ring_y side {long_metal 1}} {
     if {$type eq "nfet"} {
         set ring [dict create plus_diff_type psd plus_contact_type psc sub_type psub]
     } else {
         set ring [dict create plus_diff_type nsd plus_contact_type nsc sub_type nwell]
     }
-    set ring [dict merge $sky130::ruleset $ring [dict create viagl 80 viagt 80 viagb 80 viagr 0 full_metal 1]]
+    set along [expr {$long_metal ? 80 : 0}]
+    set ring [dict merge $sky130::ruleset $ring [dict create viagl 80 viagt $along viagb $along viagr 0 full_metal 1]]
     set ring_x [expr {($ring_left + $ring_right) / 2.0}]
     box values [draw::snap $ring_x]um [draw::snap $yc]um [draw::snap $ring_x]um [draw::snap $yc]um
     sky130::guard_ring [draw::snap [expr {$ring_right - $ring_left}]] [draw::snap [expr {2 * $ring_y}]] $ring
     if {$type eq "pfet"} {
         draw::rect nwell [expr {$ring_left - 0.5}] [expr {$yc - $ring_y - 0.5}] [expr {$ring_right + 0.5}] [expr {$yc + $ring_y + 0.5}]
     }
-    draw::wire m1 $ring_left [expr {$yc + $side * $ring_y}] $ring_right [expr {$yc + $side * $ring_y}] 0.5
-    draw::wire m1 $ring_left [expr {$yc - $side * $ring_y}] $ring_right [expr {$yc - $side * $ring_y}] 0.29
+    if {$long_metal} {
+        draw::wire m1 $ring_left [expr {$yc + $side * $ring_y}] $ring_right [expr {$yc + $side * $ring_y}] 0.5
+        draw::wire m1 $ring_left [expr {$yc - $side * $ring_y}] $ring_right [expr {$yc - $side * $ring_y}] 0.29
+    }
 }
 
 # a row of single-finger units between dummies, in its own guard ring
@@ -378,7 +382,7 @@ proc draw::shared_row {type w l fingers x0 yc strap} {
     set ring_left [expr {$x0 - 0.145 - 0.55}]
     set ring_right [expr {$x_last + 0.145 + 0.55}]
     draw::place $cell [expr {($x0 + $x_last) / 2.0}] $yc
-    draw::guard_ring $type $ring_left $ring_right $yc $ring_y 1
+    draw::guard_ring $type $ring_left $ring_right $yc $ring_y 1 0
     variable strap_share
     set reach [expr {max($strap_share * $w, 0.5)}]
     set alternate [expr {$l < 0.26 && $fingers > 1}]
@@ -665,7 +669,10 @@ set x_d1 [expr {[dict get $c4 left] - 1.5}]
 draw::wire m2 [dict get $n_row drain_right] $y_d1 $x_d1 $y_d1 0.5
 draw::stack m2 m4 $x_d1 $y_d1
 plate_strap $x_d1 $y_d1 $c4 0.5
-port_stub d1 m2 [expr {[dict get $n_row drain_right] - $strap / 2.0}] $d0 0 $strap
+# the stub crosses the vss rail on met4, far above it
+set x_d1_stub [expr {[dict get $n_row drain_right] - $strap / 2.0}]
+draw::stack m2 m4 $x_d1_stub $y_d1 [expr {$strap - 0.6}]
+port_stub d1 m4 $x_d1_stub $y_d1 0 $strap
 
 # vb1 into cvb1
 set y_vb1 [expr {[dict get $cvb1 plate_bottom] + 1.5}]
