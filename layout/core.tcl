@@ -40,6 +40,8 @@ set size(rout) {w 0.69 l 3.13}
 # layout choices
 set strap 3.0
 set replica_per_row 5
+# each pfet row carries a third of the pair current, so its buses need not be strap wide
+set row_bus 1.0
 set fingers_per_row 32
 set output [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 
@@ -553,7 +555,7 @@ set y [expr {$y + $ring_n + 1.7 + $strap + $ring_p + 1.7 + $strap}]
 set p_rows {}
 set side 1
 for {set row 0} {$row < [size m2r fingers] / $replica_per_row} {incr row} {
-    lappend p_rows [draw::finger_row pfet [size m2 w] [size m2 l] [matched_kinds $replica_per_row] $side $x_pair $y $strap $strap]
+    lappend p_rows [draw::finger_row pfet [size m2 w] [size m2 l] [matched_kinds $replica_per_row] $side $x_pair $y $row_bus $row_bus]
     if {$side == 1} {
         set y [expr {$y + 2 * ($ring_p + 0.6 + $strap) + 1.0}]
     } else {
