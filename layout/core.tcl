@@ -737,7 +737,12 @@ set x_side [dict get $m4 gate_lane]
 set g4_lane [dict get $m4 gate_lane]
 set r4 [draw::resistor xr4 [size r4 w] [size r4 l] [expr {$x_side + 2.0}] \
     [expr {([lindex [dict get $m3 drain_span] 1] + [lindex [dict get $m4 source_span] 0]) / 2.0}]]
-set y_g4 [dict get $c7 y]
+# the run passes between c5a and c5b: under a bottom plate it would carry about twice the
+# capacitance to vss
+set y_g4 [expr {([dict get $c5a top] + [dict get $c5b bottom]) / 2.0}]
+if {$y_g4 < [dict get $c7 plate_bottom] + 0.5 || $y_g4 > [dict get $c7 plate_top] - 0.5} {
+    error "the gap between c5a and c5b is beside no part of c7"
+}
 if {$y_g4 < [dict get $m3 top] + 0.5 || $y_g4 > [dict get $m4 bottom] - 0.5} {
     error "the g4 run from c7 would cross the rows of m3 or m4"
 }
