@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before design work. DR-1 to DR-10 are the faults found in the first plan, all fixed in the plan. DR-11 and DR-12 came from a second reading of the plan and the specification. Each entry names the failing case, its severity, the fix, and the test or run that covers it. The benches named below run in ``signoff run`` at all five corners of signoff/jolcg.limits.toml, on the schematic. The crossings runs and the recorded waveforms that are not made yet stand on signoff/pending.
+The plan was reviewed by reading and hand calculation before design work. DR-1 to DR-10 are the faults found in the first plan, all fixed in the plan. DR-11 and DR-12 came from a second reading of the plan and the specification. DR-13 to DR-18 came from runs on the first cut and a review of the plan of the second stage, which rebalanced the gain, closed gm under mismatch at the fast corner and drew the core. Each entry names the failing case, its severity, the fix, and the test or run that covers it. The benches named below run in ``signoff run`` at all five corners of signoff/jolcg.limits.toml. The rf and whole benches run on the extracted core, and the gm bench on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,33 @@ The plan was reviewed by reading and hand calculation before design work. DR-1 t
      - blocks s21 at the band edges if the later stages disturb the search
      - The rf and gm benches run the calibration of the whole circuit on transistors with the logic in d_cosim, take the code it holds, and fail where DONE does not rise.
      - rf and gm benches at every corner.
+   * - DR-13
+     - The first cut bought its 24 dB at linearity. With the tt code held, the gain fell from 24.3 dB at -40 dBm to 14.5 dB at -18 dBm (input P1dB near -29 dBm), because Y swung 1 V and the follower's output was held near its 4.3 mA sink times the load.
+     - degrades margin (stretch rows p1db and iip3 about 11 dB short)
+     - Gain comes out of Y through a 0.75 pF load capacitor and a narrower M3 and M4, and goes into a follower of twice the width whose sink (5.7 mA) is a fixed copy of IREF, driven from the follower's drain through 39 ohm so that it takes the negative half of the load current. NF stays under 5.5 dB on the schematic at every corner.
+     - whole bench prints p1db_dbm at every corner (project stretch row p1db_transistors), and doc/notes/rf-gain-linearity-trade.md names the limiting node at each corner.
+   * - DR-14
+     - At ff_cold the X_r step was 1.0 mV per 1% of gm against a comparator offset sigma near 1.5 mV, and one code moved gm by 11%, so one of 20 mismatch samples held 10.5%.
+     - blocks gm_sum under mismatch at ff_cold
+     - The step current is 6 DAC units (from 4), the StrongARM input pair is four times its area with each input coupled through 2 pF, and the DAC is re-centred (base of 17 units, summing diode of 1.5 units), so the corners hold codes 6 to 27 and one code moves gm by at most 4.2%.
+     - project row gm_sum_mismatch_fast (20 fixed-seed samples at ff_cold), gm bench gm_err_below_pct and gm_err_above_pct, ``make comparator-offset`` (doc/comparator_offset.txt), and the codes of the crossings in doc/crossings.txt.
+   * - DR-15
+     - Biased at the mid-scale code of a re-centred DAC, the core alone would run at 72 to 76% of ss_hot's calibrated current and lose about 1.5 dB in core_s21.
+     - blocks core_s21
+     - benches/core.sp biases the core at fixed currents, those that ss_hot's calibration holds (the VB1 diode, ib3 and ib5).
+     - core_s21 in signoff/core.toml at every corner.
+   * - DR-16
+     - A bench that includes ip/core.sp beside the extracted core has ngspice ignore one of them, probes inside the core find nothing after extraction, noise groups match no device and would print 0%, and removing the wire loads for LVS would remove them from the gm rows too.
+     - blocks every extracted row, or judges it silently on the schematic
+     - The benches read the netlist and include ip/core.sp and the estimated wire loads (ip/wire_loads.sp) only where the core is not extracted. The settle and startup currents are taken outside the core (the current of L1, the DAC and bias copies). The noise shares fail on a group that matches no device, and come from the schematic core (``make noise-shares``). The gm bench lists no drawn core and fails if it is given one.
+     - rf and whole on the extracted core at every corner, tests/test_measure.py (a group with no device), doc/noise_shares.txt.
+   * - DR-17
+     - A drain-source capacitance of the pair appears at the source multiplied by the common-gate gain, about -90 fF at S1 for 3 fF between D1 and S1, against the 185 fF that L1 resonates.
+     - degrades margin, may block s11 at ff_hot
+     - Drains and sources leave each finger row on opposite sides, and L1 to L4 are chosen again on the extracted core. The coupling between the two contact columns of each 5 um finger (about 0.33 fF) sets a floor above the plan's 1 fF, as doc/notes/layout-contact-coupling.md records.
+     - ``make coupling`` (D1-S1 and D2-S2 on the extracted core), s11 on the extracted core at every corner.
+   * - DR-18
+     - A larger gate step doubles the replica's second-order error, about 0.1 k Rext (gm1 - gm2), which RREF cancels at one corner only.
+     - degrades gm margin
+     - The step stops at 6 units with the pair's sizes kept, and RREF (101.6 ohm) is set on the mean of the corners.
+     - gm bench prints gm_step_nonlinearity_pct from the balance of a second search with both step copies at half width, at every corner.

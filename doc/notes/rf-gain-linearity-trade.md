@@ -21,7 +21,7 @@ When the output swings down, the load returns current into OUT and the follower'
 
 ## Results
 
-Figures from `taskset -c 2,3 signoff sim signoff/jolcg.toml whole --corner C --samples 0` and the same for rf, on the schematic with the estimated wire loads, each at the code that the corner's calibration reached. The gain is that of the -40 dBm tone in the whole bench. The P1dB is the bench's p1db_dbm, from the level sweep that follows the tone (-30 to -13 dBm). The same bench gives -31.4 dBm for the first cut at tt.
+Figures from `taskset -c 2,3 signoff sim signoff/jolcg.toml whole --corner C --samples 0` and the same for rf, on the schematic with the estimated wire loads, each at the code that the corner's calibration reached. The codes are those of the DAC before it was re-centred (cal-dac-range-mismatch.md). Calibration sets the same pair current with the new DAC, so the figures stand, with the codes 17, 17, 27, 6 and 16 (rf on the schematic at tt after the merge: S21 band minimum 13.87 dB, NF 4.28 dB). The gain is that of the -40 dBm tone in the whole bench. The P1dB is the bench's p1db_dbm, from the level sweep that follows the tone (-30 to -13 dBm). The same bench gives -31.4 dBm for the first cut at tt.
 
 | Corner | Code | Gain (dB) | S21 at 3.7 GHz (dB) | S21 band minimum (dB) | S21 ripple (dB) | S11 max (dB) | NF (dB) | Power (mW) | P1dB (dBm) | Limiting node |
 |---|---|---|---|---|---|---|---|---|---|---|
