@@ -6,9 +6,11 @@ The core of ip/core.sp (input pair, replica, gain stage and buffer, with their M
 
 ## Floorplan
 
-From left to right the cell holds the input capacitors C1 and C2 with RIN below them, the rows of the pair and the replica with their lanes and C7 above them, C4, CVB1, C5A and C5B, the gain stage (M3 low, M4 high, R4, R3 and the diode M3D), the buffer (M5 low, M6 above it, the diode M5D, R6 and C8) and the output capacitors COUTA and COUTB with ROUT. VSS runs along the bottom edge and VDD along the top edge, each as a 3 um met1 rail. C7 sits beside the pair rather than in the gain stage, so that D2 stays short and G4 takes the long run to M4.
+From left to right the cell holds the input capacitors C1 and C2 with RIN below them, the rows of the pair and the replica with their lanes and C7 above them, C4, CVB1, C5A and C5B, the gain stage (M3 low, M4 high, the Y load CY between them, R4, R3 and the diode M3D), the buffer and the output capacitors COUTA and COUTB with ROUT. VSS runs along the bottom edge and VDD along the top edge, each as a 3 um met1 rail. C7 sits beside the pair rather than in the gain stage, so that D2 stays short and G4 takes the long run to M4. That run leaves C7 through the gap between C5A and C5B, because under a bottom plate it would carry about twice its capacitance to VSS.
 
-M3, M4, M5, M6 and the two mirror diodes are rows of at most 32 fingers from the kit's multi-finger generator, sharing their diffusion, with drains up and sources down in the same way as the pair rows, each row in its own guard ring. Below the length at which the generator contacts every gate on both ends (0.26 um), it contacts them alternately above and below, so those rows strap their gates on both sides. The drain buses reach a lane right of the rows, the gate straps a met3 lane beyond it and the source buses a lane left of the rows; where the source is the body, the source lane sits on the ring's met1 strip and is tied to it through a via array.
+The buffer holds M5 in four rows at the bottom and M6 above it, with R5, the diode M5D and CF right of M5. The four drain resistors RD1 to RD4 stand in a row under the VDD rail, left of R6 and C8. Each of them reaches the rail on its own met1 strip as wide as the resistor, and their lower ends share a met1 bus that the source lane of M6 (D6) meets through a via array, so the 5.7 mA of the follower never leaves metal 3 um wide or wider. CF takes its bottom plate (G5) straight from the gate lane of M5, and its top plate (D6) from the source bus of M6 on met4. OUT reaches COUTA on met4 at the height of COUTA, below CF.
+
+M3, M4, M5, M6 and the two mirror diodes are rows of at most 32 fingers from the kit's multi-finger generator, sharing their diffusion, with drains up and sources down in the same way as the pair rows, each row in its own guard ring. Below the length at which the generator contacts every gate on both ends (0.26 um), it contacts them alternately above and below, so those rows strap their gates on both sides. The guard rings of these rows keep their long sides in local interconnect, so that the gate straps do not run beside a met1 rail, and they are tied to their strip through met1 on their left side only. The drain buses reach a lane right of the rows, the gate straps a met3 lane beyond it and the source buses a lane left of the rows; where the source is the body, the source lane sits on the ring's met1 strip and is tied to it through a via array.
 
 ## Matched rows
 
@@ -18,7 +20,7 @@ Drains of the core device leave each row on one side and its sources on the othe
 
 ## Straps
 
-Every branch of 1 mA and more (the pair, M3 and M4, M5 and M6) runs on met2 buses and lanes 3 um wide, and where its current changes layer it passes a via array of the same width (S1 into C1, S2 into C2, D2 into C7, the source ties of M3, M4 and M5, and VDD of M6). The ring strips that carry these sources to the rails are met1, a little wider than the lanes. A contact column shared by two fingers carries a via array along its strap. D1 leaves its bus through a 3 um stub to the edge and reaches C4 through a 0.5 um run.
+Every branch of 1 mA and more (the pair, M3 and M4, M5 and M6, the drain resistors) runs on met2 buses and lanes 3 um wide, and where its current changes layer it passes a via array of the same width (S1 into C1, S2 into C2, D2 into C7, D1 up to its met4 port stub, the source ties of M3, M4 and M5, and D6 of M6). Each pfet row of the pair carries a third of the pair current, so its drain and source buses are 1 um wide, while the lanes that collect them stay 3 um wide. The ring strips that carry the sources to the rails are met1, a little wider than the lanes. A contact column shared by two fingers carries a via array along its strap. D1 reaches C4 through a 0.5 um run, and its port stub crosses the VSS rail on met4.
 
 ## Ports
 
@@ -31,7 +33,7 @@ Every port is labelled on metal at the cell's edge in the top cell.
 | vdd | left, on the top rail | met1 |
 | vss | left, on the bottom rail | met1 |
 | s1 | bottom | met3 |
-| d1 | bottom | met2 |
+| d1 | bottom | met4 |
 | vb1, g1r, xr | bottom | met3 |
 | ib3, ib5 | bottom | met3 |
 | s2 | top | met3 |
@@ -41,17 +43,25 @@ Every port is labelled on metal at the cell's edge in the top cell.
 
 ## Figures
 
+The figures below come from the layout as drawn now. The wiring capacitance of a net is the total that `tclsh tools/coupling.tcl build/extracted/core.spice NET` prints on the extraction of `signoff extract signoff/core.toml core`, with the net names of that netlist (xgain_g3 for G3, and so on).
+
 | Figure | Value | Run |
 |---|---|---|
-| area | 28068 um² (238.8 um by 117.5 um) | `signoff run signoff/core.toml` |
-| D1 to S1 | 4.23 fF | `make coupling` |
-| D2 to S2 | 13.05 fF | `make coupling` |
-| wiring on D1 | 22.8 fF, of which 4.9 fF is C4's plate overlap | `tclsh tools/coupling.tcl build/extracted/core.spice d1` |
-| wiring on D2 | 120.4 fF, of which 65.8 fF is C7's plate overlap | the same, `d2` |
-| wiring on S1 | 119.7 fF, of which 79.5 fF is C1's plate overlap | the same, `s1` |
-| wiring on S2 | 165.3 fF, of which 79.3 fF is C2's plate overlap | the same, `s2` |
+| area | 29316 um² (249.5 um by 117.5 um) | `signoff run signoff/core.toml` |
+| D1 to S1 | 4.25 fF | `make coupling` |
+| D2 to S2 | 12.94 fF | `make coupling` |
+| wiring on D1 | 22.1 fF, of which 4.9 fF is C4's plate overlap | `tclsh tools/coupling.tcl build/extracted/core.spice d1` |
+| wiring on D2 | 119.2 fF, of which 65.8 fF is C7's plate overlap | the same, `d2` |
+| wiring on S1 | 119.6 fF, of which 79.5 fF is C1's plate overlap | the same, `s1` |
+| wiring on S2 | 156.9 fF, of which 79.3 fF is C2's plate overlap | the same, `s2` |
 | wiring on RFIN | 164.6 fF, of which 158.8 fF is the plate overlap of C1 and C2 | the same, `rfin` |
-| core_s21 | 15.66 dB at tt, 15.82 dB at ss_cold, 14.08 dB at ss_hot, 17.93 dB at ff_cold, 14.95 dB at ff_hot | `signoff run signoff/core.toml` |
+| wiring on X | 197.6 fF, of which about 166 fF is the plate overlap of C5A and C5B | the same, `x` |
+| wiring on Y | 133.9 fF, of which 44.3 fF is C8's plate overlap and about 29 fF CY's | the same, `y` |
+| wiring on G3 | 35.7 fF, of which 4.9 fF is C4's plate overlap | the same, `xgain_g3` |
+| wiring on G4 | 108.6 fF, of which 65.8 fF is C7's plate overlap | the same, `xgain_g4` |
+| wiring on G6 | 71.4 fF, of which 44.3 fF is C8's plate overlap | the same, `xbuffer_g6` |
+| wiring on OUT | 239.2 fF, of which 158.4 fF is the plate overlap of COUTA and COUTB | the same, `xbuffer_out` |
+| core_s21 | 11.14 dB at tt, 11.02 dB at ss_cold, 8.43 dB at ss_hot, 13.96 dB at ff_cold, 10.42 dB at ff_hot | `signoff run signoff/core.toml` |
 
 The plate overlaps are met4 over met3 inside the MIM capacitors, which the extraction counts beside each device (doc/notes/layout-mim-overlap.md). The coupling between drain and source is mostly that of the fingers' own contacts (doc/notes/layout-contact-coupling.md), and the loss of S21 against the schematic is traced in doc/notes/layout-extracted-s21.md.
 

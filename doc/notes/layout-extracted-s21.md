@@ -1,21 +1,43 @@
 # S21 of the extracted core
 
-The band minimum of core_s21 at tt falls from 21.04 dB on the schematic core to 15.66 dB on the extracted core (`signoff sim signoff/core.toml core --corner tt`, with and without `--schematic`; neither run includes the estimated wire loads). The response peaks at 25.3 dB near 3.9 GHz on the schematic and at 22.9 dB near 3.2 GHz when extracted (the same deck swept from 2 to 6 GHz), so the band edge at 4.2 GHz sets the minimum. At every corner the row holds with margin: 15.66 dB at tt, 15.82 dB at ss_cold, 14.08 dB at ss_hot, 17.93 dB at ff_cold and 14.95 dB at ff_hot (`signoff run signoff/core.toml`).
+With the 0.75 pF load on Y the core has little gain to lose to its wiring. The band minimum of core_s21 is 11.14 dB on the extracted core at tt against 10.67 dB on the schematic core (`signoff sim signoff/core.toml core --corner tt`, with and without `--schematic`; neither run includes the estimated wire loads). With the bench's coils the schematic core peaks above the band (16.6 dB at 4.45 GHz, the same deck swept from 2 to 6 GHz), and the wiring capacitance on the drain tanks moves the peak into the band (15.9 dB at 3.55 GHz), so the extracted core comes out higher at tt and at the fast corners:
 
-The devices themselves cost little. The extracted netlist with its parasitic capacitors removed gives 22.20 dB, with its peak at 3.7 GHz. Keeping only the parasitic capacitors on chosen nets of the extracted netlist at tt gives:
+| Corner | Schematic | Extracted |
+|---|---|---|
+| tt | 10.67 dB | 11.14 dB |
+| ss_cold | 11.78 dB | 11.02 dB |
+| ss_hot | 8.67 dB | 8.43 dB |
+| ff_cold | 12.76 dB | 13.96 dB |
+| ff_hot | 9.44 dB | 10.42 dB |
 
-| Capacitors kept | core_s21 at tt |
+The extracted column is from `signoff run signoff/core.toml`, the schematic column from `signoff sim signoff/core.toml core --corner CORNER --schematic`.
+
+Removing the parasitic capacitors to VSS and VDD of one net at a time from the extracted netlist at tt shows where the wiring still costs gain:
+
+| Rail capacitors removed | core_s21 at tt |
 |---|---|
-| none | 22.20 dB |
-| on G3, G4 and G6 | 18.32 dB |
-| on G4 alone | 20.19 dB |
-| on Y | 19.30 dB |
-| on D1, S1, D2, S2 and RFIN | 20.29 dB |
-| on OUT and RFOUT | 22.00 dB |
-| all | 15.66 dB |
+| none | 11.14 dB |
+| on G3 (25.4 fF) | 12.16 dB |
+| on G4 (36.9 fF) | 12.22 dB |
+| on D2 (29.5 fF) | 12.18 dB |
+| on D1 (10.3 fF) | 11.69 dB |
+| on Y (78.8 fF, of which about 29 fF is CY's plate overlap) | 11.77 dB |
+| on G6 (19.0 fF) | 11.40 dB |
+| on S1, S2 and RFIN | 11.22 dB |
+| on G3, G4, G6, D1 and D2 together | 11.36 dB |
 
-G4 carries 41 fF to the rails, most of it on the run from C7, which sits beside the pair so that D2 stays short, to the gate lane of M4. Y carries 52 fF to the rails from the 3 um straps of M3 and M4 and the lane between them. Both weaken the coupling of the drain tanks into the gain stage, and the loads on D1 and D2 detune L2 and L4.
+Each net alone is worth about 1 dB, but together they are worth a fifth of that, because the band minimum sits at a band edge and every change of capacitance on the drain tanks also moves their peak. The largest single parts left are bottom plates that the schematic fixes: C7's bottom plate is G4 and carries about 15 fF to the substrate, C8's is G6 with about 9 fF, and C1 and C2 put about 17 fF each on S1 and S2. By Magic's capacitance rules, G3 carries about 12 fF in the gate poly and gate straps of M3's 48 fingers and about 10 fF in its run from C4 along the bottom edge.
 
-Three changes of the layout recovered part of the loss at tt. Moving C7 from the gain stage to the pair raised core_s21 by 0.15 dB, as the wiring capacitance of D2 outside C7's plate overlap fell from 64 fF to 50 fF and that of G4 to the rails rose from 40 fF to 52 fF. Turning R4 round, so that its G4 end meets the gate lane near M4, added 0.14 dB. Drawing M3, M4, M5 and M6 as rows of fingers that share their diffusion, in place of single fingers, halved the drain and source areas on Y and OUT, shortened their buses, and raised core_s21 from 14.82 dB to 15.66 dB.
+Four changes of the drawing, each measured at tt on core_s21, took it from 10.94 dB to 11.14 dB:
 
-L2 and L4, and then L1 and L3, should be chosen again on the extracted core, as the architecture foresees.
+| Change | core_s21 at tt |
+|---|---|
+| the core redrawn on the current sizes | 10.94 dB |
+| no met1 on the long sides of the gain stage and buffer rings (G3 to VSS 26.8 fF to 25.4 fF, G4 to VDD 10.4 fF to 9.1 fF) | 11.02 dB |
+| D1's port stub on met4 over the VSS rail instead of met2 (D1 to VSS 11.1 fF to 10.3 fF) | 11.08 dB |
+| 1 um buses in the pfet rows of the pair (D2 to the rails 30.9 fF to 29.5 fF, S2 to XR 19.6 fF to 14.3 fF) | 11.12 dB |
+| the G4 run between C5A and C5B instead of under C5B (G4 to VSS 29.2 fF to 28.0 fF) | 11.14 dB |
+
+The drain-source coupling of the pair stayed at 4.25 fF (D1-S1) and 12.94 fF (D2-S2).
+
+The top shows the same shift of the drain tanks. With the drawn core listed as the core cell of the rf bench (its layout build/layout/core.gds), `signoff sim signoff/jolcg.toml rf --corner tt --samples 0` gives s21_min_db = 8.37, s11_max_db = -12.96 and nf_db = 5.17 on the extracted core, against 12.10, -15.49 and 4.33 on the schematic (`--schematic`). S21 peaks at 3.29 GHz, well below the band centre. With L2 at 17 nH and L4 at 8 nH in place of 21 nH and 9.5 nH, the same run gives 10.38 dB, -14.32 dB and 5.44 dB, with the peak at 3.59 GHz. L2 at 16 nH and L4 at 7.5 nH give 10.08 dB, -15.38 dB and 5.33 dB with the peak at 3.69 GHz. L1 to L4 should be chosen again on the extracted core at every corner.
