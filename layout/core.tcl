@@ -671,7 +671,7 @@ set x_d1 [expr {[dict get $c4 left] - 1.5}]
 draw::wire m2 [dict get $n_row drain_right] $y_d1 $x_d1 $y_d1 0.5
 draw::stack m2 m4 $x_d1 $y_d1
 plate_strap $x_d1 $y_d1 $c4 0.5
-# the stub crosses the vss rail on met4, far above it
+# the port stub crosses the vss rail on met4, which keeps d1 off the rail
 set x_d1_stub [expr {[dict get $n_row drain_right] - $strap / 2.0}]
 draw::stack m2 m4 $x_d1_stub $y_d1 [expr {$strap - 0.6}]
 port_stub d1 m4 $x_d1_stub $y_d1 0 $strap
@@ -774,7 +774,6 @@ draw::stack m2 m4 $y_lane $y_cy
 plate_strap $y_lane $y_cy $cy 1.0
 draw::rect m3 [expr {[dict get $c5a right] - 2.5}] [expr {[dict get $cy y] - 2.0}] [expr {[dict get $cy left] + 2.5}] [expr {[dict get $cy y] + 2.0}]
 
-
 # g3: c4's bottom plate along the bottom channel to the m3 gate lane and r3
 set g3_lane [dict get $m3 gate_lane]
 set x_g3 [expr {[dict get $c4 x] - 1.0}]
@@ -845,6 +844,9 @@ set rd_pitch [expr {[size rd w] + 2.0}]
 set rd_end [expr {([size rd l] - 0.16) / 2.0 + 1.08}]
 set y_rd [expr {$top_edge - $rail - 1.5 - $rd_end}]
 set x_rd [expr {[dict get $r6 x] - 2.0 - [size rd w] / 2.0 - ([size rd count] - 1) * $rd_pitch}]
+if {$x_rd - [size rd w] / 2.0 < [dict get $m4 right] + 1.5} {
+    error "the drain resistors reach the gate lane of m4"
+}
 set rds {}
 for {set index 0} {$index < [size rd count]} {incr index} {
     set rd [draw::resistor xrd[expr {$index + 1}] [size rd w] [size rd l] [expr {$x_rd + $index * $rd_pitch}] $y_rd]
@@ -892,6 +894,9 @@ set couta [draw::capacitor xcouta [size couta w] [size couta l] [expr {$x_out + 
 set coutb [draw::capacitor xcoutb [size coutb w] [size coutb l] [dict get $couta x] [expr {[dict get $couta top] + 2.0 + [size coutb l] / 2.0 + 0.2}]]
 # out reaches couta low, below cf, clear of the d6 strap
 set y_out_strap [expr {max([lindex [dict get $m5 drain_span] 0] + 0.5, [dict get $couta y])}]
+if {$y_out_strap + 0.5 > [dict get $cf bottom] - 0.5} {
+    error "the out strap would run under cf"
+}
 draw::stack m2 m4 [dict get $m5 drain_lane] $y_out_strap
 plate_strap [dict get $m5 drain_lane] $y_out_strap $couta 1.0
 set x_top [expr {[dict get $couta plate_left] + 1.0}]
