@@ -42,4 +42,14 @@ Four changes of the drawing, each measured at tt on core_s21, took it from 10.94
 
 The drain-source coupling of the pair stayed at 4.25 fF (D1-S1) and 12.94 fF (D2-S2).
 
-The top shows the same shift of the drain tanks. With the drawn core listed as the core cell of the rf bench (its layout build/layout/core.gds), `signoff sim signoff/jolcg.toml rf --corner tt --samples 0` gives s21_min_db = 8.37, s11_max_db = -12.96 and nf_db = 5.17 on the extracted core, against 12.10, -15.49 and 4.33 on the schematic (`--schematic`). S21 peaks at 3.29 GHz, well below the band centre. With L2 at 17 nH and L4 at 8 nH in place of 21 nH and 9.5 nH, the same run gives 10.38 dB, -14.32 dB and 5.44 dB, with the peak at 3.59 GHz. L2 at 16 nH and L4 at 7.5 nH give 10.08 dB, -15.38 dB and 5.33 dB with the peak at 3.69 GHz. L1 to L4 should be chosen again on the extracted core at every corner.
+The top shows the same shift of the drain tanks. With the drawn core listed as the core cell of the rf bench (its layout build/layout/core.gds), `signoff sim signoff/jolcg.toml rf --corner tt --samples 0` gives s21_min_db = 8.37, s11_max_db = -12.96 and nf_db = 5.17 on the extracted core, against 12.10, -15.49 and 4.33 on the schematic (`--schematic`). S21 peaks at 3.29 GHz, well below the band centre. With L2 at 17 nH and L4 at 8 nH in place of 21 nH and 9.5 nH, the same run gives 10.38 dB, -14.32 dB and 5.44 dB, with the peak at 3.59 GHz. L2 at 16 nH and L4 at 7.5 nH give 10.08 dB, -15.38 dB and 5.33 dB with the peak at 3.69 GHz. At the other corners the same runs give:
+
+| Corner | s21_min_db | s11_max_db | nf_db | s21_min_db, L2 17 nH, L4 8 nH | nf_db, L2 17 nH, L4 8 nH |
+|---|---|---|---|---|---|
+| tt | 8.37 | -12.96 | 5.17 | 10.38 | 5.44 |
+| ss_cold | 7.75 | -14.29 | 4.32 | 10.05 | 4.49 |
+| ss_hot | 6.56 | -14.20 | 6.46 | 8.94 | 6.87 |
+| ff_cold | 9.57 | -11.71 | 4.00 | 10.31 | 4.26 |
+| ff_hot | 8.40 | -10.97 | 6.11 | 9.85 | 6.28 |
+
+With the shorter drain coils S21 holds 7 dB at every corner, but the noise figure of the extracted core exceeds 6 dB at ss_hot and ff_hot with either set of coils. With the schematic's junction values on the pair devices of the extracted netlist, the ss_hot deck gives 8.48 dB and 6.31 dB with the present coils, so the pair's diffusion explains most of the loss of S21 there but little of the noise. L1 to L4 should be chosen again on the extracted core at every corner.
