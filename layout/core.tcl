@@ -854,7 +854,7 @@ for {set index 0} {$index < [size rd count]} {incr index} {
         [expr {[dict get $rd x] + [size rd w] / 2.0 - 0.1}] [expr {$top_edge - $rail + 0.1}]
     lappend rds $rd
 }
-set d6_bus [list [expr {[dict get [lindex $rds 0] bottom] - 2.6}] [expr {[dict get [lindex $rds 0] bottom] + 0.3}]]
+set d6_bus [list [expr {[dict get [lindex $rds 0] bottom] - 2.7}] [expr {[dict get [lindex $rds 0] bottom] + 0.3}]]
 draw::rect m1 [expr {$x_rd - [size rd w] / 2.0 + 0.1}] [lindex $d6_bus 0] \
     [expr {[dict get [lindex $rds end] x] + [size rd w] / 2.0 - 0.1}] [lindex $d6_bus 1]
 set d6_lane [dict get $m6 source_lane]

@@ -8,7 +8,7 @@ The core of ip/core.sp (input pair, replica, gain stage and buffer, with their M
 
 From left to right the cell holds the input capacitors C1 and C2 with RIN below them, the rows of the pair and the replica with their lanes and C7 above them, C4, CVB1, C5A and C5B, the gain stage (M3 low, M4 high, the Y load CY between them, R4, R3 and the diode M3D), the buffer and the output capacitors COUTA and COUTB with ROUT. VSS runs along the bottom edge and VDD along the top edge, each as a 3 um met1 rail. C7 sits beside the pair rather than in the gain stage, so that D2 stays short and G4 takes the long run to M4. That run leaves C7 through the gap between C5A and C5B, because under a bottom plate it would carry about twice its capacitance to VSS.
 
-The buffer holds M5 in four rows at the bottom and M6 above it, with R5, the diode M5D and CF right of M5. The four drain resistors RD1 to RD4 stand in a row under the VDD rail, left of R6 and C8. Each of them reaches the rail on its own met1 strip as wide as the resistor, and their lower ends share a met1 bus that the source lane of M6 (D6) meets through a via array, so the 5.7 mA of the follower never leaves metal 3 um wide or wider. CF takes its bottom plate (G5) straight from the gate lane of M5, and its top plate (D6) from the source bus of M6 on met4. OUT reaches COUTA on met4 at the height of COUTA, below CF.
+The buffer holds M5 in four rows at the bottom and M6 above it, with R5, the diode M5D and CF right of M5. The four drain resistors RD1 to RD4 stand in a row under the VDD rail, left of R6 and C8. Each of them reaches the rail on its own met1 strip nearly as wide as the resistor, and their lower ends share a met1 bus 3 um wide that the source lane of M6 (D6) meets through a via array, so the 5.7 mA of the follower runs on metal at least 3 um wide from the rail to M6. CF takes its bottom plate (G5) straight from the gate lane of M5, and its top plate (D6) from the source bus of M6 on met4. OUT reaches COUTA on met4 at the height of COUTA, below CF.
 
 M3, M4, M5, M6 and the two mirror diodes are rows of at most 32 fingers from the kit's multi-finger generator, sharing their diffusion, with drains up and sources down in the same way as the pair rows, each row in its own guard ring. Below the length at which the generator contacts every gate on both ends (0.26 um), it contacts them alternately above and below, so those rows strap their gates on both sides. The guard rings of these rows keep their long sides in local interconnect, so that the gate straps do not run beside a met1 rail, and they are tied to their strip through met1 on their left side only. The drain buses reach a lane right of the rows, the gate straps a met3 lane beyond it and the source buses a lane left of the rows; where the source is the body, the source lane sits on the ring's met1 strip and is tied to it through a via array.
 
