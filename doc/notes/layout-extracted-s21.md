@@ -1,6 +1,6 @@
 # S21 of the extracted core
 
-With the 0.75 pF load on Y the core has little gain to lose to its wiring. The band minimum of core_s21 is 11.14 dB on the extracted core at tt against 10.67 dB on the schematic core (`signoff sim signoff/core.toml core --corner tt`, with and without `--schematic`; neither run includes the estimated wire loads). With the bench's coils the schematic core peaks above the band (16.6 dB at 4.45 GHz, the same deck swept from 2 to 6 GHz), and the wiring capacitance on the drain tanks moves the peak into the band (15.9 dB at 3.55 GHz), so the extracted core comes out higher at tt and at the fast corners:
+The band minimum of core_s21 is 11.14 dB on the extracted core at tt against 10.67 dB on the schematic core (`signoff sim signoff/core.toml core --corner tt`, with and without `--schematic`; neither run includes the estimated wire loads). With the bench's coils the schematic core peaks above the band (16.6 dB at 4.45 GHz, the same deck swept from 2 to 6 GHz), and the wiring capacitance on the drain tanks moves the peak into the band (15.9 dB at 3.55 GHz), so the extracted core comes out higher at tt and at the fast corners:
 
 | Corner | Schematic | Extracted |
 |---|---|---|
@@ -12,7 +12,7 @@ With the 0.75 pF load on Y the core has little gain to lose to its wiring. The b
 
 The extracted column is from `signoff run signoff/core.toml`, the schematic column from `signoff sim signoff/core.toml core --corner CORNER --schematic`.
 
-Removing the parasitic capacitors to VSS and VDD of one net at a time from the extracted netlist at tt shows where the wiring still costs gain:
+Removing the parasitic capacitors to VSS and VDD of one net at a time from the extracted netlist, and running the core bench's deck at tt from `signoff run signoff/core.toml` on what is left, shows where the wiring still costs gain:
 
 | Rail capacitors removed | core_s21 at tt |
 |---|---|
