@@ -774,17 +774,18 @@ draw::stack m2 m4 $y_lane $y_cy
 plate_strap $y_lane $y_cy $cy 1.0
 draw::rect m3 [expr {[dict get $c5a right] - 2.5}] [expr {[dict get $cy y] - 2.0}] [expr {[dict get $cy left] + 2.5}] [expr {[dict get $cy y] + 2.0}]
 
-# g3: c4's bottom plate along the bottom channel to the m3 gate lane and r3
+# g3: c4's bottom plate along the bottom channel to the m3 gate lane, and r3 beside the lane.
+# the channel is met4, so that it stays well above the vss rail and the ring strips it crosses
 set g3_lane [dict get $m3 gate_lane]
 set x_g3 [expr {[dict get $c4 x] - 1.0}]
 draw::wire m3 $x_g3 [expr {[dict get $c4 bottom] + 0.1}] $x_g3 [expr {$channel_bottom - 0.3}] 1.0
-draw::via via2 $x_g3 $channel_bottom
+draw::via via3 $x_g3 $channel_bottom
 draw::wire m3 $g3_lane [expr {$channel_bottom - 0.3}] $g3_lane [dict get $m3 low_gate] 0.46
-draw::via via2 $g3_lane $channel_bottom
+draw::via via3 $g3_lane $channel_bottom
+draw::wire m4 $x_g3 $channel_bottom $g3_lane $channel_bottom 0.3
 set r3 [draw::resistor xr3 [size r3 w] [size r3 l] [expr {$x_side + 4.5}] [expr {$margin + 2.0 + ([size r3 l] - 0.16) / 2.0 + 1.08}]]
-draw::stack m1 m2 [dict get $r3 x] [dict get $r3 bottom]
-draw::wire m2 [dict get $r3 x] [dict get $r3 bottom] [dict get $r3 x] $channel_bottom 0.46
-draw::wire m2 $x_g3 $channel_bottom [dict get $r3 x] $channel_bottom 0.3
+draw::stack m1 m3 [dict get $r3 x] [dict get $r3 bottom]
+draw::wire m3 $g3_lane [dict get $r3 bottom] [dict get $r3 x] [dict get $r3 bottom] 0.46
 
 # ib3: the diode, r3's other end and the edge
 set x_m3d [expr {[dict get $r3 x] + 2.0 + 0.915 + 1.2}]
