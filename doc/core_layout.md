@@ -6,7 +6,7 @@ The core of ip/core.sp (input pair, replica, gain stage and buffer, with their M
 
 ## Floorplan
 
-From left to right the cell holds the input capacitors C1 and C2 with RIN below them, the rows of the pair and the replica with their lanes and C7 above them, C4, CVB1, C5A and C5B, the gain stage (M3 low, M4 high, the Y load CY between them, R4, R3 and the diode M3D), the buffer and the output capacitors COUTA and COUTB with ROUT. VSS runs along the bottom edge and VDD along the top edge, each as a 3 um met1 rail. C7 sits beside the pair rather than in the gain stage, so that D2 stays short and G4 takes the long run to M4. That run leaves C7 through the gap between C5A and C5B, because under a bottom plate it would carry about twice its capacitance to VSS.
+From left to right the cell holds the input capacitors C1 and C2 with RIN below them, the rows of the pair and the replica with their lanes and C7 above them, C4, CVB1, C5A and C5B, the gain stage (M3 low, M4 high, the Y load CY between them, R4, R3 and the diode M3D), the buffer and the output capacitors COUTA and COUTB with ROUT. VSS runs along the bottom edge and VDD along the top edge, each as a 3 um met1 rail. C7 sits beside the pair rather than in the gain stage, so that D2 stays short and G4 takes the long run to M4. That run leaves C7 through the gap between C5A and C5B, because under a bottom plate it would carry about twice its capacitance to VSS. G3 runs from C4's bottom plate along the bottom edge to the gate lane of M3 on met4, well above the VSS rail and the ring strips that it crosses.
 
 The buffer holds M5 in four rows at the bottom and M6 above it, with R5, the diode M5D and CF right of M5. The four drain resistors RD1 to RD4 stand in a row under the VDD rail, left of R6 and C8. Each of them reaches the rail on its own met1 strip nearly as wide as the resistor, and their lower ends share a met1 bus 3 um wide that the source lane of M6 (D6) meets through a via array, so the 5.7 mA of the follower runs on metal at least 3 um wide from the rail to M6. CF takes its bottom plate (G5) straight from the gate lane of M5, and its top plate (D6) from the source bus of M6 on met4. OUT reaches COUTA on met4 at the height of COUTA, below CF.
 
@@ -56,12 +56,12 @@ The figures below come from the layout as drawn now. The wiring capacitance of a
 | wiring on S2 | 156.9 fF, of which 79.3 fF is C2's plate overlap | the same, `s2` |
 | wiring on RFIN | 164.6 fF, of which 158.8 fF is the plate overlap of C1 and C2 | the same, `rfin` |
 | wiring on X | 197.6 fF, of which about 166 fF is the plate overlap of C5A and C5B | the same, `x` |
-| wiring on Y | 133.9 fF, of which 44.3 fF is C8's plate overlap and about 29 fF CY's | the same, `y` |
-| wiring on G3 | 35.7 fF, of which 4.9 fF is C4's plate overlap | the same, `xgain_g3` |
+| wiring on Y | 134.0 fF, of which 44.3 fF is C8's plate overlap and about 29 fF CY's | the same, `y` |
+| wiring on G3 | 35.4 fF, of which 4.9 fF is C4's plate overlap | the same, `xgain_g3` |
 | wiring on G4 | 108.6 fF, of which 65.8 fF is C7's plate overlap | the same, `xgain_g4` |
 | wiring on G6 | 71.4 fF, of which 44.3 fF is C8's plate overlap | the same, `xbuffer_g6` |
 | wiring on OUT | 239.2 fF, of which 158.4 fF is the plate overlap of COUTA and COUTB | the same, `xbuffer_out` |
-| core_s21 | 11.14 dB at tt, 11.02 dB at ss_cold, 8.43 dB at ss_hot, 13.96 dB at ff_cold, 10.42 dB at ff_hot | `signoff run signoff/core.toml` |
+| core_s21 | 11.16 dB at tt, 11.05 dB at ss_cold, 8.46 dB at ss_hot, 13.98 dB at ff_cold, 10.44 dB at ff_hot | `signoff run signoff/core.toml` |
 
 The plate overlaps are met4 over met3 inside the MIM capacitors, which the extraction counts beside each device (doc/notes/layout-mim-overlap.md). The coupling between drain and source is mostly that of the fingers' own contacts (doc/notes/layout-contact-coupling.md), and the loss of S21 against the schematic is traced in doc/notes/layout-extracted-s21.md.
 
