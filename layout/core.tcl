@@ -192,24 +192,30 @@ proc draw::gate_offset {type} {
 }
 
 # a guard ring round a row: a p+ ring for nfets, an n-tap ring in the row's well for pfets.
-# met1 runs along its long sides only where long_metal is set; elsewhere those sides stay in
-# local interconnect, which keeps the gate straps beside them off a met1 rail
-proc draw::guard_ring {type ring_left ring_right yc ring_y side {long_metal 1}} {
+# metal says which long sides get met1 (both, drain or none; the drain side faces side). A
+# side without it stays in local interconnect, which keeps the buses and gate straps beside
+# it off a met1 rail
+proc draw::guard_ring {type ring_left ring_right yc ring_y side {metal both}} {
     if {$type eq "nfet"} {
         set ring [dict create plus_diff_type psd plus_contact_type psc sub_type psub]
     } else {
         set ring [dict create plus_diff_type nsd plus_contact_type nsc sub_type nwell]
     }
-    set along [expr {$long_metal ? 80 : 0}]
-    set ring [dict merge $sky130::ruleset $ring [dict create viagl 80 viagt $along viagb $along viagr 0 full_metal 1]]
+    set drain [expr {$metal ne "none"}]
+    set source [expr {$metal eq "both"}]
+    set top [expr {($side > 0 ? $drain : $source) ? 80 : 0}]
+    set bottom [expr {($side > 0 ? $source : $drain) ? 80 : 0}]
+    set ring [dict merge $sky130::ruleset $ring [dict create viagl 80 viagt $top viagb $bottom viagr 0 full_metal 1]]
     set ring_x [expr {($ring_left + $ring_right) / 2.0}]
     box values [draw::snap $ring_x]um [draw::snap $yc]um [draw::snap $ring_x]um [draw::snap $yc]um
     sky130::guard_ring [draw::snap [expr {$ring_right - $ring_left}]] [draw::snap [expr {2 * $ring_y}]] $ring
     if {$type eq "pfet"} {
         draw::rect nwell [expr {$ring_left - 0.5}] [expr {$yc - $ring_y - 0.5}] [expr {$ring_right + 0.5}] [expr {$yc + $ring_y + 0.5}]
     }
-    if {$long_metal} {
-        draw::wire m1 $ring_left [expr {$yc + $side * $ring_y}] $ring_right [expr {$yc + $side * $ring_y}] 0.5
+    if {$drain} {
+        draw::wire m1 $ring_left [expr {$yc + $side * $ring_y}] $ring_right [expr {$yc + $side * $ring_y}] 0.29
+    }
+    if {$source} {
         draw::wire m1 $ring_left [expr {$yc - $side * $ring_y}] $ring_right [expr {$yc - $side * $ring_y}] 0.29
     }
 }
@@ -239,7 +245,7 @@ proc draw::finger_row {type w l kinds side x0 yc drain_width source_width} {
     set source_bus [list [expr {$yc - $side * ($ring_y + 0.6)}] [expr {$yc - $side * ($ring_y + 0.6 + $source_width)}]]
     set outer_bus [list [expr {$yc - $side * ($ring_y + 1.1 + $source_width)}] [expr {$yc - $side * ($ring_y + 1.7 + $source_width)}]]
 
-    draw::guard_ring $type $ring_left $ring_right $yc $ring_y $side
+    draw::guard_ring $type $ring_left $ring_right $yc $ring_y $side drain
     set drain_ring [expr {$yc + $side * $ring_y}]
 
     # contact straps cover the half of each column at its bus end
@@ -384,7 +390,7 @@ proc draw::shared_row {type w l fingers x0 yc strap} {
     set ring_left [expr {$x0 - 0.145 - 0.55}]
     set ring_right [expr {$x_last + 0.145 + 0.55}]
     draw::place $cell [expr {($x0 + $x_last) / 2.0}] $yc
-    draw::guard_ring $type $ring_left $ring_right $yc $ring_y 1 0
+    draw::guard_ring $type $ring_left $ring_right $yc $ring_y 1 none
     variable strap_share
     set reach [expr {max($strap_share * $w, 0.5)}]
     set alternate [expr {$l < 0.26 && $fingers > 1}]
