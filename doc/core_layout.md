@@ -14,7 +14,7 @@ M3, M4, M5, M6 and the two mirror diodes are rows of at most 32 fingers from the
 
 ## Matched rows
 
-M1 and M1R form one nfet row of unit fingers in the order D A B A A B A A B A A B A A B A D, where A is a finger of M1, B a finger of M1R and D a dummy. M2 and M2R form three such pfet rows, and the middle one is flipped, so that drain buses face drain buses and source buses face source buses. Every unit is a single 5 um finger from the kit's generator with contacts on both gate ends. The dummies have drain, source and gate tied to the guard ring in local interconnect, so LVS drops them. Each row has its own guard ring: a p+ ring on VSS for the nfet row and an n-tap ring on VDD for the pfet rows.
+M1 and M1R form one nfet row of unit fingers in the order D A B A A B A A B A A B A A B A D, where A is a finger of M1, B a finger of M1R and D a dummy. M2 and M2R form three such pfet rows, and the middle one is flipped, so that drain buses face drain buses and source buses face source buses. Every unit is a single 5 um finger from the kit's generator with contacts on both gate ends. The dummies have drain, source and gate tied to the guard ring in local interconnect, so LVS drops them. Each row has its own guard ring: a p+ ring on VSS for the nfet row and an n-tap ring on VDD for the pfet rows. The rings carry met1 on their left side, where they are tied to the rails, and along their drain side a 0.29 um met1 line that takes the replica's sources. Their source side stays in local interconnect, which keeps the source buses off a met1 rail.
 
 Drains of the core device leave each row on one side and its sources on the other. The replica is turned round: its drains reach an outer met3 bus beyond the source bus, and its sources reach the guard ring on the drain side. Successive A units are mirrored, so that neighbouring fingers face drain to drain or source to source. The met1 strap of each contact column covers the half at its bus end, which keeps the straps of drain and source apart while the local interconnect carries the current over the other half.
 
@@ -50,18 +50,18 @@ The figures below come from the layout as drawn now. The wiring capacitance of a
 | area | 29316 um² (249.5 um by 117.5 um) | `signoff run signoff/core.toml` |
 | D1 to S1 | 4.25 fF | `make coupling` |
 | D2 to S2 | 12.94 fF | `make coupling` |
-| wiring on D1 | 22.1 fF, of which 4.9 fF is C4's plate overlap | `tclsh tools/coupling.tcl build/extracted/core.spice d1` |
-| wiring on D2 | 119.2 fF, of which 65.8 fF is C7's plate overlap | the same, `d2` |
-| wiring on S1 | 119.6 fF, of which 79.5 fF is C1's plate overlap | the same, `s1` |
-| wiring on S2 | 156.9 fF, of which 79.3 fF is C2's plate overlap | the same, `s2` |
+| wiring on D1 | 21.8 fF, of which 4.9 fF is C4's plate overlap | `tclsh tools/coupling.tcl build/extracted/core.spice d1` |
+| wiring on D2 | 118.1 fF, of which 65.8 fF is C7's plate overlap | the same, `d2` |
+| wiring on S1 | 118.9 fF, of which 79.5 fF is C1's plate overlap | the same, `s1` |
+| wiring on S2 | 154.9 fF, of which 79.3 fF is C2's plate overlap | the same, `s2` |
 | wiring on RFIN | 164.6 fF, of which 158.8 fF is the plate overlap of C1 and C2 | the same, `rfin` |
-| wiring on X | 197.6 fF, of which about 166 fF is the plate overlap of C5A and C5B | the same, `x` |
+| wiring on X | 196.4 fF, of which about 166 fF is the plate overlap of C5A and C5B | the same, `x` |
 | wiring on Y | 134.0 fF, of which 44.3 fF is C8's plate overlap and about 29 fF CY's | the same, `y` |
 | wiring on G3 | 35.4 fF, of which 4.9 fF is C4's plate overlap | the same, `xgain_g3` |
 | wiring on G4 | 108.6 fF, of which 65.8 fF is C7's plate overlap | the same, `xgain_g4` |
 | wiring on G6 | 71.4 fF, of which 44.3 fF is C8's plate overlap | the same, `xbuffer_g6` |
 | wiring on OUT | 239.2 fF, of which 158.4 fF is the plate overlap of COUTA and COUTB | the same, `xbuffer_out` |
-| core_s21 | 11.16 dB at tt, 11.05 dB at ss_cold, 8.46 dB at ss_hot, 13.98 dB at ff_cold, 10.44 dB at ff_hot | `signoff run signoff/core.toml` |
+| core_s21 | 11.23 dB at tt, 11.12 dB at ss_cold, 8.53 dB at ss_hot, 14.04 dB at ff_cold, 10.50 dB at ff_hot | `signoff run signoff/core.toml` |
 
 The plate overlaps are met4 over met3 inside the MIM capacitors, which the extraction counts beside each device (doc/notes/layout-mim-overlap.md). The coupling between drain and source is mostly that of the fingers' own contacts (doc/notes/layout-contact-coupling.md), and the loss of S21 against the schematic is traced in doc/notes/layout-extracted-s21.md.
 
