@@ -28,7 +28,7 @@ Removing the parasitic capacitors to VSS and VDD of one net at a time from the e
 
 Each net alone is worth up to 1 dB, but all five together are worth only 0.14 dB, because the band minimum sits at a band edge and every change of capacitance on the drain tanks also moves their peak. The largest single parts left are bottom plates that the schematic fixes: C7's bottom plate is G4 and carries about 15 fF to the substrate, C8's is G6 with about 9 fF, and C1 and C2 put about 17 fF each on S1 and S2. By Magic's capacitance rules, G3 carries about 12 fF in the gate poly and gate straps of M3's 48 fingers and about 10 fF in its run from C4 along the bottom edge and up its gate lane.
 
-The largest item is not wiring. Each unit finger of the pair rows has its own diffusion, so that the replica's fingers see the same surroundings as the core's, and the extraction gives every unit of M1 and M2 ad = as = 1.45 um² and pd = ps = 10.58 um, where the schematic gives about 0.73 um² and 5.3 um per finger (ad = 7.25 for the ten fingers of M1). The extra junction lies on D1, S1, D2 and S2. Setting the schematic's values on the 40 extracted devices of M1 and M2 raises core_s21 at tt from 11.23 dB to 11.83 dB. Shared drains between neighbouring units of M1 and M2 would recover most of it, but the shared units would then no longer see the same diffusion as the replica's, so the pair rows were left as they are. The schematic's ad, as, pd and ps of M1 and M2 could instead be raised to the drawn values, so that schematic runs see the junction that the layout has.
+Part of the loss is not wiring. Each unit finger of the pair rows has its own diffusion, so that the replica's fingers see the same surroundings as the core's, and the extraction gives every unit of M1 and M2 ad = as = 1.45 um² and pd = ps = 10.58 um, where the schematic gives about 0.73 um² and 5.3 um per finger (ad = 7.25 for the ten fingers of M1). The extra junction lies on D1, S1, D2 and S2. Setting the schematic's values on the 40 extracted devices of M1 and M2 raises core_s21 at tt from 11.23 dB to 11.83 dB. Shared drains between neighbouring units of M1 and M2 would recover most of it, but the shared units would then no longer see the same diffusion as the replica's, so the pair rows were left as they are. The schematic's ad, as, pd and ps of M1 and M2 could instead be raised to the drawn values, so that schematic runs see the junction that the layout has.
 
 Six changes of the drawing, each measured at tt on core_s21, took it from 10.94 dB to 11.23 dB:
 
