@@ -20,7 +20,7 @@ Drains of the core device leave each row on one side and its sources on the othe
 
 ## Straps
 
-Every branch of 1 mA and more (the pair, M3 and M4, M5 and M6, the drain resistors) runs on met2 buses and lanes 3 um wide, and where its current changes layer it passes a via array of the same width (S1 into C1, S2 into C2, D2 into C7, D1 up to its met4 port stub, the source ties of M3, M4 and M5, and D6 of M6). Each pfet row of the pair carries a third of the pair current, so its drain and source buses are 1 um wide, while the lanes that collect them stay 3 um wide. The ring strips that carry the sources to the rails are met1, a little wider than the lanes. A contact column shared by two fingers carries a via array along its strap. D1 reaches C4 through a 0.5 um run, and its port stub crosses the VSS rail on met4.
+Every branch of 1 mA and more (the pair, M3 and M4, M5 and M6) runs on met2 buses and lanes 3 um wide, and where its current changes layer it passes a via array of the same width (S1 into C1, S2 into C2, D2 into C7, D1 up to its met4 port stub, the source ties of M3, M4 and M5, and D6 of M6). Each pfet row of the pair carries a third of the pair current, so its drain and source buses are 1 um wide, while the lanes that collect them stay 3 um wide. The ring strips that carry the sources to the rails are met1, a little wider than the lanes. A contact column shared by two fingers carries a via array along its strap. D1 reaches C4 through a 0.5 um run, and its port stub crosses the VSS rail on met4.
 
 ## Ports
 
