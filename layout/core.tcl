@@ -192,24 +192,30 @@ proc draw::gate_offset {type} {
 }
 
 # a guard ring round a row: a p+ ring for nfets, an n-tap ring in the row's well for pfets.
-# met1 runs along its long sides only where long_metal is set; elsewhere those sides stay in
-# local interconnect, which keeps the gate straps beside them off a met1 rail
-proc draw::guard_ring {type ring_left ring_right yc ring_y side {long_metal 1}} {
+# metal says which long sides get met1 (both, drain or none; the drain side faces side). A
+# side without it stays in local interconnect, which keeps the buses and gate straps beside
+# it off a met1 rail
+proc draw::guard_ring {type ring_left ring_right yc ring_y side {metal both}} {
     if {$type eq "nfet"} {
         set ring [dict create plus_diff_type psd plus_contact_type psc sub_type psub]
     } else {
         set ring [dict create plus_diff_type nsd plus_contact_type nsc sub_type nwell]
     }
-    set along [expr {$long_metal ? 80 : 0}]
-    set ring [dict merge $sky130::ruleset $ring [dict create viagl 80 viagt $along viagb $along viagr 0 full_metal 1]]
+    set drain [expr {$metal ne "none"}]
+    set source [expr {$metal eq "both"}]
+    set top [expr {($side > 0 ? $drain : $source) ? 80 : 0}]
+    set bottom [expr {($side > 0 ? $source : $drain) ? 80 : 0}]
+    set ring [dict merge $sky130::ruleset $ring [dict create viagl 80 viagt $top viagb $bottom viagr 0 full_metal 1]]
     set ring_x [expr {($ring_left + $ring_right) / 2.0}]
     box values [draw::snap $ring_x]um [draw::snap $yc]um [draw::snap $ring_x]um [draw::snap $yc]um
     sky130::guard_ring [draw::snap [expr {$ring_right - $ring_left}]] [draw::snap [expr {2 * $ring_y}]] $ring
     if {$type eq "pfet"} {
         draw::rect nwell [expr {$ring_left - 0.5}] [expr {$yc - $ring_y - 0.5}] [expr {$ring_right + 0.5}] [expr {$yc + $ring_y + 0.5}]
     }
-    if {$long_metal} {
-        draw::wire m1 $ring_left [expr {$yc + $side * $ring_y}] $ring_right [expr {$yc + $side * $ring_y}] 0.5
+    if {$drain} {
+        draw::wire m1 $ring_left [expr {$yc + $side * $ring_y}] $ring_right [expr {$yc + $side * $ring_y}] 0.29
+    }
+    if {$source} {
         draw::wire m1 $ring_left [expr {$yc - $side * $ring_y}] $ring_right [expr {$yc - $side * $ring_y}] 0.29
     }
 }
@@ -239,7 +245,7 @@ proc draw::finger_row {type w l kinds side x0 yc drain_width source_width} {
     set source_bus [list [expr {$yc - $side * ($ring_y + 0.6)}] [expr {$yc - $side * ($ring_y + 0.6 + $source_width)}]]
     set outer_bus [list [expr {$yc - $side * ($ring_y + 1.1 + $source_width)}] [expr {$yc - $side * ($ring_y + 1.7 + $source_width)}]]
 
-    draw::guard_ring $type $ring_left $ring_right $yc $ring_y $side
+    draw::guard_ring $type $ring_left $ring_right $yc $ring_y $side drain
     set drain_ring [expr {$yc + $side * $ring_y}]
 
     # contact straps cover the half of each column at its bus end
@@ -384,7 +390,7 @@ proc draw::shared_row {type w l fingers x0 yc strap} {
     set ring_left [expr {$x0 - 0.145 - 0.55}]
     set ring_right [expr {$x_last + 0.145 + 0.55}]
     draw::place $cell [expr {($x0 + $x_last) / 2.0}] $yc
-    draw::guard_ring $type $ring_left $ring_right $yc $ring_y 1 0
+    draw::guard_ring $type $ring_left $ring_right $yc $ring_y 1 none
     variable strap_share
     set reach [expr {max($strap_share * $w, 0.5)}]
     set alternate [expr {$l < 0.26 && $fingers > 1}]
@@ -671,7 +677,7 @@ set x_d1 [expr {[dict get $c4 left] - 1.5}]
 draw::wire m2 [dict get $n_row drain_right] $y_d1 $x_d1 $y_d1 0.5
 draw::stack m2 m4 $x_d1 $y_d1
 plate_strap $x_d1 $y_d1 $c4 0.5
-# the stub crosses the vss rail on met4, far above it
+# the port stub crosses the vss rail on met4, which keeps d1 off the rail
 set x_d1_stub [expr {[dict get $n_row drain_right] - $strap / 2.0}]
 draw::stack m2 m4 $x_d1_stub $y_d1 [expr {$strap - 0.6}]
 port_stub d1 m4 $x_d1_stub $y_d1 0 $strap
@@ -774,18 +780,18 @@ draw::stack m2 m4 $y_lane $y_cy
 plate_strap $y_lane $y_cy $cy 1.0
 draw::rect m3 [expr {[dict get $c5a right] - 2.5}] [expr {[dict get $cy y] - 2.0}] [expr {[dict get $cy left] + 2.5}] [expr {[dict get $cy y] + 2.0}]
 
-
-# g3: c4's bottom plate along the bottom channel to the m3 gate lane and r3
+# g3: c4's bottom plate along the bottom channel to the m3 gate lane, and r3 beside the lane.
+# the channel is met4, so that it stays well above the vss rail and the ring strips it crosses
 set g3_lane [dict get $m3 gate_lane]
 set x_g3 [expr {[dict get $c4 x] - 1.0}]
 draw::wire m3 $x_g3 [expr {[dict get $c4 bottom] + 0.1}] $x_g3 [expr {$channel_bottom - 0.3}] 1.0
-draw::via via2 $x_g3 $channel_bottom
+draw::via via3 $x_g3 $channel_bottom
 draw::wire m3 $g3_lane [expr {$channel_bottom - 0.3}] $g3_lane [dict get $m3 low_gate] 0.46
-draw::via via2 $g3_lane $channel_bottom
+draw::via via3 $g3_lane $channel_bottom
+draw::wire m4 $x_g3 $channel_bottom $g3_lane $channel_bottom 0.3
 set r3 [draw::resistor xr3 [size r3 w] [size r3 l] [expr {$x_side + 4.5}] [expr {$margin + 2.0 + ([size r3 l] - 0.16) / 2.0 + 1.08}]]
-draw::stack m1 m2 [dict get $r3 x] [dict get $r3 bottom]
-draw::wire m2 [dict get $r3 x] [dict get $r3 bottom] [dict get $r3 x] $channel_bottom 0.46
-draw::wire m2 $x_g3 $channel_bottom [dict get $r3 x] $channel_bottom 0.3
+draw::stack m1 m3 [dict get $r3 x] [dict get $r3 bottom]
+draw::wire m3 $g3_lane [dict get $r3 bottom] [dict get $r3 x] [dict get $r3 bottom] 0.46
 
 # ib3: the diode, r3's other end and the edge
 set x_m3d [expr {[dict get $r3 x] + 2.0 + 0.915 + 1.2}]
@@ -845,6 +851,9 @@ set rd_pitch [expr {[size rd w] + 2.0}]
 set rd_end [expr {([size rd l] - 0.16) / 2.0 + 1.08}]
 set y_rd [expr {$top_edge - $rail - 1.5 - $rd_end}]
 set x_rd [expr {[dict get $r6 x] - 2.0 - [size rd w] / 2.0 - ([size rd count] - 1) * $rd_pitch}]
+if {$x_rd - [size rd w] / 2.0 < [dict get $m4 right] + 1.5} {
+    error "the drain resistors reach the gate lane of m4"
+}
 set rds {}
 for {set index 0} {$index < [size rd count]} {incr index} {
     set rd [draw::resistor xrd[expr {$index + 1}] [size rd w] [size rd l] [expr {$x_rd + $index * $rd_pitch}] $y_rd]
@@ -852,7 +861,7 @@ for {set index 0} {$index < [size rd count]} {incr index} {
         [expr {[dict get $rd x] + [size rd w] / 2.0 - 0.1}] [expr {$top_edge - $rail + 0.1}]
     lappend rds $rd
 }
-set d6_bus [list [expr {[dict get [lindex $rds 0] bottom] - 2.6}] [expr {[dict get [lindex $rds 0] bottom] + 0.3}]]
+set d6_bus [list [expr {[dict get [lindex $rds 0] bottom] - 2.7}] [expr {[dict get [lindex $rds 0] bottom] + 0.3}]]
 draw::rect m1 [expr {$x_rd - [size rd w] / 2.0 + 0.1}] [lindex $d6_bus 0] \
     [expr {[dict get [lindex $rds end] x] + [size rd w] / 2.0 - 0.1}] [lindex $d6_bus 1]
 set d6_lane [dict get $m6 source_lane]
@@ -892,6 +901,9 @@ set couta [draw::capacitor xcouta [size couta w] [size couta l] [expr {$x_out + 
 set coutb [draw::capacitor xcoutb [size coutb w] [size coutb l] [dict get $couta x] [expr {[dict get $couta top] + 2.0 + [size coutb l] / 2.0 + 0.2}]]
 # out reaches couta low, below cf, clear of the d6 strap
 set y_out_strap [expr {max([lindex [dict get $m5 drain_span] 0] + 0.5, [dict get $couta y])}]
+if {$y_out_strap + 0.5 > [dict get $cf bottom] - 0.5} {
+    error "the out strap would run under cf"
+}
 draw::stack m2 m4 [dict get $m5 drain_lane] $y_out_strap
 plate_strap [dict get $m5 drain_lane] $y_out_strap $couta 1.0
 set x_top [expr {[dict get $couta plate_left] + 1.0}]
