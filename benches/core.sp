@@ -28,10 +28,10 @@ ivb6 vdd vb6 {ivb6}
 rxr xr vss 1meg
 
 * coils, placed as in the top
-xl1 s1 vss ind_q8 l=10n
-xl3 vdd s2 ind_q8 l=10n
-xl2 d1 x ind_q8 l=18n
-xl4 x d2 ind_q8 l=8n
+xl1 s1 vss ind_q8 l=9n
+xl3 vdd s2 ind_q8 l=9n
+xl2 d1 x ind_q8 l=19n
+xl4 x d2 ind_q8 l=7n
 
 * ports
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50

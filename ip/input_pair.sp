@@ -4,9 +4,10 @@
 
 * stacked pair
 * 10 fingers of 5 um, about 11.5 mS at the trimmed pair current
-xm1 d1 vb1 s1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=50 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+* each finger has its own diffusion in the drawn rows, where the replica's fingers stand between them
+xm1 d1 vb1 s1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=50 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
 * 30 fingers of 5 um, about 9 mS, and vsg low enough to leave m1 headroom at ss_cold
-xm2 d2 x s2 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=150 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28
+xm2 d2 x s2 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=150 nf=30 ad=43.5 as=43.5 pd=317.4 ps=317.4
 
 * input coupling
 * largest single mim square, 24 ohm at 3.7 ghz in series with each source

@@ -46,8 +46,8 @@ xcore rfin rfout s1 s2 d1 d2 x vb1 ib3 ib5 vb6 g1r g2r xr vdd vss core
 * coils, outside the drawn core
 xl1 s1 vss ind_q8 l=9n
 xl3 vdd s2 ind_q8 l=9n
-xl2 d1 x ind_q8 l=21n
-xl4 x d2 ind_q8 l=9.5n
+xl2 d1 x ind_q8 l=19n
+xl4 x d2 ind_q8 l=7n
 
 * wire load estimate
 * rref and iref reach the pads
