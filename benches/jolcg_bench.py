@@ -21,9 +21,10 @@ DONE_BY = EN_RISE + 40 * CLOCK_PERIOD
 LAST_STROBE_BY = EN_RISE + 36 * CLOCK_PERIOD
 TONE_FREQUENCY = 3.7e9
 TONE_DBM = -40.0  # available from 50 ohm, below compression
-TONE_CYCLES = 30
+TONE_CYCLES = 24
+TONE_POINTS = 16  # samples of the tone a period
 # compression sweep after the small tone, one level every LEVEL_CYCLES, judged over the last LEVEL_WINDOW
-SWEEP_LEVELS_DBM = (-30, -26, -22, -19, -16, -13)
+SWEEP_LEVELS_DBM = (-26, -22, -19, -16, -13)
 LEVEL_CYCLES = 20
 LEVEL_WINDOW = 12
 MID_SCALE = 16
@@ -177,14 +178,14 @@ def tone_segments():
 def search_deck(corner, stem, stop, tone_start=None):
     lines = [common(corner), logic(corner)]
     if tone_start is not None:
-        # a sampled sine, so that its corners force ngspice's step to 1/32 of a period.
+        # a sampled sine, so that its corners force ngspice's step to 1/TONE_POINTS of a period.
         # the amplitude steps at whole cycles, where the sine passes zero
         points = [(0.0, 0.0), (tone_start, 0.0)]
         n = 0
         for amplitude, cycles in tone_segments():
-            for _ in range(cycles * 32):
+            for _ in range(cycles * TONE_POINTS):
                 n += 1
-                time = tone_start + n / (32 * TONE_FREQUENCY)
+                time = tone_start + n / (TONE_POINTS * TONE_FREQUENCY)
                 points.append((time, amplitude * np.sin(2 * np.pi * TONE_FREQUENCY * (time - tone_start))))
         table = " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
         lines.append(f"vtone tone 0 pwl({table})\nrsource tone rfin 50\n")
@@ -195,6 +196,8 @@ def search_deck(corner, stem, stop, tone_start=None):
     saves = ["v(en)", "i(vdd)", "v(rfout)", "v(rfin)", XR_NODE, COMPARATOR_INP, COMPARATOR_INN, *(f"v(lg_{name})" for name in LOGIC_OUTPUTS),
              *saved_currents(), f"{PAIR_NFET}[gm]", f"{PAIR_PFET}[gm]", f"{REPLICA_NFET}[gm]", f"{REPLICA_PFET}[gm]",
              f"{ISTEP_TO_RREF}[id]", f"{ISTEP_TO_XR}[id]"]
+    if tone_start is not None:
+        saves.append("v(tone)")
     if corner.core == "extracted":
         saves = [name for name in saves if ".xcore." not in name]
     lines.append(f"""
@@ -249,10 +252,14 @@ def whole(corner):
     elapsed = 0
     for number, (amplitude, cycles) in enumerate(tone_segments()):
         elapsed += cycles
-        window = 20 if number == 0 else LEVEL_WINDOW
+        window = TONE_CYCLES * 2 // 3 if number == 0 else LEVEL_WINDOW
         start, end = tone_start + (elapsed - window) / TONE_FREQUENCY, tone_start + elapsed / TONE_FREQUENCY
+        # the source's own fundamental, which the sampling of the sine lowers slightly below its amplitude
+        source = measure.tone_amplitude(time, columns["v(tone)"], TONE_FREQUENCY, start, end)
+        if abs(source / amplitude - 1) > 0.05:
+            raise BenchError(f"the source's tone is {source:.4g} V where {amplitude:.4g} V was set")
         output = measure.tone_amplitude(time, columns["v(rfout)"], TONE_FREQUENCY, start, end)
-        gains.append(measure.transducer_gain_db(amplitude, output))
+        gains.append(measure.transducer_gain_db(source, output))
     print(f"code = {code}")
     print(f"done_us = {(done_at - EN_RISE) * 1e6:.4f}")
     print(f"settle_us = {max(code_final, pair) * 1e6:.4f}")

@@ -10,7 +10,8 @@ set corners {tt ss_cold ss_hot ff_cold ff_hot}
 set names {nf_db noise_pair_pct noise_tanks_pct noise_later_pct noise_rest_pct}
 set rows {}
 foreach corner $corners {
-    set output [exec signoff sim signoff/jolcg.toml rf --corner $corner --samples 0 --schematic 2>@1]
+    # signoff sim exits non-zero where a row is missed, so the run is judged by its summary line
+    catch {exec signoff sim signoff/jolcg.toml rf --corner $corner --samples 0 --schematic 2>@1} output
     set figures [summary::figures $output rf $corner]
     set row [list $corner]
     foreach name $names {
@@ -20,6 +21,7 @@ foreach corner $corners {
 }
 
 puts "# written by make noise-shares: signoff sim signoff/jolcg.toml rf --schematic --samples 0, schematic core with estimated wire loads"
+puts "# the coils are those chosen on the extracted core, so the schematic's tanks sit higher in frequency and its nf differs from the extracted one"
 puts "# shares of the output noise power at 3.7 GHz, in percent"
 puts "corner [join $names { }]"
 foreach row $rows {
