@@ -203,7 +203,8 @@ def search_deck(corner, stem, stop, tone_start=None):
     lines.append(f"""
 .control
 save {' '.join(saves)}
-tran 20p {stop:.6e} 0 1n
+* a 5 ns ceiling on the step, since the logic's edges and the tone's samples set the short steps themselves
+tran 20p {stop:.6e} 0 5n
 wrdata {stem}.txt {' '.join(saves)}
 .endc
 .end
@@ -274,7 +275,7 @@ def whole(corner):
 # rf: the code that the whole circuit reaches, then .sp and .noise
 
 def rf(corner):
-    columns = run_search(corner, "search", DONE_BY + 0.3e-6)
+    columns = run_search(corner, "search", DONE_BY + 0.1e-6)
     code = held_code(corner, columns)
     text = common(corner) + fixed_logic(corner, code) + f"""
 * ports
