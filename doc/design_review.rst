@@ -75,7 +75,7 @@ The plan was reviewed by reading and hand calculation before design work. DR-1 t
    * - DR-13
      - The first cut bought its 24 dB at linearity. With the tt code held, the gain fell from 24.3 dB at -40 dBm to 14.5 dB at -18 dBm (input P1dB near -29 dBm), because Y swung 1 V and the follower's output was held near its 4.3 mA sink times the load.
      - degrades margin (stretch rows p1db and iip3 about 11 dB short)
-     - Gain comes out of Y through a 0.75 pF load capacitor and a narrower M3 and M4, and goes into a follower of twice the width whose sink (5.7 mA) is a fixed copy of IREF, driven from the follower's drain through 39 ohm so that it takes the negative half of the load current. NF stays under 5.5 dB on the schematic at every corner.
+     - Gain comes out of Y through a 0.75 pF load capacitor and a narrower M3 and M4, and goes into a follower of twice the width whose sink (5.7 mA) is a fixed copy of IREF, driven from the follower's drain through 39 ohm so that it takes the negative half of the load current. On the extracted core, with the coils chosen again there, NF is at most 5.31 dB (ss_hot).
      - whole bench prints p1db_dbm at every corner (project stretch row p1db_transistors), and doc/notes/rf-gain-linearity-trade.md names the limiting node at each corner.
    * - DR-14
      - At ff_cold the X_r step was 1.0 mV per 1% of gm against a comparator offset sigma near 1.5 mV, and one code moved gm by 11%, so one of 20 mismatch samples held 10.5%.

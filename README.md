@@ -2,7 +2,7 @@
 
 jolcg is a 3.2 to 4.2 GHz low-noise amplifier hard macro for SKY130 that trims its own input match after enable. Its input is the stacked current-reuse common-gate pair of "Wideband common gate LNA with novel input matching architecture" (Arshad, Ramzan and Wahab, sections 2.1 and 2.2): an NMOS M1 and a PMOS M2 share one branch current, each is fed from RFIN through its own capacitor, and their input conductances add, so each needs only about 10 mS for the 50 ohm match. A half-size replica of the pair, a StrongARM comparator and a 5-bit successive-approximation search set the pair current once after EN rises, so that gm1 + gm2 is 20 mS at every corner. A current-reuse inverter stage and an NMOS source follower give the gain and drive 50 ohm, biased from copies of the trimmed DAC current.
 
-This is the first cut: every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po, and the calibration logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim and Verilator. Nothing is drawn yet.
+Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po, and the calibration logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim and Verilator. The core (input pair, replica, gain stage and buffer) is drawn in Magic by layout/core.tcl from the kit's device generators, is clean in DRC and LVS, and the RF rows are judged on its extraction. The rest of the circuit (bias, DAC, gm sensing, comparator and the kit inverters that drive them) stays schematic, and the coils are lumped models outside the core.
 
 ## Block diagram
 
@@ -12,65 +12,93 @@ This is the first cut: every block is a hand-written SPICE subcircuit on the kit
                  L3                                         M4  gate from Y by R4, from D2 by C7
                  |                                          |
  RFIN --+-- C2 --S2                                         Y ---- C8 ---- M6 gate (VB6 by R6)
-        |        M2  gate X                                 |
-        |        D2 ----------------- C7 ---> M4            M3  gate from ib3 by R3, from D1 by C4
+        |        M2  gate X                                 |  \
+        |        D2 ----------------- C7 ---> M4            M3  CY to VSS      gate of M3 from ib3 by R3, from D1 by C4
         |        L4                                         |
-        |        X ---- C5 ---- VSS                        VSS
-        |        L2                                  VDD -- M6 -- OUT -- COUT -- RFOUT
-        |        D1 ----------------- C4 ---> M3                  |
-        |        M1  gate VB1                                     M5  sink from ib5
-        +-- C1 --S1                                               |
-                 L1                                              VSS
+        |        X ---- C5 ---- VSS                        VSS      VDD -- RD -- D6 ---- CF ---> M5 gate
+        |        L2                                                             |
+        |        D1 ----------------- C4 ---> M3                                M6 -- OUT -- COUT -- RFOUT
+        |        M1  gate VB1                                                         |
+        +-- C1 --S1                                                                   M5  sink, gate from ib5 by R5
+                 L1                                                                   |
+                 |                                                                   VSS
                  |
                 VSS
 
- IREF --> bias --> idac: 5-bit DAC with half-step cell --> VB1, ib3, ib5, two Istep copies
+ IREF --> bias --> VB6, VCM, ib5 (a fixed copy of IREF)
+            idac: 5-bit DAC with half-step cell --> VB1, ib3, two Istep copies
  replica M1r, M2r (N = 2) <--> gm_sense: gate switches, RREF coupling, step switches --> StrongARM --> cmp
  cal_fsm (d_cosim) <-- CLK, EN, OVR, TRIM, cmp        cal_fsm --> kit inverters --> idac, gm_sense, StrongARM
 ```
 
-The coils L1 to L4 are lumped ind_q8 models (Q = 8 at 3.7 GHz, loss as a parallel resistance) placed outside the core. L1 and L3 are 10 nH, L2 is 18 nH and L4 is 8 nH.
+The coils L1 to L4 are lumped ind_q8 models (Q = 8 at 3.7 GHz, loss as a parallel resistance) placed outside the core. L1 and L3 are 9 nH, L2 is 19 nH and L4 is 7 nH, chosen on the extracted core (doc/notes/rf-coils-extracted.md). The gain stage carries a 0.75 pF load at Y, which takes gain out of Y for linearity, and the follower's drain current is sensed by 39 ohm (RD) and fed to the sink's gate through CF, so that the sink takes the negative half of the load current (doc/notes/rf-gain-linearity-trade.md). The sink's bias ib5 is a fixed copy of IREF, and the gain stage's bias ib3 a copy of the trimmed DAC current.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, none from an extracted layout or a model, and all come from one run of `signoff run signoff/jolcg.toml` on this revision (its table is build/signoff/jolcg/spec/table.md). The corners are those of signoff/jolcg.limits.toml.
+All figures come from the run of `signoff run signoff/jolcg.toml` and `signoff run signoff/core.toml` that `.ci/run` made on a fresh clone of revision f1daf94 (tables in build/signoff/jolcg/spec/table.md and build/signoff/core/spec/table.md). The corners are those of signoff/jolcg.limits.toml. The column "from" says what each figure was simulated on: "extracted" is the drawn core after extraction (capacitance only) with the rest of the circuit on the schematic, and "schematic" is every block on the schematic with the estimated wire loads of ip/wire_loads.sp. signoff prints every row of signoff/jolcg.toml as "met on the schematic", because the bias, DAC, gm sensing and comparator carry no layout, although the rows marked extracted run on the extracted core.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| function: gain of a 3.7 GHz tone after calibration (dB) | at least 7 | 24.30 | 24.54 | 23.99 | 23.30 | 22.05 |
-| trimmed code | | 10 | 9 | 16 | 3 | 9 |
-| settle: code final and pair current within 2% (us) | at most 3 | 2.35 | 2.35 | 2.35 | 2.34 | 2.09 |
-| startup: every bias current within 2% (us) | at most 3 | 2.35 | 2.35 | 2.35 | 2.34 | 2.34 |
-| power after calibration (mW) | at most 22 at tt | 12.85 | 10.92 | 16.60 | 8.24 | 14.03 |
-| s21: least S21, 3.2 to 4.2 GHz (dB) | at least 7 | 21.59 | 21.29 | 20.63 | 20.10 | 18.84 |
-| s11: largest S11, 3.2 to 4.2 GHz (dB) | at most -7 | -15.67 | -16.96 | -16.52 | -13.83 | -12.97 |
-| nf: noise figure at 3.7 GHz (dB) | at most 6 | 4.16 | 3.55 | 5.16 | 3.31 | 5.07 |
-| stability: least mu, 0.1 to 20 GHz | at least 1 | 1.070 | 1.070 | 1.068 | 1.074 | 1.073 |
-| gm_sum: gm1 + gm2 error after calibration (%) | at most 10 | 1.24 | 0.18 | 1.14 | 2.78 | 0.18 |
-| gm_precal: error at mid-scale code 16 (%) | stretch | 18.4 | 21.3 | 1.1 | 53.9 | 17.5 |
-| pd_current: supply current with EN low at 125 C (uA) | at most 20 | 0.21 | 0.05 | 0.05 | 1.19 | 1.19 |
+| Row | Limit | From | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| function: gain of a 3.7 GHz tone after calibration (dB) | at least 7 | extracted | 14.35 | 15.04 | 14.31 | 13.80 | 12.72 |
+| trimmed code, whole circuit | | extracted | 17 | 17 | 27 | 6 | 16 |
+| settle: code final and pair current within 2% (us) | at most 3 | extracted | 2.35 | 2.35 | 2.37 | 2.34 | 2.09 |
+| startup: every bias current within 2% (us) | at most 3 | extracted | 2.37 | 2.37 | 2.37 | 2.37 | 2.38 |
+| power after calibration (mW) | at most 22 at tt | extracted | 16.16 | 13.97 | 17.23 | 14.87 | 18.73 |
+| p1db_transistors: input P1dB of the tone (dBm) | stretch, at least -18 | extracted | -16.77 | -19.23 | -17.51 | -17.40 | -15.95 |
+| s21: least S21, 3.2 to 4.2 GHz (dB) | at least 7 | extracted | 10.91 | 10.54 | 9.38 | 10.48 | 9.56 |
+| S21 at 3.7 GHz (dB) | | extracted | 14.42 | 15.14 | 14.43 | 13.85 | 12.77 |
+| S21 ripple, 3.2 to 4.2 GHz (dB) | aim at most 3 | extracted | 3.64 | 4.65 | 5.07 | 3.83 | 3.46 |
+| s11: largest S11, 3.2 to 4.2 GHz (dB) | at most -7 | extracted | -13.91 | -15.54 | -15.14 | -12.53 | -11.50 |
+| nf: noise figure at 3.7 GHz (dB) | at most 6 | extracted | 4.32 | 3.68 | 5.31 | 3.43 | 5.23 |
+| stability: least mu, 0.1 to 20 GHz | at least 1 | extracted | 1.057 | 1.053 | 1.052 | 1.064 | 1.062 |
+| core_s21: core alone at ss_hot's currents (dB) | at least 7 | extracted | 11.79 | 11.99 | 9.18 | 13.24 | 10.16 |
+| trimmed code, gm bench | | schematic | 17 | 16 | 26 | 6 | 16 |
+| gm_sum: gm1 + gm2 error after calibration (%) | at most 10 | schematic | 0.69 | 0.56 | 0.68 | 0.26 | 0.17 |
+| gm_rounding: held code over nearest neighbour | at most 1 | schematic | 0.46 | 0.28 | 0.75 | 0.07 | 0.11 |
+| gm step to the codes below and above (%) | aim at most 8 | schematic | 1.5, 2.8 | 2.0, 2.8 | 0.9, 2.2 | 4.2, 3.6 | 1.7, 2.2 |
+| X_r step per 1% of gm (mV) | | schematic | 3.57 | 4.58 | 6.35 | 1.43 | 2.47 |
+| step nonlinearity, full against half step (%) | | schematic | -2.11 | -1.34 | -1.95 | -3.22 | -1.90 |
+| gm_precal: error at mid-scale code 16 (%) | stretch | schematic | 1.49 | 0.55 | 17.11 | 30.99 | 0.17 |
+| pd_current: supply current with EN low at 125 C (uA) | at most 20 | extracted | 0.17 | 0.04 | 0.04 | 0.89 | 0.89 |
 
-The gm_sum_mismatch row (20 fixed-seed samples at tt) has its worst sample at 7.35% (sample 15), against 10%. The noise figure is dominated by the pair's channel noise (78% of the output noise at tt), then the drain tanks (11%), then the later stages (4%). gm is read from the model's operating point (@m[gm]), which lies about 2% above the gm seen at the device terminals (doc/notes/cal-gm-intrinsic.md), so the printed errors lean high. The noise figure of this clocked circuit comes from .noise with the code held, since ngspice has no periodic noise analysis.
+Over 20 fixed-seed mismatch samples of the gm bench (schematic), the worst sample is 4.61% at tt (row gm_sum_mismatch) and 6.52% at ff_cold (project row gm_sum_mismatch_fast), against 10%. The gm rows stay on the schematic, as the specification says, so the gm bench holds its own code, one below the extracted circuit's at ss_cold and ss_hot. gm is read from the model's operating point (@m[gm]), which lies about 2% above the gm seen at the device terminals (doc/notes/cal-gm-intrinsic.md). The noise figure of this clocked circuit comes from .noise with the code held, since ngspice has no periodic noise analysis. Its shares by device group can only be taken on the schematic core, whose devices keep their names: `make noise-shares` writes doc/noise_shares.txt (the pair holds 77 to 85% of the output noise).
 
-The whole-circuit bench costs 16 s of CPU at one corner, the gm bench 20 s (the search of the whole circuit and four short runs held through OVR), rf 12 s and pd 3 s (`signoff sim ... --corner tt --samples 0`, one thread each). `.ci/run` on a fresh clone of this revision took 1 min 54 s of wall time and 11.7 min of CPU on this 8-core machine, of which `signoff run` took 80 s for the rows and 20 s for the planted fault.
+The input P1dB on transistors comes from a tone-level sweep after the -40 dBm tone in the whole bench (-26 to -13 dBm, 20 cycles a level). It reaches the -18 dBm aim at every corner but ss_cold (-19.2 dBm), where the gate drive of M3 and M4 limits it. The crossings of the specification's ranges (ss at 1.9 V and -40 C, ff at 1.7 V and 125 C, ss devices with low passives, ff devices with high passives, tt at 1.7 V and 125 C) are recorded in doc/crossings.txt by `make crossings`: every row of the specification holds there, the codes run from 11 to 25, and at ff with 1.7 V and 125 C the held code is one above the nearest (gm error 0.83% against 0.73%), which stands on signoff/pending.
+
+The drawn core measures 249.5 um by 117.5 um (29316 um2, `signoff run signoff/core.toml`). Its layout and floorplan are described in doc/core_layout.md.
+
+![Layout of the core](doc/core_layout.png)
+
+CPU time of one bench at tt on this 8-core machine (`signoff sim signoff/jolcg.toml BENCH --corner tt --samples 0`, one thread each, including signoff's own extraction): whole 47 s, rf 20 s, gm 17 s, pd 8 s, and the core bench 3 s. `.ci/run` on a fresh clone took 3 min 6 s of wall time and 19.4 min of CPU.
 
 ## Running it
 
-The main job, the whole circuit at tt from EN to the trimmed code, the settling time and the gain of a 3.7 GHz tone:
+The main job, the whole circuit at tt from EN to the trimmed code, the settling time, the gain of a 3.7 GHz tone and its compression, on the extracted core:
 
 ```
 make whole
 ```
 
-The tests, which .ci/run calls on a fresh clone (the Verilator model for d_cosim is built from source first):
+The tests, which .ci/run calls on a fresh clone (the Verilator model for d_cosim is built from source and the core is drawn first):
 
 ```
 make check
 ```
 
-`make check` builds the d_cosim library, runs the measurement tests (pytest and tcltest), the logic's self-checking testbench in Icarus, and `signoff run signoff/jolcg.toml`. `make rdc-sweep` records the trimmed gm against a DC resistance of 0 to 5 ohm in L1 and L3 in doc/rdc_sweep.txt. `make comparator-offset` records the StrongARM's input offset over 20 fixed-seed mismatch samples in doc/comparator_offset.txt, and `make hold-edge` records X_r around the hold edge at ff_hot in doc/hold_edge_ff_hot.txt.
+`make check` builds the d_cosim library, runs the measurement tests (pytest and tcltest), the logic's self-checking testbench in Icarus, draws the core, and runs `signoff run` on signoff/core.toml (DRC, LVS, extraction, core_s21 and the layout fault) and on signoff/jolcg.toml (every row of the specification and the circuit fault).
 
-The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45 with d_cosim, Verilator, Icarus, Yosys and the sky130A kit under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on signoff/pending, which CI prints, and is not signed off.
+| Target | Does |
+|---|---|
+| `make layout` | draws the core into build/layout/core.gds |
+| `make layout-picture` | draws doc/core_layout.png from the GDS with KLayout's Python ($PYTHON_EXE) |
+| `make coupling` | extracts the core and prints the capacitance from D1 to S1 and from D2 to S2 |
+| `make crossings` | runs gm and rf at the crossings of the specification's ranges, into doc/crossings.txt |
+| `make noise-shares` | runs rf on the schematic core at the five corners and records the noise shares in doc/noise_shares.txt |
+| `make comparator-offset` | records the StrongARM's input offset over 20 fixed-seed mismatch samples in doc/comparator_offset.txt |
+| `make hold-edge` | records X_r around the hold edge at ff_hot in doc/hold_edge_ff_hot.txt |
+| `make rdc-sweep` | records the trimmed gm against a DC resistance of 0 to 5 ohm in L1 and L3 in doc/rdc_sweep.txt |
+
+The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45 with d_cosim, Verilator, Icarus, Yosys, Magic, netgen, KLayout, tclsh with tcllib and the sky130A kit under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on signoff/pending, which CI prints, and is not signed off.
 
 ## Pins
 
@@ -103,22 +131,23 @@ The gm bench separates the terms of the gm error that it can. The balance is whe
 | xr_step_mv_per_pct | X_r step per 1% of replica gm | 1.43 |
 | istep_ratio | step current into X_r over that into RREF | 0.9993 |
 
-Over the 20 mismatch samples at ff_cold (row gm_sum_mismatch_fast, `signoff sim signoff/jolcg.toml gm --corner ff_cold --samples 20`) the worst sample is 6.73%, with the balance term between -7.5% and +4.1% and the rounding and comparator terms between -1.9% and +1.8%. At tt (row gm_sum_mismatch) the worst sample is 4.80%. The StrongARM alone has an input offset sigma of 1.26 mV over 20 seeds at tt (doc/comparator_offset.txt), and X_r around the hold edge at ff_hot leaves a residue of -0.18% of gm after the reset release (doc/hold_edge_ff_hot.txt).
+Over the 20 mismatch samples at ff_cold (row gm_sum_mismatch_fast, run of revision f1daf94 in .ci/run) the held codes run from 3 to 10 and the worst sample is 6.52%, with the balance term between -6.9% and +7.7% and the decision terms (rounding and comparator) between -2.5% and +2.4%. At tt (row gm_sum_mismatch) the worst sample is 4.61%. The StrongARM alone has an input offset sigma of 1.26 mV over 20 seeds at tt (doc/comparator_offset.txt), and X_r around the hold edge at ff_hot leaves a residue of -0.18% of gm after the reset release (doc/hold_edge_ff_hot.txt).
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| ip/ | one subcircuit a block: input_pair, replica, gain_stage, buffer, core, bias, idac, gm_sense, strongarm, inductor (ind_q8), and the top jolcg |
+| ip/ | one subcircuit a block: input_pair, replica, gain_stage, buffer, core, bias, idac, gm_sense, strongarm, inductor (ind_q8), the top jolcg, and the estimated wire loads of the schematic core (wire_loads.sp) |
+| layout/ | core.tcl, the Magic script that draws the core |
 | rtl/ | cal_fsm.sv and its d_cosim wrapper |
-| benches/ | the whole, rf and gm benches (jolcg_bench.py), the pd deck, the Rdc sweep, and the comparator offset and hold-edge scripts (Tcl) |
-| tools/ | measure.py, the figures computed from ngspice's output, and offset.tcl and hold.tcl for the Tcl scripts |
-| tests/ | tests of measure.py, tcltest suites of the Tcl figures with their cases, the logic testbench, and the planted fault |
-| signoff/ | jolcg.toml, the locked limits and the pending list |
-| doc/ | design_review.rst, cal_fsm.md, rdc_sweep.txt, comparator_offset.txt, hold_edge_ff_hot.txt, and notes/ with each design failure met so far |
+| benches/ | the whole, rf and gm benches (jolcg_bench.py), the pd and core decks, the crossings configuration, and the scripts of the records (Rdc sweep, crossings, noise shares, comparator offset, hold edge) |
+| tools/ | measure.py, the figures computed from ngspice's output, and the Tcl figures (summary, coupling, offset, hold) with the layout picture |
+| tests/ | tests of measure.py, tcltest suites of the Tcl figures with their cases, the logic testbench, and the planted faults |
+| signoff/ | jolcg.toml and core.toml, the locked limits and the pending list |
+| doc/ | design_review.rst, cal_fsm.md, core_layout.md with its picture, the records (crossings, noise shares, comparator offset, hold edge, Rdc sweep), and notes/ with each design failure met so far |
 
 ## Status
 
-Open items stand in signoff/pending: the Verilog-A model, the logic bench and reset test, the OpenROAD flow, the core layout with its extraction, three of the four planted faults, the crossings runs and the datasheet. Every transistor row is met on the schematic at all five corners and over the 20 mismatch samples.
+Open items stand in signoff/pending: the Verilog-A model and its rows, the logic bench and reset test, the OpenROAD flow, two of the four planted faults and the datasheet. Every transistor row of the specification is met at all five corners, on the extracted core where the specification asks for it, and over the 20 mismatch samples at tt and at ff_cold. The core is clean in DRC and LVS, and its layout fault (one replica finger left open) fails LVS.
 
-Three figures are far from the plan. The gain is about 24 dB, some 10 dB more than the band needs, and in a transient at tt the buffer compresses near -29 dBm of input, so the stretch row on P1dB (-18 dBm on the model) will need less gain or more buffer current. The worst mismatch sample of gm_sum is 7.35%, against the 4% that the error budget gives to replica mismatch. The drains D1 and D2 reach Y with a weight ratio of 0.73 rather than 1 (doc/notes/rf-drain-weights.md), which was the lower-noise choice at tt and ss_hot.
+Four aims are still missed and listed there too: the P1dB stretch aim at ss_cold, the S21 ripple on the extracted core, the 1 fF drain-source coupling of the pair, and the held code at one crossing, which is one above the nearest.

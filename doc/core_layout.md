@@ -61,7 +61,7 @@ The figures below come from the layout as drawn now. The wiring capacitance of a
 | wiring on G4 | 108.6 fF, of which 65.8 fF is C7's plate overlap | the same, `xgain_g4` |
 | wiring on G6 | 71.4 fF, of which 44.3 fF is C8's plate overlap | the same, `xbuffer_g6` |
 | wiring on OUT | 239.2 fF, of which 158.4 fF is the plate overlap of COUTA and COUTB | the same, `xbuffer_out` |
-| core_s21 | 11.23 dB at tt, 11.12 dB at ss_cold, 8.53 dB at ss_hot, 14.04 dB at ff_cold, 10.50 dB at ff_hot | `signoff run signoff/core.toml` |
+| core_s21 | 11.79 dB at tt, 11.99 dB at ss_cold, 9.18 dB at ss_hot, 13.24 dB at ff_cold, 10.16 dB at ff_hot, with L1 = L3 = 9 nH, L2 = 19 nH and L4 = 7 nH | `signoff run signoff/core.toml` in .ci/run |
 
 The plate overlaps are met4 over met3 inside the MIM capacitors, which the extraction counts beside each device (doc/notes/layout-mim-overlap.md). The coupling between drain and source is mostly that of the fingers' own contacts (doc/notes/layout-contact-coupling.md), and the loss of S21 against the schematic is traced in doc/notes/layout-extracted-s21.md.
 
@@ -72,6 +72,6 @@ The plate overlaps are met4 over met3 inside the MIM capacitors, which the extra
 | `make layout` | draws the core into build/layout/core.gds |
 | `make layout-picture` | draws doc/core_layout.png from the GDS with KLayout's Python ($PYTHON_EXE) |
 | `make coupling` | extracts the core and prints the capacitance from D1 to S1 and from D2 to S2 |
-| `make coupling-test` | runs the tcltest cases of tools/coupling.tcl |
+| `make tcl-test` | runs the tcltest cases of tools/coupling.tcl with the other Tcl tests |
 
 tools/coupling.tcl takes the extracted netlist and one net (its total capacitance) or two nets (the capacitance between them, in both orders), prints "name = number" in fF, and fails on a missing file, a netlist without capacitors, an unknown net or a value it cannot read.
