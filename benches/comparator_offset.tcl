@@ -3,37 +3,25 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools offset.tcl]
+source [file join $root tools kit.tcl]
 
-set corners {
-    tt      {tt 1.8 27 typical nom}
-    ss_cold {ss 1.7 -40 high high}
-    ss_hot  {ss 1.7 125 high high}
-    ff_cold {ff 1.9 -40 low low}
-    ff_hot  {ff 1.9 125 low low}
+set usage "comparator_offset.tcl ?-corner tt? ?-first 1? ?-samples 20? ?-amplitude 8e-3? ?-strobes 60? ?-out folder? ?-record file?"
+if {[catch {
+    set options [kit::options [dict create -corner tt -first 1 -samples 20 -amplitude 8e-3 -strobes 60 \
+        -out [file join $root build comparator_offset] -record ""] $usage $argv]
+    set corner [dict get $options -corner]
+    lassign [kit::corner $corner] process vdd temp rescap parameters
+    set inverter [kit::inverter]
+} message]} {
+    puts stderr $message
+    exit 2
 }
-
-set options [dict create -corner tt -first 1 -samples 20 -amplitude 8e-3 -strobes 60 -out [file join $root build comparator_offset] -record ""]
-foreach {name value} $argv {
-    if {![dict exists $options $name]} {
-        puts stderr "usage: comparator_offset.tcl ?-corner tt? ?-first 1? ?-samples 20? ?-amplitude 8e-3? ?-strobes 60? ?-out folder? ?-record file?"
-        exit 2
-    }
-    dict set options $name $value
-}
-set corner [dict get $options -corner]
 set first [dict get $options -first]
 set samples [dict get $options -samples]
-if {![dict exists $corners $corner] || ![string is integer -strict $first] || ![string is integer -strict $samples]
-        || $first < 1 || $samples < $first + 1} {
-    puts stderr "unknown corner $corner, or fewer than two samples from the first"
+if {![string is integer -strict $first] || ![string is integer -strict $samples] || $first < 1 || $samples < $first + 1} {
+    puts stderr "fewer than two samples from the first"
     exit 2
 }
-lassign [dict get $corners $corner] process vdd temp rescap parameters
-if {![info exists env(PDK_ROOT)]} {
-    puts stderr "PDK_ROOT is not set"
-    exit 2
-}
-set kit [file join $env(PDK_ROOT) sky130A libs.tech combined]
 
 # timing
 set period 62.5e-9
@@ -50,29 +38,6 @@ set fall_end [expr {$rise_end + $strobes * $period}]
 set stop [expr {$fall_end + 2 * $period}]
 set xr_level 0.9
 set vcm 1.2
-
-# the kit's inverter cell
-set library [open [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice] r]
-set cells [read $library]
-close $library
-if {![regexp {(?s)\.subckt sky130_fd_sc_hd__inv_2 .*?\.ends} $cells inverter]} {
-    puts stderr "the kit has no sky130_fd_sc_hd__inv_2"
-    exit 1
-}
-
-proc header {kit process temp vdd rescap parameters seed} {
-    set lines [list "* strongarm offset, mismatch seed $seed" \
-        ".param MC_MM_SWITCH=1" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
-        ".param process_mc_factor=1" ".param mismatch_factor=1"]
-    foreach part [list parameters_fet_$process parameters_res_$parameters parameters_cap_$parameters \
-            models_global models_fet models_bjt models_diodes models_resistors models_capacitors] {
-        lappend lines ".include $kit/continuous/$part.spice"
-    }
-    lappend lines ".include $kit/corners/$process.spice" ".include $kit/corners/$process/specialized_cells.spice" \
-        ".include $kit/rescap/res_${rescap}__cap_${rescap}.spice" ".include $kit/rescap/res_${rescap}__cap_${rescap}__lin.spice" \
-        ".option seed=$seed reltol=1e-4" ".temp $temp"
-    return [join $lines \n]
-}
 
 proc deck {root header inverter vdd} {
     global period release amplitude rise_start rise_end fall_end stop xr_level vcm
@@ -148,7 +113,7 @@ for {set sample $first} {$sample <= $samples} {incr sample} {
     puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
     close $channel
     set channel [open [file join $folder run.sp] w]
-    puts $channel [deck $root [header $kit $process $temp $vdd $rescap $parameters $sample] $inverter $vdd]
+    puts $channel [deck $root [kit::header "strongarm offset, mismatch seed $sample" $corner $sample 1e-4] $inverter $vdd]
     close $channel
     if {[catch {exec -ignorestderr sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]} {
         puts stderr "ngspice failed in $folder: $message"

@@ -4,35 +4,24 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools offset.tcl]
 source [file join $root tools hold.tcl]
+source [file join $root tools kit.tcl]
 
-set corners {
-    tt      {tt 1.8 27 typical nom}
-    ss_cold {ss 1.7 -40 high high}
-    ss_hot  {ss 1.7 125 high high}
-    ff_cold {ff 1.9 -40 low low}
-    ff_hot  {ff 1.9 125 low low}
+set usage "hold_edge.tcl ?-corner ff_hot? ?-code 16? ?-rext 101.6? ?-out folder? ?-record file?"
+if {[catch {
+    set options [kit::options [dict create -corner ff_hot -code 16 -rext 101.6 -out [file join $root build hold_edge] -record ""] \
+        $usage $argv]
+    set corner [dict get $options -corner]
+    lassign [kit::corner $corner] process vdd temp rescap parameters
+    set inverter [kit::inverter]
+} message]} {
+    puts stderr $message
+    exit 2
 }
-
-set options [dict create -corner ff_hot -code 16 -rext 101.6 -out [file join $root build hold_edge] -record ""]
-foreach {name value} $argv {
-    if {![dict exists $options $name]} {
-        puts stderr "usage: hold_edge.tcl ?-corner ff_hot? ?-code 16? ?-rext 101.6? ?-out folder? ?-record file?"
-        exit 2
-    }
-    dict set options $name $value
-}
-set corner [dict get $options -corner]
 set code [dict get $options -code]
-if {![dict exists $corners $corner] || ![string is integer -strict $code] || $code < 0 || $code > 30} {
-    puts stderr "unknown corner $corner or a code outside 0 to 30"
+if {![string is integer -strict $code] || $code < 0 || $code > 30} {
+    puts stderr "a code outside 0 to 30"
     exit 2
 }
-lassign [dict get $corners $corner] process vdd temp rescap parameters
-if {![info exists env(PDK_ROOT)]} {
-    puts stderr "PDK_ROOT is not set"
-    exit 2
-}
-set kit [file join $env(PDK_ROOT) sky130A libs.tech combined]
 
 # one trial is six clock cycles as cal_fsm runs it
 # Trial 0 settles the replica, trial 1 has no step and shows the residue alone,
@@ -85,23 +74,7 @@ dict for {name list} $changes {
     lappend sources [pwl vlg_$name lg_$name $list $vdd]
 }
 
-set header [list "* x_r around the hold edge at $corner, code $code" ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" \
-    ".param corner_factor=1" ".param process_mc_factor=1" ".param mismatch_factor=1"]
-foreach part [list parameters_fet_$process parameters_res_$parameters parameters_cap_$parameters \
-        models_global models_fet models_bjt models_diodes models_resistors models_capacitors] {
-    lappend header ".include $kit/continuous/$part.spice"
-}
-lappend header ".include $kit/corners/$process.spice" ".include $kit/corners/$process/specialized_cells.spice" \
-    ".include $kit/rescap/res_${rescap}__cap_${rescap}.spice" ".include $kit/rescap/res_${rescap}__cap_${rescap}__lin.spice" \
-    ".option reltol=1e-3" ".temp $temp"
-
-set library [open [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice] r]
-set cells [read $library]
-close $library
-if {![regexp {(?s)\.subckt sky130_fd_sc_hd__inv_2 .*?\.ends} $cells inverter]} {
-    puts stderr "the kit has no sky130_fd_sc_hd__inv_2"
-    exit 1
-}
+set header [kit::header "x_r around the hold edge at $corner, code $code" $corner "" 1e-3]
 set includes {}
 foreach block {input_pair replica gain_stage buffer inductor bias idac gm_sense strongarm core wire_loads jolcg} {
     lappend includes ".include $root/ip/$block.sp"
@@ -110,7 +83,7 @@ foreach block {input_pair replica gain_stage buffer inductor bias idac gm_sense 
 set replica_nfet "@m.xdut.xcore.xreplica.xm1r.msky130_fd_pr__nfet_01v8\[gm\]"
 set replica_pfet "@m.xdut.xcore.xreplica.xm2r.msky130_fd_pr__pfet_01v8\[gm\]"
 set vectors [list v(xdut.xr) v(xdut.inp) v(xdut.inn) v(lg_track) v(lg_rst) v(lg_step) v(lg_strobe) $replica_nfet $replica_pfet]
-set deck "[join $header \n]
+set deck "$header
 $inverter
 [join $includes \n]
 
