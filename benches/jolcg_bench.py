@@ -301,11 +301,12 @@ print all
     # the flat extracted core matches no group, so its shares come from a schematic run (make noise-shares)
     groups = measure.noise_shares(log, NOISE_GROUPS) if corner.core != "extracted" else {}
     print(f"code = {code}")
-    print(f"s21_min_db = {measure.band_extreme(frequency, measure.db20(sp['s21']), 3.2e9, 4.2e9, 'min'):.4f}")
+    s21_db = measure.db20(sp["s21"])
+    s21_min, s21_max = (measure.band_extreme(frequency, s21_db, 3.2e9, 4.2e9, worst) for worst in ("min", "max"))
+    print(f"s21_min_db = {s21_min:.4f}")
     print(f"s11_max_db = {measure.band_extreme(frequency, measure.db20(sp['s11']), 3.2e9, 4.2e9, 'max'):.4f}")
-    print(f"s21_mid_db = {float(np.interp(TONE_FREQUENCY, frequency, measure.db20(sp['s21']))):.4f}")
-    s21_band = [measure.band_extreme(frequency, measure.db20(sp["s21"]), 3.2e9, 4.2e9, worst) for worst in ("max", "min")]
-    print(f"s21_ripple_db = {s21_band[0] - s21_band[1]:.4f}")
+    print(f"s21_mid_db = {float(np.interp(TONE_FREQUENCY, frequency, s21_db)):.4f}")
+    print(f"s21_ripple_db = {s21_max - s21_min:.4f}")
     print(f"nf_db = {measure.noise_figure_db(float(found[1])):.4f}")
     print(f"mu_min = {float(mu.min()):.4f}")
     for group, share in groups.items():
