@@ -2,7 +2,6 @@ BUILD ?= build
 
 LOGIC_RTL   := rtl/cal_fsm.sv
 COSIM_RTL   := rtl/cal_fsm.sv rtl/cal_cosim.sv
-LOGIC_BENCH := tests/logic/cal_fsm_tb.sv
 LOGIC_DIR   := $(BUILD)/logic
 COSIM_DIR   := $(BUILD)/cosim
 COSIM_LIB   := $(COSIM_DIR)/cal_cosim.so
@@ -23,15 +22,14 @@ $(COSIM_LIB): $(COSIM_RTL)
 	test -f $(COSIM_DIR)/work/.so || { cat $(COSIM_DIR)/work/vlnggen.log; exit 1; }
 	mv $(COSIM_DIR)/work/.so $@
 
-# self-checking bench
-logic-test: logic-lint $(LOGIC_DIR)/cal_fsm_tb.vvp
-	vvp -n $(LOGIC_DIR)/cal_fsm_tb.vvp > $(LOGIC_DIR)/cal_fsm_tb.log 2>&1; \
-	  status=$$?; cat $(LOGIC_DIR)/cal_fsm_tb.log; \
-	  test $$status -eq 0 && tail -n 1 $(LOGIC_DIR)/cal_fsm_tb.log | grep -Eq '^[0-9]+ passed, 0 failed$$'
-
-$(LOGIC_DIR)/cal_fsm_tb.vvp: $(LOGIC_RTL) $(LOGIC_BENCH)
+# self-checking bench and reset test, as signoff runs them for the logic bench
+# The logs of both runs stay in $(LOGIC_DIR).
+logic-test: logic-lint
 	mkdir -p $(LOGIC_DIR)
-	iverilog -g2012 -Wall -Wno-timescale -o $@ -s cal_fsm_tb $(LOGIC_RTL) $(LOGIC_BENCH)
+	tclsh benches/logic.tcl -out $(LOGIC_DIR) > $(LOGIC_DIR)/figures.txt
+	cat $(LOGIC_DIR)/figures.txt
+	grep -qx 'failures = 0' $(LOGIC_DIR)/figures.txt
+	grep -qx 'reset_unknowns = 0' $(LOGIC_DIR)/figures.txt
 
 logic-lint:
 	verilator --lint-only -Wall --top-module cal_cosim $(COSIM_RTL)

@@ -85,7 +85,7 @@ The tests, which .ci/run calls on a fresh clone (the Verilator model for d_cosim
 make check
 ```
 
-`make check` builds the d_cosim library, runs the measurement tests (pytest and tcltest), the logic's self-checking testbench in Icarus, draws the core, and runs `signoff run` on signoff/core.toml (DRC, LVS, extraction, core_s21 and the layout fault) and on signoff/jolcg.toml (every row of the specification and the circuit fault).
+`make check` builds the d_cosim library, runs the measurement tests (pytest and tcltest), the logic bench in Icarus (self-checking testbench and reset test), draws the core, and runs `signoff run` on signoff/core.toml (DRC, LVS, extraction, core_s21 and the layout fault) and on signoff/jolcg.toml (every row of the specification, the circuit fault and the logic fault).
 
 | Target | Does |
 |---|---|
@@ -140,14 +140,14 @@ Over the 20 mismatch samples at ff_cold (row gm_sum_mismatch_fast, run of revisi
 | ip/ | one subcircuit a block: input_pair, replica, gain_stage, buffer, core, bias, idac, gm_sense, strongarm, inductor (ind_q8), the top jolcg, and the estimated wire loads of the schematic core (wire_loads.sp) |
 | layout/ | core.tcl, the Magic script that draws the core |
 | rtl/ | cal_fsm.sv and its d_cosim wrapper |
-| benches/ | the whole, rf and gm benches (jolcg_bench.py), the pd and core decks, the crossings configuration, and the scripts of the records (Rdc sweep, crossings, noise shares, comparator offset, hold edge) |
+| benches/ | the whole, rf and gm benches (jolcg_bench.py), the logic bench (logic.tcl), the pd and core decks, the crossings configuration, and the scripts of the records (Rdc sweep, crossings, noise shares, comparator offset, hold edge) |
 | tools/ | measure.py, the figures computed from ngspice's output, and the Tcl figures (summary, coupling, offset, hold) with the layout picture |
-| tests/ | tests of measure.py, tcltest suites of the Tcl figures with their cases, the logic testbench, and the planted faults |
+| tests/ | tests of measure.py, tcltest suites of the Tcl figures and the logic bench with their cases, the logic testbenches, and the planted faults |
 | signoff/ | jolcg.toml and core.toml, the locked limits and the pending list |
 | doc/ | design_review.rst, cal_fsm.md, core_layout.md with its picture, the records (crossings, noise shares, comparator offset, hold edge, Rdc sweep), and notes/ with each design failure met so far |
 
 ## Status
 
-Open items stand in signoff/pending: the Verilog-A model and its rows, the logic bench and reset test, the OpenROAD flow, two of the four planted faults and the datasheet. Every transistor row of the specification is met at all five corners, on the extracted core where the specification asks for it, and over the 20 mismatch samples at tt and at ff_cold. The core is clean in DRC and LVS, and its layout fault (one replica finger left open) fails LVS.
+Open items stand in signoff/pending: the Verilog-A model and its rows, the OpenROAD flow, one of the four planted faults and the datasheet. Every transistor row of the specification is met at all five corners, on the extracted core where the specification asks for it, and over the 20 mismatch samples at tt and at ff_cold. The core is clean in DRC and LVS, and its layout fault (one replica finger left open) fails LVS.
 
 Four aims are still missed and listed there too: the P1dB stretch aim at ss_cold, the S21 ripple on the extracted core, the 1 fF drain-source coupling of the pair, and the held code at one crossing, which is one above the nearest.

@@ -82,23 +82,69 @@ The bridges and d_cosim default to 1 ns delays and edges, so the values are set 
 | Target | Action |
 |---|---|
 | cosim | Verilator build of cal_cosim for d_cosim |
-| logic-test | lint, then the self-checking testbench in Icarus |
+| logic-test | lint, then the logic bench (self-checking testbench and reset test) in Icarus |
 | logic-lint | verilator --lint-only -Wall |
 | logic-synth | Yosys synthesis, fails on any latch |
 
 ## Testbench
 
-tests/logic/cal_fsm_tb.sv checks, for every case, the time of DONE, the held code, the phase outputs at a quarter and three quarters of every cycle, unknown outputs and zero-delay glitches. It prints one line a case and ends with `N passed, M failed`. A missing summary line or any failure fails `make logic-test`.
+The logic bench, benches/logic.tcl, compiles cal_fsm with two testbenches in Icarus (iverilog -g2012, vvp) and prints the figures below. signoff runs it as bench logic for the rows logic_selfcheck and logic_reset, and `make logic-test` runs the same script into build/logic, where the logs of both runs are kept. A missing tool, a compile error or a run that ends without its summary line stops the script with no figure.
 
-| Cases | Count | Check |
+| Figure | Meaning |
+|---|---|
+| checks | checks made by the self-checking testbench |
+| failures | checks that failed, each listed on stderr |
+| reset_checks | instances times instants checked by the reset test |
+| reset_unknowns | output bits found x or z by the reset test, each instance and instant listed on stderr |
+
+### Loop model
+
+tests/logic/cal_fsm_tb.sv closes the loop around cal_fsm with a behavioural replica and comparator. The pair current is 17 + 2 CODE + HALF DAC output units, so a trial code t carries the current of held code t - 0.5. The replica's gm is taken as linear in that current, with an error from target of s (CODE + HALF/2 - b) percent, where b is the balance (the trial code at which gm meets the target) and s is the gm step per code. The comparator decides on the rising edge of STROBE and holds its decision until the next strobe. It returns 1 while the gm error plus its input offset, given in % of gm, is below zero, and x if STEP is low or TRACK or RST is high at the strobe. The held code must then be the floor of b - offset / s, limited to 0 to 31.
+
+Each corner takes b from balance_code of the gm bench on the schematic and s from the mean of the steps to the codes below and above the held one.
+
+| Corner | b | s (% per code) | Held code at offsets 0, +0.4, -0.4, +1.5, -1.5% |
+|---|---|---|---|
+| tt | 17.331 | 2.145 | 17, 17, 17, 16, 18 |
+| ss_cold | 16.620 | 2.385 | 16, 16, 16, 15, 17 |
+| ss_hot | 26.210 | 1.571 | 26, 25, 26, 25, 27 |
+| ff_cold | 6.525 | 3.865 | 6, 6, 6, 6, 6 |
+| ff_hot | 16.449 | 1.904 | 16, 16, 16, 15, 17 |
+
+An offset of -1.5% at ss_cold and ss_hot gives codes 17 and 27, which the whole circuit holds on the extracted core.
+
+### Checks
+
+Five checks are made on every run, and each prints one line (`pass` or `FAIL`, the case, the check and its detail). The run ends with `checks = N, failed = M`.
+
+| Check | Passes when |
+|---|---|
+| done | DONE rises once, on edge 38 from EN (edge 7 with OVR) |
+| code | CODE after the run is the expected code |
+| sequence | at a quarter and three quarters of every cycle the outputs follow the sequence above, with each trial code built from the CMP values that the testbench saw at the deciding edges, and every output is 0 while EN is low |
+| unknown | no output is x or z at those samples |
+| glitch | no output changes twice in one time step or away from an edge of CLK or EN |
+
+| Cases | Runs | Expected code |
 |---|---|---|
-| reset before any clock edge | 1 | every output 0 |
-| ideal comparator, targets 0 to 31 | 32 | held code equals the target |
-| CMP stuck 0, stuck 1 | 2 | codes 0 and 31 |
-| CMP toggling, unknown, random (fixed seed) | 11 | DONE by edge 40, code known |
-| OVR with TRIM 0 to 31 | 32 | code = TRIM, cal never high, DONE on edge 7 |
-| OVR raised after edge 1 | 1 | ignored, the search runs |
-| EN falling at 10 points of the run | 10 | outputs cleared at once, next run correct |
-| EN rising at 50 phases of CLK | 50 | release on edge 2 or 3, target found |
+| reset before any clock edge | 1 | every output 0 (check cleared) |
+| loop model, five corners by five offsets | 25 | floor of the balance |
+| loop model, offset +50% at ff_cold and -50% at ss_hot | 2 | 0 and 31 |
+| loop model, tt slope with b = c + 0.5 for c = 0 to 31 | 32 | c |
+| CMP stuck at 0 and stuck at 1 | 2 | 0 and 31 |
+| CMP toggling every cycle, both phases | 2 | 31 and 0 |
+| CMP toggling every strobe, both phases | 2 | 21 and 10 |
+| CMP unknown | 1 | 0 |
+| CMP random, fixed seed | 8 | the decisions seen |
+| OVR with TRIM 0 to 31 | 32 | TRIM |
+| OVR raised half a cycle after edge 1 | 1 | the loop model's at tt |
+| EN dropped at 10 points from edge 1 to 39, raised again 1 to 200 ns later | 10 | the loop model's, and every output 0 just after EN falls (check cleared) |
+| EN rising at 50 phases of CLK, loop model over the corners and offsets | 50 | floor of the balance |
 
-In RTL simulation the phase cases check only the synchronizer's logic, not its recovery timing.
+At phase 0 EN rises in the time step of a CLK edge but after the flops have sampled, as EN arriving just past the edge would, so the release falls on edge 2 at every phase. In RTL simulation the phase cases check only the synchronizer's logic, not its recovery timing.
+
+The planted fault tests/faults/comparator_polarity.patch keeps a trial bit when CMP is 0, and the bench then fails 268 of its 846 checks.
+
+### Reset test
+
+tests/logic/cal_reset_tb.sv holds EN low and counts the outputs that are x or z. It has one cal_fsm for each input (CLK, OVR, TRIM[0] to TRIM[4], CMP), each level of that input (0, 1, undriven, x) and each level of the other inputs (0, 1, undriven), 96 instances in all. EN is x until it falls at 1 ns, because an event-driven simulator clears an asynchronous flop only on an edge of its reset. The outputs are checked before any clock edge, after each of two rising and two falling edges of CLK from the instance's own CLK level, and with CLK back at that level, 576 checks in all.
