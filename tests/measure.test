@@ -1,0 +1,322 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools measure.tcl]
+set cases [file join $root tests cases]
+
+# ok, or what was got against what was expected
+# Only rel or only abs given works as in pytest.approx: abs alone drops the relative tolerance.
+proc near {actual expected args} {
+    set options [dict merge {-rel 1e-6 -abs 1e-12} $args]
+    if {[dict exists $args -abs] && ![dict exists $args -rel]} {
+        dict set options -rel 0
+    }
+    set allowed [expr {max([dict get $options -rel] * abs($expected), [dict get $options -abs])}]
+    if {[string is double -strict $actual] && abs($actual - $expected) <= $allowed} {
+        return ok
+    }
+    return "$actual against $expected"
+}
+
+# the error code of a script that fails, or ok
+proc code {script} {
+    if {[catch {uplevel 1 $script} message options]} {
+        return [lindex [dict get $options -errorcode] 0]
+    }
+    return ok
+}
+
+# the error code and message of a script that fails
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message options]} {
+        return "[lindex [dict get $options -errorcode] 0]: $message"
+    }
+    return ok
+}
+
+proc linspace {first last count} {
+    set step [expr {($last - $first) / double($count - 1)}]
+    set values {}
+    for {set n 0} {$n < $count - 1} {incr n} {
+        lappend values [expr {$first + $n * $step}]
+    }
+    lappend values [expr {double($last)}]
+    return $values
+}
+
+# settling
+
+test settle-exponential {within 2% after ln(50) time constants} -body {
+    set time [linspace 0 10e-6 20001]
+    set signal [lmap t $time {expr {1e-3 * (1 - exp(-$t / 1e-6))}}]
+    near [measure::settle_time $time $signal 0 0.02 1e-3] [expr {1e-6 * log(50)}] -rel 1e-3
+} -result ok
+
+test settle-from-start {the time counts from start} -body {
+    set time [linspace 0 10e-6 20001]
+    set signal [lmap t $time {expr {$t < 3e-6 ? 0.0 : 1.0}}]
+    near [measure::settle_time $time $signal 1e-6] 2e-6 -abs 1e-9
+} -result ok
+
+test settle-late-excursion {a late excursion of either sign is seen} -body {
+    set time [linspace 0 10e-6 10001]
+    lmap sign {1 -1} {
+        set signal [lmap t $time {expr {$t > 6e-6 && $t < 6.5e-6 ? 1 + $sign * 0.1 : 1.0}}]
+        near [measure::settle_time $time $signal 0] 6.5e-6 -abs 2e-9
+    }
+} -result {ok ok}
+
+test settle-never {a signal that never settles fails} -body {
+    set time [linspace 0 1e-6 101]
+    measure::settle_time $time $time 0 0.02 5
+} -returnCodes error -errorCode MEASURE -match glob -result {*still outside its band*}
+
+test settle-garbled {empty, not-a-number and unequal vectors fail} -body {
+    list [code {measure::settle_time {} {} 0}] \
+        [code {measure::settle_time {0 1 2} {1 nan 1} 0}] \
+        [code {measure::settle_time {0 1 2} {1 1} 0}]
+} -result {MEASURE MEASURE MEASURE}
+
+test code-final-and-held {the last change of the code, and the code at the end in either bit order} -body {
+    set time {0 1 2 3 4 5 6 7 8 9}
+    set bit0 {0 1.8 1.8 0 0 0 1.8 1.8 1.8 1.8}
+    set bit1 {0 0 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8}
+    list [near [measure::code_final_time $time [list $bit0 $bit1] 0.5 0.9] 5.5] \
+        [measure::code_at_end [list $bit0 $bit1] 0.9] \
+        [measure::code_at_end [list $bit1 $bit0] 0.9] \
+        [measure::code_at_end [list $bit0 [lrepeat 10 0]] 0.9]
+} -result {ok 3 3 1}
+
+test code-middle-level {a bit that ends between the levels, or no bit, fails} -body {
+    list [code {measure::code_at_end {{0.0 0.85}} 0.9}] [code {measure::code_at_end {} 0.9}]
+} -result {MEASURE MEASURE}
+
+# band figures
+
+test band-extreme-orders {the worst inside the band, rising and falling} -body {
+    set frequency [linspace 1e9 5e9 41]
+    set rising [linspace 0 40 41]
+    set falling [lreverse $rising]
+    list [near [measure::band_extreme $frequency $rising 3.2e9 4.2e9 min] 22] \
+        [near [measure::band_extreme $frequency $rising 3.2e9 4.2e9 max] 32] \
+        [near [measure::band_extreme $frequency $falling 3.2e9 4.2e9 min] 8] \
+        [near [measure::band_extreme $frequency $falling 3.2e9 4.2e9 max] 18]
+} -result {ok ok ok ok}
+
+test band-extreme-outside {a band beyond the sweep, unequal vectors and an unknown sense fail} -body {
+    set frequency [linspace 1e9 4e9 31]
+    list [code {measure::band_extreme $frequency $frequency 3.2e9 4.2e9 min}] \
+        [code {measure::band_extreme $frequency [lrange $frequency 0 end-1] 1e9 2e9 min}] \
+        [code {measure::band_extreme $frequency $frequency 1e9 2e9 least}]
+} -result {MEASURE MEASURE MEASURE}
+
+test mu-known {a matched 6 dB pad, a unilateral amplifier and an unstable output} -body {
+    # the pad has mu = 1 / 0.25, the unilateral amplifier mu = 1 / |S22| whatever S11 and S21
+    list [near [lindex [measure::mu_edwards_sinsky {0} {0.5} {0.5} {0}] 0] 4.0] \
+        [near [lindex [measure::mu_edwards_sinsky {0.3} {0} {4} {0.5}] 0] 2.0] \
+        [expr {[lindex [measure::mu_edwards_sinsky {0.3} {0} {4} {1.2}] 0] < 1}]
+} -result {ok ok 1}
+
+test mu-garbled {unequal lengths and not-a-number fail} -body {
+    list [code {measure::mu_edwards_sinsky {0 0} {0.5} {0.5} {0}}] \
+        [code {measure::mu_edwards_sinsky {nan} {0.5} {0.5} {0}}]
+} -result {MEASURE MEASURE}
+
+test worst-orders {the least and the largest in both orders, and no figure or a bad one fails} -body {
+    list [measure::worst {3.0 1.0 2.0} min] [measure::worst {1.0 3.0 2.0} min] \
+        [measure::worst {3.0 1.0} max] [measure::worst {1.0 3.0} max] \
+        [code {measure::worst {} min}] [code {measure::worst {1.0 nan} max}]
+} -result {1.0 1.0 3.0 3.0 MEASURE MEASURE}
+
+# tones and gain
+
+test tone-uneven-grid {the tone's amplitude on an uneven grid with an offset and a harmonic} -body {
+    expr {srand(7)}
+    set time [list 0 5e-9]
+    for {set n 0} {$n < 4000} {incr n} {
+        lappend time [expr {rand() * 5e-9}]
+    }
+    set time [lsort -real $time]
+    set pi [expr {acos(-1)}]
+    set signal [lmap t $time {expr {0.9 + 0.012 * sin(2 * $pi * 3.7e9 * $t + 0.4) + 0.003 * sin(2 * $pi * 7.4e9 * $t)}}]
+    near [measure::tone_amplitude $time $signal 3.7e9 0 5e-9] 0.012 -rel 2e-3
+} -result ok
+
+test tone-window {too few periods, or a window beyond the run, fails} -body {
+    set time [linspace 0 1e-9 1000]
+    set signal [lmap t $time {expr {sin($t)}}]
+    list [code {measure::tone_amplitude $time $signal 3.7e9 0 0.5e-9}] \
+        [code {measure::tone_amplitude $time $signal 3.7e9 0 2e-9}]
+} -result {MEASURE MEASURE}
+
+test transducer-gain {a matched through is 0 dB, twice the voltage +6 dB, a loss negative} -body {
+    list [near [measure::transducer_gain_db 1.0 0.5] 0.0 -abs 1e-12] \
+        [near [measure::transducer_gain_db 1.0 1.0] 6.0206 -abs 1e-3] \
+        [near [measure::transducer_gain_db 1.0 0.25] -6.0206 -abs 1e-3] \
+        [code {measure::transducer_gain_db 0.0 1.0}]
+} -result {ok ok ok MEASURE}
+
+# noise and gm
+
+test noise-figure-known {as much noise as the source is 3 dB, three times 6 dB, and the source resistance counts} -body {
+    set source [expr {sqrt(4 * $measure::boltzmann * $measure::t0 * 50)}]
+    list [near [measure::noise_figure_db $source] 3.0103 -abs 1e-3] \
+        [expr {[measure::noise_figure_db 0.0] == 0.0}] \
+        [near [measure::noise_figure_db [expr {$source * sqrt(3)}]] 6.0206 -abs 1e-3] \
+        [near [measure::noise_figure_db $source 100.0] [expr {10 * log10(1.5)}] -abs 1e-6]
+} -result {ok 1 ok ok}
+
+test noise-figure-missing {not-a-number, a negative density and no source resistance fail} -body {
+    list [code {measure::noise_figure_db nan}] [code {measure::noise_figure_db -1e-9}] \
+        [code {measure::noise_figure_db 1e-9 0.0}]
+} -result {MEASURE MEASURE MEASURE}
+
+test gm-error-sign {the error keeps its sign and size, and a negative gm fails} -body {
+    list [near [measure::gm_error_pct 22e-3] 10.0] [near [measure::gm_error_pct 18e-3] -10.0] \
+        [code {measure::gm_error_pct -1e-3}]
+} -result {ok ok MEASURE}
+
+test average-ramp {the mean of a ramp over a window, and a reversed window fails} -body {
+    set time {0.0 1.0 3.0 4.0}
+    list [near [measure::average $time $time 1.0 3.0] 2.0] \
+        [near [measure::average $time [lmap t $time {expr {2 * $t + 1}}] 0.5 3.5] 5.0] \
+        [code {measure::average $time $time 3.0 1.0}]
+} -result {ok ok MEASURE}
+
+test read-columns {a wrdata file by name, and a wrong count, a missing file or a garbled row fails} -body {
+    set path [file join $cases wrdata_pairs.txt]
+    list [dict get [measure::read_columns $path {a b}] b] \
+        [code {measure::read_columns $path {a}}] \
+        [code {measure::read_columns [file join $cases no_such_wrdata.txt] {a}}] \
+        [code {measure::read_columns [file join $cases wrdata_garbled.txt] {a}}]
+} -result {{5 6 7} MEASURE MEASURE MEASURE}
+
+test read-complex-columns {complex vectors as pairs, and a wrong count fails} -body {
+    set path [file join $cases wrdata_complex.txt]
+    set columns [measure::read_complex_columns $path {s11 s21}]
+    list [lindex [dict get $columns s11] 0] [lindex [dict get $columns s21] 1] \
+        [code {measure::read_complex_columns $path {s11}}]
+} -result {{0.5 -0.5} {3 1} MEASURE}
+
+set summary {onoise.m.xdut.xcore.xpair.xm1.msky130_fd_pr__nfet_01v8 = 3e-09
+onoise.m.xdut.xcore.xpair.xm1.msky130_fd_pr__nfet_01v8.id = 2.9e-09
+onoise.m.xdut.xcore.xgain.xm3.msky130_fd_pr__nfet_01v8 = 1e-09
+onoise_r.xdut.xl2.r1 = 2e-09
+onoise_r.xdut.xl2.r1_thermal = 2e-09
+onoise_r.xdut.xl2.r1_1overf = 0.0
+onoise_rref = 1e-09
+onoise_spectrum = SPECTRUM
+}
+set spectrum [expr {sqrt(15) * 1e-9}]
+
+test noise-shares-once {each device counts once, in the first group that matches} -body {
+    set groups {pair {xpair\.xm[12]\.} tanks {\.xl[24]\.r1$} later {xgain\.}}
+    set shares [measure::noise_shares [string map [list SPECTRUM $spectrum] $summary] $groups]
+    list [dict keys $shares] [near [dict get $shares pair] 60.0] [near [dict get $shares tanks] [expr {800 / 30.0}]] \
+        [near [dict get $shares later] [expr {100 / 15.0}]] [near [dict get $shares rest] [expr {100 / 15.0}]]
+} -result {{pair tanks later rest} ok ok ok ok}
+
+test noise-shares-incomplete {parts that do not add up, no contribution or no output noise fail} -body {
+    list [code {measure::noise_shares [string map {SPECTRUM 2e-9} $summary] {pair xpair}}] \
+        [code {measure::noise_shares "onoise_spectrum = 1e-9\n" {pair xpair}}] \
+        [code {measure::noise_shares [string map {onoise_spectrum total} $summary] {pair xpair}}]
+} -result {MEASURE MEASURE MEASURE}
+
+test noise-shares-empty-group {a group that matches no device fails and is named} -body {
+    # the extracted core is flat and renumbered, so the schematic's group names find nothing there
+    set flat [string map [list xcore.xpair.xm1. xcore.m7. xcore.xgain.xm3. xcore.m31. SPECTRUM $spectrum] $summary]
+    set groups {pair {xcore\.xpair\.xm[12]\.} tanks {\.xl[24]\.r1$} later {xcore\.x(gain|buffer)\.}}
+    list [failure {measure::noise_shares $flat $groups}] \
+        [failure {measure::noise_shares [string map [list SPECTRUM $spectrum] $summary] {pair xpair later xbuffer}}]
+} -match glob -result {{MEASURE: *group pair, later} {MEASURE: *group later}}
+
+test step-per-percent-sign {2 mV per 1% of 10 mS from a falling or a rising line, and one gm fails} -body {
+    set gm {9.0e-3 10.0e-3 11.0e-3}
+    set falling [lmap value $gm {expr {-20.0 * ($value - 10e-3)}}]
+    set reversed [lreverse $gm]
+    set rising [lmap value $reversed {expr {20.0 * ($value - 10e-3)}}]
+    list [near [measure::step_per_percent $gm $falling] 2e-3] [near [measure::step_per_percent $reversed $rising] 2e-3] \
+        [code {measure::step_per_percent {10e-3 10e-3} {1e-3 2e-3}}] [code {measure::step_per_percent {10e-3} {1e-3}}]
+} -result {ok ok MEASURE MEASURE}
+
+test nearest-ratio-orders {the nearer neighbour on either side, and a neighbour on target or nan fails} -body {
+    # half a step low rounds the wrong way, and the upper neighbour is nearer
+    list [near [measure::nearest_ratio 1.0 -2.0 4.0] 0.5] [near [measure::nearest_ratio 1.0 4.0 -2.0] 0.5] \
+        [near [measure::nearest_ratio -1.5 -4.5 1.0] 1.5] [near [measure::nearest_ratio -1.5 1.0 -4.5] 1.5] \
+        [code {measure::nearest_ratio 1.0 0.0 2.0}] [code {measure::nearest_ratio nan 1.0 2.0}]
+} -result {ok ok ok ok MEASURE MEASURE}
+
+# compression
+
+test compression-orders {1 dB down between levels given in either order, and 3 dB down} -body {
+    # 0.5 dB down at -20 dBm and 1.5 dB down at -16 dBm, so 1 dB down at -18 dBm
+    set levels {-40.0 -30.0 -20.0 -16.0 -12.0}
+    set gains {17.0 16.9 16.5 15.5 12.0}
+    list [near [measure::compression_point $levels $gains] -18.0] \
+        [near [measure::compression_point [lreverse $levels] [lreverse $gains]] -18.0] \
+        [near [measure::compression_point $levels $gains 3.0] [expr {-16.0 + 4 * 1.5 / 3.5}]]
+} -result {ok ok ok}
+
+test compression-first-crossing {a gain that recovers above the first 1 dB drop still compresses there} -body {
+    set levels {-40.0 -20.0 -10.0 -5.0}
+    set gains {10.0 8.0 9.5 7.0}
+    list [near [measure::compression_point $levels $gains] -30.0] \
+        [near [measure::compression_point [lreverse $levels] [lreverse $gains]] -30.0]
+} -result {ok ok}
+
+test compression-never {a sweep that never compresses fails} -body {
+    list [code {measure::compression_point {-40.0 -20.0 -10.0} {17.0 16.5 16.2}}] \
+        [code {measure::compression_point {-40.0 -20.0 -10.0} {17.0 17.5 18.0}}]
+} -result {MEASURE MEASURE}
+
+test compression-garbled {no level, one level, unequal vectors, nan, a repeated level or no drop fails} -body {
+    list [code {measure::compression_point {} {}}] [code {measure::compression_point {-40.0} {17.0}}] \
+        [code {measure::compression_point {-40.0 -20.0} {17.0}}] [code {measure::compression_point {-40.0 nan} {17.0 10.0}}] \
+        [code {measure::compression_point {-40.0 -20.0 -20.0} {17.0 16.0 10.0}}] \
+        [code {measure::compression_point {-40.0 -20.0} {17.0 10.0} 0.0}]
+} -result {MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE}
+
+test balance-orders {the crossing of trials given in either order, falling or rising} -body {
+    set codes {16.0 8.0 4.0 6.0 5.0}
+    set steps [lmap code $codes {expr {-2e-3 * ($code - 5.25)}}]
+    list [near [measure::balance_point $codes $steps] 5.25] \
+        [near [measure::balance_point [lreverse $codes] [lreverse $steps]] 5.25] \
+        [near [measure::balance_point $codes [lmap step $steps {expr {-$step}}]] 5.25]
+} -result {ok ok ok}
+
+test balance-around-crossing {the trials around the crossing set it, not a fit that the far trial pulls} -body {
+    near [measure::balance_point {2.0 3.0 16.0} {1e-3 -3e-3 -100e-3}] 2.25
+} -result ok
+
+test balance-beyond-ends {a crossing just beyond the trials at either end} -body {
+    # the trial at 8 was kept on -1 mV, so every step is negative, and the mirrored case crosses above the trials
+    list [near [measure::balance_point {16.0 8.0 12.0 10.0 9.0} {-45e-3 -1e-3 -24e-3 -12.6e-3 -7e-3}] 7.833 -abs 1e-3] \
+        [near [measure::balance_point {0.0 8.0 4.0 6.0 7.0} {45e-3 1e-3 24e-3 12e-3 7e-3}] 8.1667 -abs 1e-3]
+} -result {ok ok}
+
+test balance-garbled {a crossing far beyond, two sign changes, a repeated position, nan or unequal vectors fail} -body {
+    list [code {measure::balance_point {3.0 4.0 5.0} {1e-3 1.5e-3 2e-3}}] \
+        [code {measure::balance_point {3.0 4.0 5.0} {1e-3 -1e-3 1e-3}}] \
+        [code {measure::balance_point {4.0 4.0} {1e-3 -1e-3}}] \
+        [code {measure::balance_point {3.0 nan} {1e-3 -1e-3}}] \
+        [code {measure::balance_point {3.0 4.0} {1e-3}}]
+} -result {MEASURE MEASURE MEASURE MEASURE MEASURE}
+
+test interpolate-inside-beyond {between held codes in either order and just beyond them} -body {
+    set codes {4 5 6}
+    set values {19.0e-3 20.0e-3 22.0e-3}
+    list [near [measure::interpolate_code $codes $values 4.5] 19.5e-3] \
+        [near [measure::interpolate_code [lreverse $codes] [lreverse $values] 5.25] 20.5e-3] \
+        [near [measure::interpolate_code $codes $values 3.5] 18.5e-3] \
+        [near [measure::interpolate_code $codes $values 7.0] 24.0e-3]
+} -result {ok ok ok ok}
+
+test interpolate-garbled {a code far outside, repeated codes, unequal vectors or nan fail} -body {
+    list [code {measure::interpolate_code {4 5 6} {19e-3 20e-3 22e-3} 7.5}] \
+        [code {measure::interpolate_code {4 4 6} {19e-3 20e-3 22e-3} 5.0}] \
+        [code {measure::interpolate_code {4 5 6} {19e-3 20e-3} 5.0}] \
+        [code {measure::interpolate_code {4 5 6} {19e-3 20e-3 22e-3} nan}]
+} -result {MEASURE MEASURE MEASURE MEASURE}
+
+cleanupTests
