@@ -21,7 +21,7 @@ proc measure::vector {values name {length ""}} {
         fail "$name is empty"
     }
     set doubles [lmap value $values {
-        if {![finite $value]} {
+        if {!([string is double -strict $value] && $value == $value && $value > -Inf && $value < Inf)} {
             fail "$name holds a value that is not a number"
         }
         expr {double($value)}
@@ -40,7 +40,7 @@ proc measure::number {value name} {
 }
 
 # numpy's interp: the last sample at or before each point, clamped at both ends
-proc measure::interp {points xs ys} {
+proc measure::interpolate {points xs ys} {
     set last [expr {[llength $xs] - 1}]
     set result {}
     set index -1
@@ -327,7 +327,7 @@ proc measure::tone_amplitude {time signal frequency start stop} {
         lappend grid [expr {$start + $n * $spacing}]
     }
     lappend grid [expr {double($stop)}]
-    set samples [interp $grid $time $signal]
+    set samples [interpolate $grid $time $signal]
 
     # the ramp is scaled to the window, which leaves the tone's weights as they are
     set pi [expr {acos(-1)}]
@@ -393,7 +393,7 @@ proc measure::average {time signal start stop} {
         }
     }
     lappend grid [expr {double($stop)}]
-    set values [interp $grid $time $signal]
+    set values [interpolate $grid $time $signal]
     set sum 0.0
     set previous_point [lindex $grid 0]
     set previous_value [lindex $values 0]
@@ -708,5 +708,5 @@ proc measure::interpolate_code {codes values at {reach 1.0}} {
     if {$at > $last} {
         return [expr {[lindex $values end] + ($at - $last) * ([lindex $values end] - [lindex $values end-1]) / ($last - [lindex $codes end-1])}]
     }
-    return [lindex [interp [list [expr {double($at)}]] $codes $values] 0]
+    return [lindex [interpolate [list [expr {double($at)}]] $codes $values] 0]
 }
