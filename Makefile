@@ -1,28 +1,17 @@
 BUILD ?= build
-PYTHON ?= python3
-VENV := $(BUILD)/venv
 CORNER ?= tt
 
 .DEFAULT_GOAL := all
 
 -include $(wildcard mk/*.mk)
 
-.PHONY: all whole check unit tcl-test signoff rdc-sweep crossings noise-shares venv
+.PHONY: all whole check tcl-test signoff rdc-sweep crossings noise-shares
 
 all: cosim
-
-$(VENV)/bin/python:
-	$(PYTHON) -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/python -m pip install --quiet pytest
-
-venv: $(VENV)/bin/python
 
 # the main job: calibrate from EN, then a 3.7 GHz tone
 whole: cosim layout
 	signoff sim signoff/jolcg.toml whole --corner $(CORNER)
-
-unit: venv
-	$(VENV)/bin/python -m pytest -q tests
 
 # tcltest cases of the tcl scripts
 tcl-test:
@@ -32,11 +21,12 @@ tcl-test:
 signoff: cosim
 	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
 
-check: cosim unit tcl-test logic-test signoff
+check: cosim tcl-test logic-test signoff
 
 # dc resistance of l1 and l3 against the trimmed gm, kept in doc/
 rdc-sweep: cosim
-	$(PYTHON) benches/rdc_sweep.py > doc/rdc_sweep.txt
+	tclsh benches/rdc_sweep.tcl > $(BUILD)/rdc_sweep.txt
+	mv $(BUILD)/rdc_sweep.txt doc/rdc_sweep.txt
 
 # gm and rf at the crossings of the specification's ranges, kept in doc/
 crossings: cosim layout

@@ -1,7 +1,6 @@
 LAYOUT_DIR := $(BUILD)/layout
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 EXTRACTED  := $(BUILD)/extracted/core.spice
-PYTHON_EXE ?= python3
 
 .PHONY: layout layout-picture coupling
 
@@ -14,9 +13,11 @@ $(LAYOUT_DIR)/core.gds: layout/core.tcl
 	  < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 || { tail -n 20 $(LAYOUT_DIR)/magic.log; exit 1; }
 	test -f $@ || { tail -n 20 $(LAYOUT_DIR)/magic.log; exit 1; }
 
-# the committed picture, drawn by KLayout's own Python
+# the committed picture, drawn by Magic on a virtual display (xvfb), since its plot is blank without one
 layout-picture: $(LAYOUT_DIR)/core.gds
-	$(PYTHON_EXE) tools/layout_picture.py $< doc/core_layout.png
+	LAYOUT_GDS=$(abspath $<) LAYOUT_PICTURE=$(abspath doc/core_layout.png) xvfb-run -a -s "-screen 0 1280x1024x24" \
+	  magic -d XR -noconsole -rcfile $(MAGICRC) tools/layout_picture.tcl < /dev/null > $(LAYOUT_DIR)/picture.log 2>&1 \
+	  || { tail -n 20 $(LAYOUT_DIR)/picture.log; exit 1; }
 
 # drain-source coupling of the pair on the extracted core
 $(EXTRACTED): $(LAYOUT_DIR)/core.gds

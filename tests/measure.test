@@ -6,7 +6,7 @@ source [file join $root tools measure.tcl]
 set cases [file join $root tests cases]
 
 # ok, or what was got against what was expected
-# Only rel or only abs given works as in pytest.approx: abs alone drops the relative tolerance.
+# abs given alone drops the relative tolerance
 proc near {actual expected args} {
     set options [dict merge {-rel 1e-6 -abs 1e-12} $args]
     if {[dict exists $args -abs] && ![dict exists $args -rel]} {

@@ -85,12 +85,12 @@ The tests, which .ci/run calls on a fresh clone (the Verilator model for d_cosim
 make check
 ```
 
-`make check` builds the d_cosim library, runs the measurement tests (pytest and tcltest), the logic's self-checking testbench in Icarus, draws the core, and runs `signoff run` on signoff/core.toml (DRC, LVS, extraction, core_s21 and the layout fault) and on signoff/jolcg.toml (every row of the specification and the circuit fault).
+`make check` builds the d_cosim library, runs the tcltest suites of the measurement and record scripts (`make tcl-test`), the logic's self-checking testbench in Icarus, draws the core, and runs `signoff run` on signoff/core.toml (DRC, LVS, extraction, core_s21 and the layout fault) and on signoff/jolcg.toml (every row of the specification and the circuit fault).
 
 | Target | Does |
 |---|---|
 | `make layout` | draws the core into build/layout/core.gds |
-| `make layout-picture` | draws doc/core_layout.png from the GDS with KLayout's Python ($PYTHON_EXE) |
+| `make layout-picture` | draws doc/core_layout.png from the GDS with Magic on a virtual display (xvfb-run) |
 | `make coupling` | extracts the core and prints the capacitance from D1 to S1 and from D2 to S2 |
 | `make crossings` | runs gm and rf at the crossings of the specification's ranges, into doc/crossings.txt |
 | `make noise-shares` | runs rf on the schematic core at the five corners and records the noise shares in doc/noise_shares.txt |
@@ -98,7 +98,7 @@ make check
 | `make hold-edge` | records X_r around the hold edge at ff_hot in doc/hold_edge_ff_hot.txt |
 | `make rdc-sweep` | records the trimmed gm against a DC resistance of 0 to 5 ohm in L1 and L3 in doc/rdc_sweep.txt |
 
-The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45 with d_cosim, Verilator, Icarus, Yosys, Magic, netgen, KLayout, tclsh with tcllib and the sky130A kit under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on signoff/pending, which CI prints, and is not signed off.
+The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45 with d_cosim, Verilator, Icarus, Yosys, Magic, netgen, KLayout, tclsh with tcllib, xvfb for the layout picture and the sky130A kit under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on signoff/pending, which CI prints, and is not signed off.
 
 ## Pins
 
@@ -140,9 +140,9 @@ Over the 20 mismatch samples at ff_cold (row gm_sum_mismatch_fast, run of revisi
 | ip/ | one subcircuit a block: input_pair, replica, gain_stage, buffer, core, bias, idac, gm_sense, strongarm, inductor (ind_q8), the top jolcg, and the estimated wire loads of the schematic core (wire_loads.sp) |
 | layout/ | core.tcl, the Magic script that draws the core |
 | rtl/ | cal_fsm.sv and its d_cosim wrapper |
-| benches/ | the whole, rf and gm benches (jolcg_bench.py), the pd and core decks, the crossings configuration, and the scripts of the records (Rdc sweep, crossings, noise shares, comparator offset, hold edge) |
-| tools/ | measure.py, the figures computed from ngspice's output, and the Tcl figures (summary, coupling, offset, hold) with the layout picture |
-| tests/ | tests of measure.py, tcltest suites of the Tcl figures with their cases, the logic testbench, and the planted faults |
+| benches/ | the whole, rf and gm benches (jolcg_bench.tcl with the rf and override decks), the pd and core decks, the crossings configuration, and the scripts of the records (Rdc sweep, crossings, noise shares, comparator offset, hold edge) |
+| tools/ | measure.tcl, the figures computed from ngspice's output, bench.tcl, the corner, decks and calibration search that the benches share, and the figures of the records (summary, coupling, offset, hold) with the layout picture |
+| tests/ | tcltest suites of measure.tcl and the other Tcl figures with their cases, the logic testbench, and the planted faults |
 | signoff/ | jolcg.toml and core.toml, the locked limits and the pending list |
 | doc/ | design_review.rst, cal_fsm.md, core_layout.md with its picture, the records (crossings, noise shares, comparator offset, hold edge, Rdc sweep), and notes/ with each design failure met so far |
 

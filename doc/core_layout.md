@@ -70,7 +70,7 @@ The plate overlaps are met4 over met3 inside the MIM capacitors, which the extra
 | Target | Does |
 |---|---|
 | `make layout` | draws the core into build/layout/core.gds |
-| `make layout-picture` | draws doc/core_layout.png from the GDS with KLayout's Python ($PYTHON_EXE) |
+| `make layout-picture` | draws doc/core_layout.png from the GDS with Magic on a virtual display (xvfb-run) |
 | `make coupling` | extracts the core and prints the capacitance from D1 to S1 and from D2 to S2 |
 | `make tcl-test` | runs the tcltest cases of tools/coupling.tcl with the other Tcl tests |
 
