@@ -90,6 +90,7 @@ make check
 | Target | Does |
 |---|---|
 | `make layout` | draws the core into build/layout/core.gds |
+| `make flow` | places and routes cal_fsm on sky130hd into build/flow and prints its routing violations and worst slack (doc/flow.md) |
 | `make layout-picture` | draws doc/core_layout.png from the GDS with KLayout's Python ($PYTHON_EXE) |
 | `make coupling` | extracts the core and prints the capacitance from D1 to S1 and from D2 to S2 |
 | `make crossings` | runs gm and rf at the crossings of the specification's ranges, into doc/crossings.txt |
