@@ -18,10 +18,10 @@ tcl-test:
 	tclsh tests/all.tcl
 
 # every configuration in signoff/, whole
-signoff: cosim
+signoff: cosim model
 	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
 
-check: cosim tcl-test logic-test signoff
+check: cosim model tcl-test logic-test signoff
 
 # dc resistance of l1 and l3 against the trimmed gm, kept in doc/
 rdc-sweep: cosim

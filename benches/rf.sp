@@ -1,4 +1,4 @@
-* jolcg S-parameters from 0.1 to 20 GHz and noise at 3.7 GHz, logic held at the calibrated code
+* jolcg S-parameters from 0.1 to 20 GHz and noise at 3.7 GHz and over the band, logic held at the calibrated code
 
 * corner, supplies and the held levels, written into the run folder by jolcg_bench.tcl
 .include "common.spice"
@@ -15,5 +15,9 @@ wrdata sp.txt S_1_1 S_1_2 S_2_1 S_2_2
 noise v(rfout) vport1 lin 1 3.7e9 3.7e9 1
 setplot noise1
 print all
+* the band's noise for the datasheet, after the summary that the figures read
+noise v(rfout) vport1 lin 21 3.2e9 4.2e9
+setplot noise2
+wrdata noise.txt inoise_spectrum
 .endc
 .end

@@ -319,4 +319,32 @@ test interpolate-garbled {a code far outside, repeated codes, unequal vectors or
         [code {measure::interpolate_code {4 5 6} {19e-3 20e-3 22e-3} nan}]
 } -result {MEASURE MEASURE MEASURE MEASURE}
 
+test iip3-known {two tones of -30 dBm whose products lie 40 dB below give -10 dBm} -body {
+    format %.4f [measure::iip3_dbm -30 {1.0 1.0} {0.01 0.01}]
+} -result -10.0000
+
+test iip3-worst-first {the weaker tone and the stronger product are taken, in this order} -body {
+    format %.4f [measure::iip3_dbm -30 {0.5 1.0} {0.02 0.01}]
+} -result -16.0206
+
+test iip3-worst-second {and in the other order} -body {
+    format %.4f [measure::iip3_dbm -30 {1.0 0.5} {0.01 0.02}]
+} -result -16.0206
+
+test iip3-compressed {products as strong as the tones fail} -body {
+    measure::iip3_dbm -10 {0.1 0.1} {0.2 0.1}
+} -returnCodes error -match glob -result {the products are as strong*}
+
+test iip3-garbled {a product that is not a number fails} -body {
+    measure::iip3_dbm -30 {1.0 1.0} {0.01 nan}
+} -returnCodes error -match glob -result {products holds*}
+
+test iip3-missing {no products fail} -body {
+    measure::iip3_dbm -30 {1.0 1.0} {}
+} -returnCodes error -match glob -result {products is empty}
+
+test db20-known {a magnitude of 10 is 20 dB, a complex pair by its magnitude} -body {
+    lmap value [measure::db20 {10 {0 -0.1} 1}] {format %.4f $value}
+} -result {20.0000 -20.0000 0.0000}
+
 cleanupTests

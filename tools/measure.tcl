@@ -710,3 +710,20 @@ proc measure::interpolate_code {codes values at {reach 1.0}} {
     }
     return [lindex [interpolate [list [expr {double($at)}]] $codes $values] 0]
 }
+
+# input third-order intercept in dBm from two equal tones of pin_dbm each
+# The weaker fundamental and the stronger of the two products at 2f1 - f2 and 2f2 - f1 are taken, as amplitudes.
+proc measure::iip3_dbm {pin_dbm fundamentals products} {
+    set pin [number $pin_dbm "the input level"]
+    set fundamentals [vector $fundamentals fundamentals]
+    set products [vector $products products]
+    set weakest [tcl::mathfunc::min {*}$fundamentals]
+    set strongest [tcl::mathfunc::max {*}$products]
+    if {$weakest <= 0 || $strongest <= 0} {
+        fail "an amplitude is not positive"
+    }
+    if {$strongest >= $weakest} {
+        fail "the products are as strong as the tones, so the run is not below compression"
+    }
+    expr {$pin + 10 * log10($weakest / $strongest)}
+}
