@@ -1,0 +1,9 @@
+* calibration case with the saved vectors out of their usual order
+vdd vdd 0 1.8
+.save v(rfout)
+.control
+save v(lg_code1) v(xdut.xr) v(en) v(lg_code0) @l.xdut.xl1.l1[i] v(lg_done) v(lg_code4) v(lg_code2) v(lg_code3)
+tran 1n 4u
+wrdata whole.txt v(lg_code1) v(xdut.xr) v(en) v(lg_code0) @l.xdut.xl1.l1[i] v(lg_done) v(lg_code4) v(lg_code2) v(lg_code3)
+.endc
+.end
