@@ -1,0 +1,170 @@
+# jolcg datasheet
+
+jolcg is a 3.2 to 4.2 GHz low-noise amplifier hard macro for SKY130 (sky130A) that trims its own input match after enable. The input stage is a stacked current-reuse common-gate pair, an NMOS M1 and a PMOS M2 that share one branch current and whose input conductances add at RFIN, so each device needs only about 10 mS for a 50 ohm match. Once after EN rises, a half-size replica of the pair, a StrongARM comparator and a 5-bit successive-approximation search set the pair current so that gm1 + gm2 is 20 mS at every corner. A current-reuse inverter stage gives the gain and an NMOS source follower drives 50 ohm. The gain stage is biased from a copy of the trimmed DAC current, and the follower's sink from a fixed copy of IREF.
+
+The RF input and output are AC-coupled on chip and need no external coupling capacitors. An external current reference on IREF and a precision resistor on RREF set the bias and the gm target. The calibration logic is clocked by CLK, runs for 38 clock cycles and reports its result on DONE and CODE[4:0].
+
+Note that the coils L1 to L4 are not drawn. Every figure in this datasheet uses lumped models of them (Q = 8 at 3.7 GHz) outside the core, with L1 and L3 at 9 nH, L2 at 19 nH and L4 at 7 nH.
+
+## Block diagram
+
+```
+         +-------------------------------------------------------------------+
+RFIN ----| C1, C2 --> input pair ----> gain stage ----> follower --> COUT    |---- RFOUT
+         |            M1, M2           M3, M4           M6, sink M5          |
+         |              ^ VB1            ^ ib3            ^ VB6, ib5         |
+         |              |                |                |                  |
+IREF --->| bias --> idac, 5 bits and half step            |                  |
+         |  |           ^ code, half   | Istep            |                  |
+         |  +-----------|--------------|------------------+                  |
+         |              |              v                                     |
+RREF ----|----------------------> gm_sense <---> replica M1r, M2r            |
+         |              |              | inp, inn                            |
+         |              |              v                                     |
+         |              |          StrongARM --- cmp ---> cal_fsm <----------|---- CLK, EN, OVR, TRIM[4:0]
+         |              +------------------------------------+  +------------|---> DONE, CODE[4:0]
+         +-------------------------------------------------------------------+
+```
+
+cal_fsm also drives the gate switches and step switches of gm_sense and the strobe of the StrongARM, through kit inverters. The core (input pair, replica, gain stage and follower) is drawn. The bias, DAC, gm sensing, comparator and logic are so far on the schematic only.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V |
+| RFIN | analog input | 50 ohm, AC-coupled on chip |
+| RFOUT | analog output | 50 ohm, AC-coupled on chip |
+| IREF | input | reference current of 20 uA, sourced into the pin |
+| RREF | analog | precision resistor to VSS, 101.6 ohm (0.1%) |
+| CLK | input | 16 MHz calibration clock |
+| EN | input | enable, asynchronous to CLK, low is power-down and reset |
+| OVR | input | high loads TRIM[4:0] instead of searching |
+| TRIM[4:0] | input | override code |
+| DONE | output | calibration finished, high until EN falls |
+| CODE[4:0] | output | trial code during the search, code in use after it |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| supply VDD | 1.7 | 1.8 | 1.9 | V |
+| temperature | -40 | 27 | 125 | C |
+| IREF | | 20 | | uA |
+| RREF (0.1%) | | 101.6 | | ohm |
+| CLK frequency | | 16 | | MHz |
+| source and load impedance | | 50 | | ohm |
+
+The corners of the results below combine these ranges as follows.
+
+| Corner | Devices | VDD (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 | 27 | typical |
+| ss_cold | ss | 1.7 | -40 | high |
+| ss_hot | ss | 1.7 | 125 | high |
+| ff_cold | ff | 1.9 | -40 | low |
+| ff_hot | ff | 1.9 | 125 | low |
+
+## Calibration
+
+The search runs once after EN rises. EN clears a two-flop reset synchronizer, which releases the logic on the second rising edge of CLK after EN rises (the third if EN rises inside the recovery window of the first edge). Edges below are counted from the first rising edge of CLK after EN rises.
+
+| Edge | State | Outputs |
+|---|---|---|
+| 2 | reset released | all low |
+| 3 | BIAS | calibration path on, replica gates tracking |
+| 4 to 33 | SEARCH, bits 4 down to 0 | six cycles a bit, trial code on CODE |
+| 34 | SETTLE | final code loaded, half step on |
+| 38 | HOLD | DONE high, calibration path off |
+
+Each bit takes six clock cycles: three of tracking with the replica gates on VB1 and X_r, one of hold, and two of step, in which Istep (6 DAC output units) flows into RREF and an equal copy into X_r. The StrongARM is strobed in the second step cycle. It returns 1 while the replica's gm is below target, and the bit is then kept. The half-step cell of the DAC is off during the trials and on whenever a code is held, so the search ends within half a step of the target. The balance that it finds is gm1r + gm2r = 1 / (k RREF), where k = 0.98 is the share of the RREF step that the coupling capacitors carry to the replica gates.
+
+DONE rises on edge 38, which lies 2.31 to 2.38 us after EN at 16 MHz depending on the phase of EN, or one cycle later when EN rises inside the recovery window. The code and the pair current are final within 3 us of EN at every corner (settle row below). To calibrate again, EN is taken low and high again. With OVR high the logic loads TRIM[4:0] on release, keeps the calibration path off and asserts DONE on edge 7. OVR and TRIM[4:0] pass through two synchronizing flops and must be stable before EN rises.
+
+With EN low the macro is powered down and draws less than 1 uA at 125 C (pd_current row). doc/cal_fsm.md describes the logic, its ports and its testbench.
+
+## Electrical characteristics
+
+The figures come from the run of `signoff run signoff/jolcg.toml` and `signoff run signoff/core.toml` that `.ci/run` made on a fresh clone of revision f1daf94. The column "From" says what each figure was simulated on. "extracted" is the drawn core after extraction (capacitance only) with the rest of the circuit on the schematic, "schematic" is every block on the schematic with estimated wire loads, and "model" is the behavioural model.
+
+| Parameter | Limit | From | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| gain of a 3.7 GHz tone after calibration (dB) | at least 7 | extracted | 14.35 | 15.04 | 14.31 | 13.80 | 12.72 |
+| trimmed code, whole circuit | | extracted | 17 | 17 | 27 | 6 | 16 |
+| settle: code final and pair current within 2% (us) | at most 3 | extracted | 2.35 | 2.35 | 2.37 | 2.34 | 2.09 |
+| startup: every bias current within 2% (us) | at most 3 | extracted | 2.37 | 2.37 | 2.37 | 2.37 | 2.38 |
+| power after calibration (mW) | at most 22 at tt | extracted | 16.16 | 13.97 | 17.23 | 14.87 | 18.73 |
+| input P1dB of the tone, transistors (dBm) | stretch, at least -18 | extracted | -16.77 | -19.23 | -17.51 | -17.40 | -15.95 |
+| least S21, 3.2 to 4.2 GHz (dB) | at least 7 | extracted | 10.91 | 10.54 | 9.38 | 10.48 | 9.56 |
+| S21 at 3.7 GHz (dB) | | extracted | 14.42 | 15.14 | 14.43 | 13.85 | 12.77 |
+| S21 ripple, 3.2 to 4.2 GHz (dB) | aim at most 3 | extracted | 3.64 | 4.65 | 5.07 | 3.83 | 3.46 |
+| largest S11, 3.2 to 4.2 GHz (dB) | at most -7 | extracted | -13.91 | -15.54 | -15.14 | -12.53 | -11.50 |
+| noise figure at 3.7 GHz (dB) | at most 6 | extracted | 4.32 | 3.68 | 5.31 | 3.43 | 5.23 |
+| least mu, 0.1 to 20 GHz | at least 1 | extracted | 1.057 | 1.053 | 1.052 | 1.064 | 1.062 |
+| core alone at ss_hot's currents, S21 (dB) | at least 7 | extracted | 11.79 | 11.99 | 9.18 | 13.24 | 10.16 |
+| trimmed code, gm bench | | schematic | 17 | 16 | 26 | 6 | 16 |
+| gm1 + gm2 error after calibration (%) | at most 10 | schematic | 0.69 | 0.56 | 0.68 | 0.26 | 0.17 |
+| held code over nearest neighbour | at most 1 | schematic | 0.46 | 0.28 | 0.75 | 0.07 | 0.11 |
+| gm step to the codes below and above (%) | aim at most 8 | schematic | 1.5, 2.8 | 2.0, 2.8 | 0.9, 2.2 | 4.2, 3.6 | 1.7, 2.2 |
+| X_r step per 1% of gm (mV) | | schematic | 3.57 | 4.58 | 6.35 | 1.43 | 2.47 |
+| step nonlinearity, full against half step (%) | | schematic | -2.11 | -1.34 | -1.95 | -3.22 | -1.90 |
+| gm error at mid-scale code 16, before calibration (%) | stretch | schematic | 1.49 | 0.55 | 17.11 | 30.99 | 0.17 |
+| supply current with EN low at 125 C (uA) | at most 20 | extracted | 0.17 | 0.04 | 0.04 | 0.89 | 0.89 |
+
+> Placeholder: the model rows (model_s21, the model's S21 error at 3.7 GHz against the extracted transistors; p1db, the model's input P1dB; iip3, the model's input IP3 with tones at 3.70 and 3.71 GHz) and the logic and flow rows (logic_selfcheck, logic_reset, flow_violations, setup_slack, hold_slack) go here, marked model, RTL or flow, once the model bench and the OpenROAD run of cal_fsm are built.
+
+The noise figure is taken from .noise with the code held, since ngspice has no periodic noise analysis for this clocked circuit. gm is read from the model's operating point, which lies about 2% above the gm seen at the device terminals. The input P1dB on transistors comes from a tone-level sweep (-26 to -13 dBm) after the -40 dBm tone in the whole bench. At ss_cold it is 1.2 dB short of the -18 dBm aim, because the gate drive of M3 and M4 limits it. The S21 ripple misses its 3 dB aim at every corner on the extracted core, because the coils are chosen for the least S21 in the band and for the noise figure at the worst corner.
+
+## Crossings and mismatch
+
+Over 20 fixed-seed mismatch samples of the gm bench (schematic), the largest gm1 + gm2 error is 4.61% at tt and 6.52% at ff_cold, against a limit of 10%. At ff_cold the held codes run from 3 to 10. The StrongARM alone has an input offset sigma of 1.26 mV over 20 seeds at tt (doc/comparator_offset.txt).
+
+The crossings of the specification's ranges are recorded in doc/crossings.txt by `make crossings`, with gm on the schematic and rf on the extracted core. Every row of the specification holds there. At ff, 1.7 V and 125 C the held code is one above the nearest (gm error 0.83% against 0.73% one code below), which misses the project's rounding limit.
+
+| Crossing | Code | gm error (%) | Least S21 (dB) | Largest S11 (dB) | NF (dB) | Least mu |
+|---|---|---|---|---|---|---|
+| ss, 1.9 V, -40 C, high passives | 13 | 0.76 | 10.98 | -15.81 | 3.65 | 1.053 |
+| ff, 1.7 V, 125 C, low passives | 22 | 0.83 | 9.25 | -10.94 | 5.21 | 1.063 |
+| ss, 1.8 V, 27 C, low passives | 18 | 0.48 | 9.80 | -15.61 | 4.39 | 1.066 |
+| ff, 1.8 V, 27 C, high passives | 11 | -0.72 | 10.41 | -11.54 | 4.24 | 1.051 |
+| tt, 1.7 V, 125 C, typical passives | 25 | 0.39 | 10.31 | -13.53 | 5.28 | 1.056 |
+
+## Typical curves
+
+![S21 and S11 at the five corners](s21_s11.png)
+
+S21 and S11 against frequency at the five corners, each at its calibrated code, on the extracted core. The band of 3.2 to 4.2 GHz is shaded. Run: `signoff sim signoff/jolcg.toml rf --corner CORNER --samples 0` at revision c71056d, drawn by `tclsh tools/plots.tcl -run c71056d`.
+
+![Noise figure at tt and at the worst corner](nf.png)
+
+Noise figure against frequency at tt and at the corner with the highest noise figure at 3.7 GHz (ss_hot), on the extracted core. Run: the rf decks of the run above at revision c71056d, run again in ngspice with `noise v(rfout) vport1 lin 21 3.2g 4.2g 1` and `wrdata noise.txt inoise_spectrum`, since the rf bench writes the noise at 3.7 GHz only.
+
+![Calibration at tt](calibration.png)
+
+The code on CODE[4:0], the replica node X_r and the pair current (through L1) against time at tt, from the start of the run, with EN rising at 0.10 us and DONE at 2.44 us. Run: `signoff sim signoff/jolcg.toml whole --corner tt --samples 0` at revision c71056d, extracted core.
+
+> Placeholder: model_compression.png, the model's output power against input power at tt with its 1 dB compression point and the transistors' points beside it, goes here once the model bench writes spec/model/tt/compression.txt.
+
+The pictures are generated by `make plots RUN=REVISION`, which runs tools/plots.tcl on build/signoff/jolcg with gnuplot and writes them into doc/. Each picture carries the run's name in its lower right corner.
+
+## Layout
+
+The drawn core (input pair, replica, gain stage and follower with their MIM capacitors and poly resistors) measures 249.5 um by 117.5 um (29316 um2, `signoff run signoff/core.toml`). It is clean in DRC and LVS. VSS runs along its bottom edge and VDD along its top edge, RFIN enters on the left and RFOUT leaves on the right. The bias, DAC, gm sensing, comparator and logic are not drawn yet, so the area of the whole macro is not known. doc/core_layout.md describes the floorplan and the ports.
+
+![Layout of the core](core_layout.png)
+
+## Comparison with the source design
+
+The input stage follows "Wideband common gate LNA with novel input matching architecture" (Arshad, Ramzan and Wahab, sections 2.1 and 2.2). The published figures below are post-layout simulations from its section 3 and table 1, with the supply and power of sections 2.1 and 2.2. The jolcg figures are on the extracted core at tt, with the range over the five corners in parentheses.
+
+| Figure | jolcg | Arshad, Ramzan and Wahab |
+|---|---|---|
+| process | SKY130, 130 nm | 130 nm CMOS |
+| supply (V) | 1.8 (1.7 to 1.9) | 1.4, with the buffer on its own 1 V supply |
+| band (GHz) | 3.2 to 4.2 | 2.3 to 4.4 (3 dB bandwidth) |
+| S21 (dB) | 14.42 at 3.7 GHz, at least 10.91 in the band (at least 9.38) | 15 |
+| S11 (dB) | at most -13.91 in the band (at most -11.50) | below -6.5, below -10 from 2.6 to 4 GHz |
+| NF (dB) | 4.32 at 3.7 GHz (3.43 to 5.31) | 3.7 least (at 3.53 GHz), 5.3 on average in the band |
+| power (mW) | 16.16 (13.97 to 18.73) | 2.6 |
+
+The published power covers the input and gain stages from 1.4 V (1.87 mA), while the jolcg figure is the whole supply power after calibration, including the follower that drives 50 ohm and the bias and calibration circuits.
