@@ -56,17 +56,17 @@ The plan was reviewed by reading and hand calculation before design work. DR-1 t
      - Repeating the whole calibration transient in every gm run makes CI too slow.
      - degrades margin
      - The gm and rf benches run the calibration transient of the whole circuit without the tone, ending soon after DONE, and hold the neighbouring codes through OVR in short runs.
-     - The CPU time of whole and gm at tt and the CI wall time are recorded in README.md.
+     - The CPU time of each bench at tt and the CI wall time (including the model bench at five corners and the flow) are recorded in README.md.
    * - DR-10
      - EN releases the state machine asynchronously, so some flops can leave reset an edge before the rest.
      - degrades margin
      - A reset synchronizer asserts asynchronously and releases on the clock. OVR and TRIM pass through two flops.
-     - ``make logic-test`` raises EN at 50 phases of CLK. The flow's recovery check comes with the OpenROAD run, listed in signoff/pending.
+     - The logic bench (benches/logic.tcl, row logic_selfcheck) raises EN at 50 phases of CLK and checks DONE and the code in each, and the flow bench (benches/flow.tcl, row hold_slack) times the release of the synchronized reset with recovery and removal at the slow and fast corners (worst removal slack 0.085 ns, fast).
    * - DR-11
      - With the half-step cell on during every trial, a target 16.4 steps above the base ends at code 15, so the held current is 0.5 to 1.5 steps low, worse than the plain search.
      - blocks gm_sum at ff_cold
      - The half-step cell is off during trials and on whenever a code is held, from the search or from TRIM. The rf and gm benches hold their codes the same way.
-     - ``make logic-test`` checks the half signal in every case. gm bench prints the error at the reached code and both neighbours.
+     - The logic bench checks the half signal in every case, with its loop model holding the half step on held codes only. gm bench prints the error at the reached code and both neighbours.
    * - DR-12
      - The rf and gm benches ran their own search without the gain stage and buffer, so no row used the code that the whole circuit reaches.
      - blocks s21 at the band edges if the later stages disturb the search
@@ -76,7 +76,7 @@ The plan was reviewed by reading and hand calculation before design work. DR-1 t
      - The first cut bought its 24 dB at linearity. With the tt code held, the gain fell from 24.3 dB at -40 dBm to 14.5 dB at -18 dBm (input P1dB near -29 dBm), because Y swung 1 V and the follower's output was held near its 4.3 mA sink times the load.
      - degrades margin (stretch rows p1db and iip3 about 11 dB short)
      - Gain comes out of Y through a 0.75 pF load capacitor and a narrower M3 and M4, and goes into a follower of twice the width whose sink (5.7 mA) is a fixed copy of IREF, driven from the follower's drain through 39 ohm so that it takes the negative half of the load current. On the extracted core, with the coils chosen again there, NF is at most 5.31 dB (ss_hot).
-     - whole bench prints p1db_dbm at every corner (project stretch row p1db_transistors), and doc/notes/rf-gain-linearity-trade.md names the limiting node at each corner.
+     - whole bench prints p1db_dbm at every corner (project stretch row p1db_transistors), the model bench prints the model's p1db_dbm and iip3_dbm (stretch rows p1db and iip3) with p1db_vs_transistors_db, and doc/notes/rf-gain-linearity-trade.md names the limiting node at each corner.
    * - DR-14
      - At ff_cold the X_r step was 1.0 mV per 1% of gm against a comparator offset sigma near 1.5 mV, and one code moved gm by 11%, so one of 20 mismatch samples held 10.5%.
      - blocks gm_sum under mismatch at ff_cold
@@ -91,7 +91,7 @@ The plan was reviewed by reading and hand calculation before design work. DR-1 t
      - A bench that includes ip/core.sp beside the extracted core has ngspice ignore one of them, probes inside the core find nothing after extraction, noise groups match no device and would print 0%, and removing the wire loads for LVS would remove them from the gm rows too.
      - blocks every extracted row, or judges it silently on the schematic
      - The benches read the netlist and include ip/core.sp and the estimated wire loads (ip/wire_loads.sp) only where the core is not extracted. The settle and startup currents are taken outside the core (the current of L1, the DAC and bias copies). The noise shares fail on a group that matches no device, and come from the schematic core (``make noise-shares``). The gm bench lists no drawn core and fails if it is given one.
-     - rf and whole on the extracted core at every corner, tests/test_measure.py (a group with no device), doc/noise_shares.txt.
+     - rf and whole on the extracted core at every corner, tests/measure.test (a group with no device), doc/noise_shares.txt.
    * - DR-17
      - A drain-source capacitance of the pair appears at the source multiplied by the common-gate gain, about -90 fF at S1 for 3 fF between D1 and S1, against the 185 fF that L1 resonates.
      - degrades margin, may block s11 at ff_hot

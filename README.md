@@ -35,7 +35,7 @@ The coils L1 to L4 are lumped ind_q8 models (Q = 8 at 3.7 GHz, loss as a paralle
 
 ## Results
 
-All figures come from the run of `signoff run signoff/jolcg.toml` and `signoff run signoff/core.toml` that `.ci/run` made on a fresh clone of revision f1daf94 (tables in build/signoff/jolcg/spec/table.md and build/signoff/core/spec/table.md). The corners are those of signoff/jolcg.limits.toml. The column "from" says what each figure was simulated on: "extracted" is the drawn core after extraction (capacitance only) with the rest of the circuit on the schematic, and "schematic" is every block on the schematic with the estimated wire loads of ip/wire_loads.sp. signoff prints every row of signoff/jolcg.toml as "met on the schematic", because the bias, DAC, gm sensing and comparator carry no layout, although the rows marked extracted run on the extracted core.
+All figures come from the run of `signoff run signoff/jolcg.toml` and `signoff run signoff/core.toml` that `.ci/run` made on a clone of revision 039e582 (tables in build/signoff/jolcg/spec/table.md and build/signoff/core/spec/table.md). The corners are those of signoff/jolcg.limits.toml. The column "from" says what each figure was simulated on: "extracted" is the drawn core after extraction (capacitance only) with the rest of the circuit on the schematic, "schematic" is every block on the schematic with the estimated wire loads of ip/wire_loads.sp, and "model" is the behavioural model of model/jolcg.va with its parameters from block runs at the same corner and code. signoff prints every row of signoff/jolcg.toml as "met on the schematic", because the bias, DAC, gm sensing and comparator carry no layout, although the rows marked extracted run on the extracted core.
 
 | Row | Limit | From | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -60,6 +60,22 @@ All figures come from the run of `signoff run signoff/jolcg.toml` and `signoff r
 | step nonlinearity, full against half step (%) | | schematic | -2.11 | -1.34 | -1.95 | -3.22 | -1.90 |
 | gm_precal: error at mid-scale code 16 (%) | stretch | schematic | 1.49 | 0.55 | 17.11 | 30.99 | 0.17 |
 | pd_current: supply current with EN low at 125 C (uA) | at most 20 | extracted | 0.17 | 0.04 | 0.04 | 0.89 | 0.89 |
+| model_s21: model S21 at 3.7 GHz less the extracted chain's, absolute (dB) | at most 1 | model | 0.34 | 0.66 | 0.63 | 0.36 | 0.01 |
+| p1db: model input P1dB (dBm) | stretch, at least -18 | model | -16.69 | -19.42 | -17.92 | -14.80 | -14.74 |
+| iip3: model input IP3, tones at 3.70 and 3.71 GHz (dBm) | stretch, at least -11 | model | -7.63 | -10.40 | -8.82 | -5.69 | -5.61 |
+| model P1dB less the transistors' (dB) | | model | 0.21 | -0.13 | -0.34 | 2.62 | 1.26 |
+
+The logic and its flow are judged once (no_corners), in the same run.
+
+| Row | Limit | From | Value |
+|---|---|---|---|
+| logic_selfcheck: failed checks of the logic bench (of 846) | at most 0 | RTL in Icarus | 0 |
+| logic_reset: outputs unknown after reset (of 576 checks) | at most 0 | RTL in Icarus | 0 |
+| flow_violations: routing DRC and antenna violations of cal_fsm | at most 0 | ORFS, sky130hd | 0 |
+| setup_slack: worst over the slow and fast Liberty corners, 5% derate (ns) | at least 0 | ORFS, sky130hd | 9.294 (slow) |
+| hold_slack: worst, including removal of the reset release (ns) | at least 0 | ORFS, sky130hd | 0.085 (fast) |
+
+The transistor figures are the same as those of the earlier run on f1daf94, since the circuits did not change between the two. The model follows the extracted chain's S21 within 0.66 dB at every corner and its P1dB within 0.35 dB at tt and the slow corners, and is 1.3 to 2.6 dB optimistic at the fast corners, where the pair's drain swing, which it does not limit, compresses the chain first. doc/model.md gives its equations, how the bench takes its parameters, and its accuracy. The typical curves and the comparison with the source paper are in doc/datasheet.md.
 
 Over 20 fixed-seed mismatch samples of the gm bench (schematic), the worst sample is 4.61% at tt (row gm_sum_mismatch) and 6.52% at ff_cold (project row gm_sum_mismatch_fast), against 10%. The gm rows stay on the schematic, as the specification says, so the gm bench holds its own code, one below the extracted circuit's at ss_cold and ss_hot. gm is read from the model's operating point (@m[gm]), which lies about 2% above the gm seen at the device terminals (doc/notes/cal-gm-intrinsic.md). The noise figure of this clocked circuit comes from .noise with the code held, since ngspice has no periodic noise analysis. Its shares by device group can only be taken on the schematic core, whose devices keep their names: `make noise-shares` writes doc/noise_shares.txt (the pair holds 77 to 85% of the output noise).
 
@@ -69,7 +85,7 @@ The drawn core measures 249.5 um by 117.5 um (29316 um2, `signoff run signoff/co
 
 ![Layout of the core](doc/core_layout.png)
 
-CPU time of one bench at tt on this 8-core machine (`signoff sim signoff/jolcg.toml BENCH --corner tt --samples 0`, one thread each, including signoff's own extraction): whole 47 s, rf 20 s, gm 17 s, pd 8 s, and the core bench 3 s. `.ci/run` on a fresh clone took 3 min 6 s of wall time and 19.4 min of CPU.
+CPU time of one bench at tt on this 8-core machine (`signoff sim signoff/jolcg.toml BENCH --corner tt --samples 0`, one thread each, including signoff's own extraction): whole 47 s, model 64 s, rf 21 s, gm 18 s, pd 8 s, and the core bench 3 s. The flow takes 112 s of CPU (86 s of wall time on two cores, `make flow`). `.ci/run` on the clone of 039e582 took 7 min 55 s of wall time and 35.2 min of CPU.
 
 ## Running it
 
@@ -85,11 +101,14 @@ The tests, which .ci/run calls on a fresh clone (the Verilator model for d_cosim
 make check
 ```
 
-`make check` builds the d_cosim library, runs the tcltest suites of the measurement and record scripts and of the logic bench (`make tcl-test`), the logic bench in Icarus (self-checking testbench and reset test), draws the core, and runs `signoff run` on signoff/core.toml (DRC, LVS, extraction, core_s21 and the layout fault) and on signoff/jolcg.toml (every row of the specification, the circuit fault and the logic fault).
+`make check` builds the d_cosim library, runs the tcltest suites of the measurement and record scripts and of the logic bench (`make tcl-test`), the logic bench in Icarus (self-checking testbench and reset test), draws the core, and runs `signoff run` on signoff/core.toml (DRC, LVS, extraction, core_s21 and the layout fault) and on signoff/jolcg.toml (every row of the specification with the model and the flow, the two circuit faults and the logic fault). The model is compiled by OpenVAF first (`make model`).
 
 | Target | Does |
 |---|---|
 | `make layout` | draws the core into build/layout/core.gds |
+| `make model` | compiles model/jolcg.va with OpenVAF into build/model/jolcg.osdi |
+| `make fault-record` | runs the model bench at tt on the project and on a copy with the gain-stage capacitor slip, into doc/fault_gain_stage_cap_unit.txt |
+| `make plots RUN=REVISION` | draws the datasheet's curves from build/signoff/jolcg into doc/ with gnuplot |
 | `make flow` | places and routes cal_fsm on sky130hd into build/flow and prints its routing violations and worst slack (doc/flow.md) |
 | `make layout-picture` | draws doc/core_layout.png from the GDS with Magic on a virtual display (xvfb-run) |
 | `make coupling` | extracts the core and prints the capacitance from D1 to S1 and from D2 to S2 |
@@ -99,7 +118,7 @@ make check
 | `make hold-edge` | records X_r around the hold edge at ff_hot in doc/hold_edge_ff_hot.txt |
 | `make rdc-sweep` | records the trimmed gm against a DC resistance of 0 to 5 ohm in L1 and L3 in doc/rdc_sweep.txt |
 
-The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45 with d_cosim, Verilator, Icarus, Yosys, Magic, netgen, KLayout, tclsh with tcllib, xvfb for the layout picture and the sky130A kit under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on signoff/pending, which CI prints, and is not signed off.
+The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45 with d_cosim and OSDI, OpenVAF, Verilator, Icarus, Yosys, OpenROAD with the flow scripts under $FLOW_HOME, Magic, netgen, tclsh with tcllib, gnuplot (Debian's gnuplot-nox, which .ci/run installs), xvfb for the layout picture and the sky130A kit under $PDK_ROOT. Every script of the project is Tcl. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on signoff/pending, which CI prints, and is not signed off.
 
 ## Pins
 
@@ -140,15 +159,17 @@ Over the 20 mismatch samples at ff_cold (row gm_sum_mismatch_fast, run of revisi
 |---|---|
 | ip/ | one subcircuit a block: input_pair, replica, gain_stage, buffer, core, bias, idac, gm_sense, strongarm, inductor (ind_q8), the top jolcg, and the estimated wire loads of the schematic core (wire_loads.sp) |
 | layout/ | core.tcl, the Magic script that draws the core |
+| model/ | jolcg.va, the behavioural model |
+| flow/ | the ORFS configuration, SDC and timing scripts of cal_fsm |
 | rtl/ | cal_fsm.sv and its d_cosim wrapper |
-| benches/ | the whole, rf and gm benches (jolcg_bench.tcl with the rf and override decks), the logic bench (logic.tcl), the pd and core decks, the crossings configuration, and the scripts of the records (Rdc sweep, crossings, noise shares, comparator offset, hold edge) |
-| tools/ | measure.tcl, the figures computed from ngspice's output, bench.tcl, the corner, decks and calibration search that the benches share, and the figures of the records (summary, coupling, offset, hold, logic) with the layout picture |
+| benches/ | the whole, rf and gm benches (jolcg_bench.tcl with the rf and override decks), the model bench (model.tcl with its model_*.sp decks), the logic bench (logic.tcl), the flow bench (flow.tcl), the pd and core decks, the crossings configuration, and the scripts of the records (Rdc sweep, crossings, noise shares, comparator offset, hold edge) |
+| tools/ | measure.tcl, the figures computed from ngspice's output, bench.tcl, the corner, decks and calibration search that the benches share, the figures of the records (summary, coupling, offset, hold, logic, flow reports), the datasheet's plots and the layout picture |
 | tests/ | tcltest suites of measure.tcl, the other Tcl figures and the logic bench with their cases, the logic testbenches, and the planted faults |
 | signoff/ | jolcg.toml and core.toml, the locked limits and the pending list |
-| doc/ | design_review.rst, cal_fsm.md, core_layout.md with its picture, the records (crossings, noise shares, comparator offset, hold edge, Rdc sweep), and notes/ with each design failure met so far |
+| doc/ | datasheet.md with its curves, design_review.rst, model.md, cal_fsm.md, flow.md, core_layout.md with its picture, the model bench on the planted capacitor slip, the records (crossings, noise shares, comparator offset, hold edge, Rdc sweep), and notes/ with each design failure met so far |
 
 ## Status
 
-Open items stand in signoff/pending: the Verilog-A model and its rows, the OpenROAD flow, one of the four planted faults and the datasheet. Every transistor row of the specification is met at all five corners, on the extracted core where the specification asks for it, and over the 20 mismatch samples at tt and at ff_cold. The core is clean in DRC and LVS, and its layout fault (one replica finger left open) fails LVS.
+Every row of the specification is built and every binding row is met: the transistor rows at all five corners, on the extracted core where the specification asks for it, and over the 20 mismatch samples at tt and at ff_cold, the model's S21 at every corner, the logic bench and its reset test, and the flow. The core is clean in DRC and LVS. Four planted faults are caught: Istep reversed (gm_sum), the gain-stage capacitor entered in millimetres (model_s21, and LVS in signoff/core.toml), a replica finger left open (LVS) and the comparator's polarity reversed in cal_fsm (logic_selfcheck). The capacitor slip lies in the schematic alone, so the extracted rows do not see it, and the model bench on the patched copy shows its S21 falling by 5.1 dB (doc/fault_gain_stage_cap_unit.txt).
 
-Four aims are still missed and listed there too: the P1dB stretch aim at ss_cold, the S21 ripple on the extracted core, the 1 fF drain-source coupling of the pair, and the held code at one crossing, which is one above the nearest.
+signoff/pending holds the aims that stay missed, each with its best figure and the attempts made (doc/notes/open-rows.md): the P1dB stretch aim at ss_cold on transistors and on the model, the S21 ripple on the extracted core, the 1 fF drain-source coupling of the pair, and the held code at one crossing, which is one above the nearest. `signoff run signoff/jolcg.toml` therefore ends SIGNOFF OPEN with only these listed, and `signoff run signoff/core.toml` ends SIGNOFF PASS.

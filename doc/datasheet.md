@@ -85,7 +85,7 @@ With EN low the macro is powered down and draws less than 1 uA at 125 C (pd_curr
 
 ## Electrical characteristics
 
-The figures come from the run of `signoff run signoff/jolcg.toml` and `signoff run signoff/core.toml` that `.ci/run` made on a fresh clone of revision f1daf94. The column "From" says what each figure was simulated on. "extracted" is the drawn core after extraction (capacitance only) with the rest of the circuit on the schematic, "schematic" is every block on the schematic with estimated wire loads, and "model" is the behavioural model.
+The figures come from the run of `signoff run signoff/jolcg.toml` and `signoff run signoff/core.toml` that `.ci/run` made on a clone of revision 039e582 (tables in build/signoff/jolcg/spec/table.md and build/signoff/core/spec/table.md). The transistor figures are the same as those of the earlier run on f1daf94, since the circuits did not change between the two. The column "From" says what each figure was simulated on. "extracted" is the drawn core after extraction (capacitance only) with the rest of the circuit on the schematic, "schematic" is every block on the schematic with estimated wire loads, and "model" is the behavioural model.
 
 | Parameter | Limit | From | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -110,10 +110,23 @@ The figures come from the run of `signoff run signoff/jolcg.toml` and `signoff r
 | step nonlinearity, full against half step (%) | | schematic | -2.11 | -1.34 | -1.95 | -3.22 | -1.90 |
 | gm error at mid-scale code 16, before calibration (%) | stretch | schematic | 1.49 | 0.55 | 17.11 | 30.99 | 0.17 |
 | supply current with EN low at 125 C (uA) | at most 20 | extracted | 0.17 | 0.04 | 0.04 | 0.89 | 0.89 |
+| model S21 at 3.7 GHz less the extracted chain's, absolute (dB) | at most 1 | model | 0.34 | 0.66 | 0.63 | 0.36 | 0.01 |
+| model input P1dB (dBm) | stretch, at least -18 | model | -16.69 | -19.42 | -17.92 | -14.80 | -14.74 |
+| model input IP3, tones at 3.70 and 3.71 GHz (dBm) | stretch, at least -11 | model | -7.63 | -10.40 | -8.82 | -5.69 | -5.61 |
+| model P1dB less the transistors' (dB) | | model | 0.21 | -0.13 | -0.34 | 2.62 | 1.26 |
 
-> Placeholder: the model rows (model_s21, the model's S21 error at 3.7 GHz against the extracted transistors; p1db, the model's input P1dB; iip3, the model's input IP3 with tones at 3.70 and 3.71 GHz) and the logic and flow rows (logic_selfcheck, logic_reset, flow_violations, setup_slack, hold_slack) go here, marked model, RTL or flow, once the model bench and the OpenROAD run of cal_fsm are built.
+The logic and its flow are judged once, not per corner.
 
-The noise figure is taken from .noise with the code held, since ngspice has no periodic noise analysis for this clocked circuit. gm is read from the model's operating point, which lies about 2% above the gm seen at the device terminals. The input P1dB on transistors comes from a tone-level sweep (-26 to -13 dBm) after the -40 dBm tone in the whole bench. At ss_cold it is 1.2 dB short of the -18 dBm aim, because the gate drive of M3 and M4 limits it. The S21 ripple misses its 3 dB aim at every corner on the extracted core, because the coils are chosen for the least S21 in the band and for the noise figure at the worst corner.
+| Parameter | Limit | From | Value |
+|---|---|---|---|
+| failed checks of the logic's self-checking bench (of 846) | at most 0 | RTL, Icarus | 0 |
+| outputs unknown after reset (of 576 checks) | at most 0 | RTL, Icarus | 0 |
+| routing DRC and antenna violations of cal_fsm | at most 0 | flow, sky130hd | 0 |
+| worst setup slack, slow and fast Liberty corners, 5% derate (ns) | at least 0 | flow, sky130hd | 9.294 (slow) |
+| worst hold slack, including removal of the reset release (ns) | at least 0 | flow, sky130hd | 0.085 (fast) |
+
+
+The noise figure is taken from .noise with the code held, since ngspice has no periodic noise analysis for this clocked circuit. gm is read from the model's operating point, which lies about 2% above the gm seen at the device terminals. The input P1dB on transistors comes from a tone-level sweep (-26 to -13 dBm) after the -40 dBm tone in the whole bench. At ss_cold it is 1.2 dB short of the -18 dBm aim, because the gate drive of M3 and M4 limits it, and the model misses it there by the same amount. The model's parameters come from runs of the schematic blocks at each corner's code with the extracted wiring, and doc/model.md gives its equations and accuracy. The logic bench and the flow are described in doc/cal_fsm.md and doc/flow.md. The S21 ripple misses its 3 dB aim at every corner on the extracted core, because the coils are chosen for the least S21 in the band and for the noise figure at the worst corner.
 
 ## Crossings and mismatch
 
@@ -133,17 +146,19 @@ The crossings of the specification's ranges are recorded in doc/crossings.txt by
 
 ![S21 and S11 at the five corners](s21_s11.png)
 
-S21 and S11 against frequency at the five corners, each at its calibrated code, on the extracted core. The band of 3.2 to 4.2 GHz is shaded. Run: `signoff sim signoff/jolcg.toml rf --corner CORNER --samples 0` at revision c71056d, drawn by `tclsh tools/plots.tcl -run c71056d`.
+S21 and S11 against frequency at the five corners, each at its calibrated code, on the extracted core. The band of 3.2 to 4.2 GHz is shaded. Run: the rf bench of the signoff run on revision 039e582, drawn by `make plots RUN=039e582`.
 
 ![Noise figure at tt and at the worst corner](nf.png)
 
-Noise figure against frequency at tt and at the corner with the highest noise figure at 3.7 GHz (ss_hot), on the extracted core. Run: the rf decks of the run above at revision c71056d, run again in ngspice with `noise v(rfout) vport1 lin 21 3.2g 4.2g 1` and `wrdata noise.txt inoise_spectrum`, since the rf bench writes the noise at 3.7 GHz only.
+Noise figure against frequency at tt and at the corner with the highest noise figure at 3.7 GHz (ss_hot), on the extracted core. Run: the rf bench of the same run, whose second noise analysis covers the band in 21 points. It is an estimate from .noise with the code held.
 
 ![Calibration at tt](calibration.png)
 
-The code on CODE[4:0], the replica node X_r and the pair current (through L1) against time at tt, from the start of the run, with EN rising at 0.10 us and DONE at 2.44 us. Run: `signoff sim signoff/jolcg.toml whole --corner tt --samples 0` at revision c71056d, extracted core.
+The code on CODE[4:0], the replica node X_r and the pair current (through L1) against time at tt, from the start of the run, with EN rising at 0.10 us and DONE at 2.44 us. Run: the whole bench of the same run at tt, extracted core.
 
-> Placeholder: model_compression.png, the model's output power against input power at tt with its 1 dB compression point and the transistors' points beside it, goes here once the model bench writes spec/model/tt/compression.txt.
+![Output power of the model against input power at tt](model_compression.png)
+
+Output power against available input power at 3.7 GHz at tt and code 17, for the model (line) with its 1 dB compression point (-16.7 dBm), and for the extracted chain at the same code (points). Each level lasts 20 cycles of the tone and is read over its last 12. Run: the model bench of the same run (spec/model/tt/compression.txt).
 
 The pictures are generated by `make plots RUN=REVISION`, which runs tools/plots.tcl on build/signoff/jolcg with gnuplot and writes them into doc/. Each picture carries the run's name in its lower right corner.
 
