@@ -85,7 +85,7 @@ The drawn core measures 249.5 um by 117.5 um (29316 um2, `signoff run signoff/co
 
 ![Layout of the core](doc/core_layout.png)
 
-CPU time of one bench at tt on this 8-core machine (`signoff sim signoff/jolcg.toml BENCH --corner tt --samples 0`, one thread each, including signoff's own extraction): whole 47 s, model 64 s, rf 21 s, gm 18 s, pd 8 s, and the core bench 3 s. The flow takes 112 s of CPU (86 s of wall time on two cores, `make flow`). `.ci/run` on the clone of 039e582 took 7 min 55 s of wall time and 35.2 min of CPU.
+CPU time of one bench at tt on this 8-core machine (`signoff sim signoff/jolcg.toml BENCH --corner tt --samples 0`, one thread each, including signoff's own extraction): whole 47 s, model 64 s, rf 21 s, gm 18 s, pd 8 s, and the core bench 3 s. The flow takes 112 s of CPU (86 s of wall time on two cores, `make flow`). `.ci/run` on a fresh clone of 753b4fd with an empty HOME took 8 min 13 s of wall time and 37.1 min of CPU, with the same figures as the run of 039e582.
 
 ## Running it
 
@@ -172,4 +172,4 @@ Over the 20 mismatch samples at ff_cold (row gm_sum_mismatch_fast, run of revisi
 
 Every row of the specification is built and every binding row is met: the transistor rows at all five corners, on the extracted core where the specification asks for it, and over the 20 mismatch samples at tt and at ff_cold, the model's S21 at every corner, the logic bench and its reset test, and the flow. The core is clean in DRC and LVS. Four planted faults are caught: Istep reversed (gm_sum), the gain-stage capacitor entered in millimetres (model_s21, and LVS in signoff/core.toml), a replica finger left open (LVS) and the comparator's polarity reversed in cal_fsm (logic_selfcheck). The capacitor slip lies in the schematic alone, so the extracted rows do not see it, and the model bench on the patched copy shows its S21 falling by 5.1 dB (doc/fault_gain_stage_cap_unit.txt).
 
-signoff/pending holds the aims that stay missed, each with its best figure and the attempts made (doc/notes/open-rows.md): the P1dB stretch aim at ss_cold on transistors and on the model, the S21 ripple on the extracted core, the 1 fF drain-source coupling of the pair, and the held code at one crossing, which is one above the nearest. `signoff run signoff/jolcg.toml` therefore ends SIGNOFF OPEN with only these listed, and `signoff run signoff/core.toml` ends SIGNOFF PASS.
+signoff/pending holds the aims that stay missed, each with its best figure and the attempts made (doc/notes/open-rows.md): the P1dB stretch aim at ss_cold on transistors and on the model, the S21 ripple on the extracted core, the 1 fF drain-source coupling of the pair, and the held code at one crossing, which is one above the nearest. They are the project's own aims and a listed crossing case, not rows of the locked limits (the P1dB aim is a stretch row there), so both `signoff run signoff/jolcg.toml` and `signoff run signoff/core.toml` end SIGNOFF PASS (`.ci/run` on a fresh clone of 753b4fd with an empty HOME), and CI prints the list.
