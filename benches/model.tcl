@@ -31,10 +31,6 @@ namespace eval model {
     }
 }
 
-proc model::fail {message} {
-    return -code error -level 2 -errorcode {BENCH} $message
-}
-
 # a plain deck of benches/ run in the run folder, with the decks it includes beside it
 proc model::run_deck {corner stem name {includes ""}} {
     foreach include $includes {
@@ -62,7 +58,7 @@ proc model::coils {} {
     set coils {}
     foreach name {l1 l2 l3 l4} {
         if {![regexp -line "^x$name \\S+ \\S+ ind_q8 l=(\\S+)\$" $text -> value]} {
-            fail "coil $name is not in the top"
+            bench::fail "coil $name is not in the top"
         }
         dict set coils $name [coupling::value $value]
     }
@@ -72,21 +68,21 @@ proc model::coils {} {
 # device parameters from ngspice's show, in the order of the devices named
 proc model::read_devices {log names} {
     set devices {}
-    set blocks [lrange [regexp -all -inline -indices {BSIM4v5: Berkeley} $log] 0 end]
+    set blocks [regexp -all -inline -indices {BSIM4v5: Berkeley} $log]
     if {[llength $blocks] != [llength $names]} {
-        fail "the block run showed [llength $blocks] devices, not [llength $names]"
+        bench::fail "the block run showed [llength $blocks] devices, not [llength $names]"
     }
     set starts [lmap block $blocks {lindex $block 0}]
     lappend starts [string length $log]
     foreach name $names start [lrange $starts 0 end-1] stop [lrange $starts 1 end] {
         set text [string range $log $start $stop]
         if {![regexp "device\\s+m\\.$name\\." $text]} {
-            fail "the block run showed another device where $name was expected"
+            bench::fail "the block run showed another device where $name was expected"
         }
         set values {}
         foreach key {gm gmbs gds cgs cgd cgb cgso cgdo capbs capbd cbs cbd} {
             if {![regexp -line "^\\s+$key\\s+(\\S+)\$" $text -> value] || ![measure::finite $value]} {
-                fail "no $key for $name in the block run"
+                bench::fail "no $key for $name in the block run"
             }
             dict set values $key $value
         }
@@ -98,17 +94,6 @@ proc model::read_devices {log names} {
     return $devices
 }
 
-proc model::printed {log name} {
-    set pattern [string map {( \\( ) \\) . \\.} $name]
-    if {![regexp -line "^$pattern = (\[^,\\s\]+)(?:,(\\S+))?\$" $log -> re im]} {
-        fail "the block run printed no $name"
-    }
-    if {$im eq ""} {
-        return $re
-    }
-    list $re $im
-}
-
 # every resistor and capacitor of the signal-path blocks, copied from the netlist with a source across it
 # A capacitor gets 1 V of ac and a resistor 1 V of dc, so the sources' currents give their values.
 proc model::write_passives {corner} {
@@ -117,7 +102,7 @@ proc model::write_passives {corner} {
     set names {}
     foreach block {input_pair gain_stage buffer} {
         if {![regexp -nocase "\\n\\.subckt $block .*?\\n\\.ends" $text body]} {
-            fail "the netlist holds no $block"
+            bench::fail "the netlist holds no $block"
         }
         foreach line [split $body \n] {
             set fields [regexp -all -inline {\S+} [string tolower $line]]
@@ -170,7 +155,7 @@ proc model::blocks {corner code} {
     foreach name $names {
         set key vp_$name#branch
         if {![dict exists $dc $key] || ![dict exists $ac $key]} {
-            fail "the block run printed no current for $name"
+            bench::fail "the block run printed no current for $name"
         }
         if {[string match *_xc* $name]} {
             lassign [dict get $ac $key] re im
@@ -178,7 +163,7 @@ proc model::blocks {corner code} {
         } else {
             set current [dict get $dc $key]
             if {$current == 0} {
-                fail "no current in the resistor $name"
+                bench::fail "no current in the resistor $name"
             }
             dict set passives $name [expr {abs(1.0 / $current)}]
         }
@@ -186,7 +171,7 @@ proc model::blocks {corner code} {
     set chain {}
     foreach node {d1 d2 rfout} {
         if {![dict exists $ac $node]} {
-            fail "the block run printed no ac voltage at $node"
+            bench::fail "the block run printed no ac voltage at $node"
         }
         dict set chain $node [dict get $ac $node]
     }
@@ -197,7 +182,7 @@ proc model::blocks {corner code} {
 proc model::core_only {netlist folder} {
     set text [bench::read_text $netlist]
     if {![regexp -nocase {\n\.subckt core .*?\n\.ends} $text core]} {
-        fail "the netlist holds no core"
+        bench::fail "the netlist holds no core"
     }
     set path [file join $folder core_only.spice]
     bench::write_text $path $core
@@ -288,7 +273,7 @@ proc model::parameters {devices passives coils wiring} {
         }
     }
     if {![dict exists $devices xpair.xm1 id]} {
-        fail "the block run showed no current for the pair"
+        bench::fail "the block run showed no current for the pair"
     }
     # A square-law common-gate device cuts off at a signal current of twice its bias, and tanh falls by
     # 1 dB at 0.66 of its limit, so the limit is three times the branch current.
@@ -305,7 +290,7 @@ proc model::parameters {devices passives coils wiring} {
         set sum 0.0
         foreach name $names {
             if {![dict exists $passives $name]} {
-                fail "the blocks have no passive $name"
+                bench::fail "the blocks have no passive $name"
             }
             set sum [expr {$sum + [dict get $passives $name]}]
         }
@@ -314,7 +299,7 @@ proc model::parameters {devices passives coils wiring} {
     set conductance 0.0
     foreach name {buffer_xrd1 buffer_xrd2 buffer_xrd3 buffer_xrd4} {
         if {![dict exists $passives $name]} {
-            fail "the blocks have no passive $name"
+            bench::fail "the blocks have no passive $name"
         }
         set conductance [expr {$conductance + 1.0 / [dict get $passives $name]}]
     }
@@ -342,11 +327,11 @@ proc model::write_card {corner parameters} {
     set lines [list ".model lna jolcg_lna"]
     foreach name [lsort [dict keys $parameters]] {
         if {$name ni $known} {
-            fail "the model has no parameter $name"
+            bench::fail "the model has no parameter $name"
         }
         set value [dict get $parameters $name]
         if {![measure::finite $value]} {
-            fail "the model's parameter $name is $value"
+            bench::fail "the model's parameter $name is $value"
         }
         lappend lines [format "+ %s=%.6g" $name $value]
     }
@@ -368,7 +353,7 @@ proc model::pwl {name node frequencies segments points {phases ""}} {
     foreach segment $segments {
         set amplitudes [lassign $segment cycles]
         if {[llength $amplitudes] != [llength $frequencies] || ![string is integer -strict $cycles]} {
-            fail "the segment '$segment' does not give whole cycles and one amplitude a tone"
+            bench::fail "the segment '$segment' does not give whole cycles and one amplitude a tone"
         }
         for {set k 0} {$k < $cycles * $points} {incr k} {
             incr n
@@ -381,10 +366,6 @@ proc model::pwl {name node frequencies segments points {phases ""}} {
         }
     }
     list "$name $node 0 pwl($values)" [expr {$n * $step}]
-}
-
-proc model::emf {dbm} {
-    expr {sqrt(8 * 50.0 * 1e-3 * 10 ** ($dbm / 10.0))}
 }
 
 # gain of each level of a sweep, from the end of its segment
@@ -413,7 +394,7 @@ proc model::tone_sweep {corner stem deck output} {
     variable level_cycles
     variable frequency
     variable points_per_cycle
-    set segments [lmap level $levels {list $level_cycles [emf $level]}]
+    set segments [lmap level $levels {list $level_cycles [bench::available_emf $level]}]
     lassign [pwl vtone tone [list $frequency] $segments $points_per_cycle] source stop
     bench::write_text [file join [dict get $corner folder] tone.sp] "$source\n.csparam stop=[expr {$stop + 0.25 / $frequency}]\n"
     run_deck $corner $stem $deck
@@ -435,12 +416,12 @@ proc model::output_stage {corner chain} {
     set ratio [expr {hypot($re2, $im2) / hypot($re1, $im1)}]
     set phase1 [expr {atan2($im1, $re1)}]
     set phase2 [expr {atan2($im2, $re2)}]
-    set segments1 [lmap level $levels {list $level_cycles [expr {$per_emf * [emf $level]}]}]
-    set segments2 [lmap level $levels {list $level_cycles [expr {$per_emf * $ratio * [emf $level]}]}]
+    set segments1 [lmap level $levels {list $level_cycles [expr {$per_emf * [bench::available_emf $level]}]}]
+    set segments2 [lmap level $levels {list $level_cycles [expr {$per_emf * $ratio * [bench::available_emf $level]}]}]
     lassign [pwl vd1 d1 [list $frequency] $segments1 $points_per_cycle] drive1 stop
     lassign [pwl vd2 d2 [list $frequency] $segments2 $points_per_cycle [list [expr {$phase2 - $phase1}]]] drive2
     # the reference tone carries the available emf, so the gains read as the chain's from the source
-    set segments0 [lmap level $levels {list $level_cycles [emf $level]}]
+    set segments0 [lmap level $levels {list $level_cycles [bench::available_emf $level]}]
     lassign [pwl vtone tone [list $frequency] $segments0 $points_per_cycle] reference
     bench::write_text [file join [dict get $corner folder] drive.sp] \
         "$drive1\n$drive2\n$reference\nrtone tone 0 1k\n.csparam stop=[expr {$stop + 0.25 / $frequency}]\n"
@@ -454,20 +435,14 @@ proc model::output_stage {corner chain} {
 proc model::s21_at {path} {
     variable frequency
     set table [measure::read_complex_columns $path {s11 s12 s21 s22}]
-    set n [lsearch -real -exact [dict get $table x] $frequency]
-    if {$n < 0} {
-        set n 0
-        foreach f [dict get $table x] {
-            if {abs($f - $frequency) < 1.0} {
-                break
-            }
-            incr n
+    set n 0
+    foreach f [dict get $table x] {
+        if {abs($f - $frequency) < 1.0} {
+            return [lindex [measure::db20 [list [lindex [dict get $table s21] $n]]] 0]
         }
-        if {$n == [llength [dict get $table x]]} {
-            fail "$path holds no point at [format %g $frequency] Hz"
-        }
+        incr n
     }
-    lindex [measure::db20 [list [lindex [dict get $table s21] $n]]] 0
+    bench::fail "$path holds no point at [format %g $frequency] Hz"
 }
 
 # two equal tones into the model
@@ -477,7 +452,7 @@ proc model::two_tone {corner} {
     variable two_tone_settle
     variable two_tone_window
     variable points_per_cycle
-    set amplitude [emf $two_tone_dbm]
+    set amplitude [bench::available_emf $two_tone_dbm]
     set first [lindex $two_tone 0]
     set cycles [expr {int(ceil(($two_tone_settle + $two_tone_window) * $first))}]
     lassign [pwl vtone tone $two_tone [list [list $cycles $amplitude $amplitude]] [expr {2 * $points_per_cycle}]] source stop
@@ -517,7 +492,7 @@ proc model::compressed_output {gains} {
 proc model::run {corner code} {
     variable levels
     if {[dict get $corner core] ne "extracted"} {
-        fail "the model is compared with the extracted chain, and this netlist holds no extracted core"
+        bench::fail "the model is compared with the extracted chain, and this netlist holds no extracted core"
     }
 
     # block parameters at the held code

@@ -58,7 +58,7 @@ test pwl-garbled {a segment with an amplitude missing fails} -body {
 } -returnCodes error -match glob -result {the segment*}
 
 test emf-known {the emf of 0 dBm available from 50 ohm} -body {
-    format %.4f [model::emf 0]
+    format %.4f [bench::available_emf 0]
 } -result 0.6325
 
 # ngspice's printed values
@@ -70,6 +70,10 @@ test print-all {real and complex values are read by name} -body {
 test s21-known {s21 at 3.7 GHz in dB, from the row at that frequency} -body {
     format %.4f [model::s21_at [file join $cases model_sp.txt]]
 } -result 9.5424
+
+test s21-missing {a table without 3.7 GHz fails} -body {
+    model::s21_at [file join $cases model_sp_without_mid.txt]
+} -returnCodes error -match glob -result {*holds no point at 3.7e+09 Hz}
 
 # parameters from the blocks
 

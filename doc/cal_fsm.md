@@ -143,7 +143,7 @@ Five checks are made on every run, and each prints one line (`pass` or `FAIL`, t
 
 At phase 0 EN rises in the time step of a CLK edge but after the flops have sampled, as EN arriving just past the edge would, so the release falls on edge 2 at every phase. In RTL simulation the phase cases check only the synchronizer's logic, not its recovery timing.
 
-The planted fault tests/faults/comparator_polarity.patch keeps a trial bit when CMP is 0, and the bench then fails 268 of its 846 checks.
+The planted fault tests/faults/comparator_polarity.patch keeps a trial bit when CMP is 0, and the bench then fails 268 of its 846 checks (benches/logic.tcl on a patched copy, and the faults check of `signoff run signoff/jolcg.toml`). The clean RTL passes all 846 and the reset test finds no unknown output in its 576 checks, in the signoff run of 753b4fd.
 
 ### Reset test
 

@@ -63,7 +63,7 @@ A missing report, a line that is not understood, a count that disagrees with the
 
 ## Results
 
-`make flow`, on two cores (taskset -c 4,5):
+The flow bench of the `signoff run signoff/jolcg.toml` that `.ci/run` made on a fresh clone of 753b4fd. `make flow` on two cores (taskset -c 4,5) gave the same figures. The flow is a placed and routed layout of the logic, not a simulation, so its figures are neither schematic nor model.
 
 | Figure | slow | fast | Worst |
 |---|---|---|---|
