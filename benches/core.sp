@@ -27,6 +27,9 @@ ivb6 vdd vb6 {ivb6}
 * replica held off, as after calibration, with a leakage path for xr
 rxr xr vss 1meg
 
+* routes to the coils, as in the top
+xroutes s1 s2 d1 d2 x vss route_loads
+
 * coils, placed as in the top
 xl1 s1 vss ind_q8 l=9n
 xl3 vdd s2 ind_q8 l=9n

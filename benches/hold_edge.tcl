@@ -76,7 +76,7 @@ dict for {name list} $changes {
 
 set header [kit::header "x_r around the hold edge at $corner, code $code" $corner "" 1e-3]
 set includes {}
-foreach block {input_pair replica gain_stage buffer inductor bias idac gm_sense strongarm core wire_loads jolcg} {
+foreach block {input_pair replica gain_stage buffer inductor bias idac gm_sense strongarm core wire_loads route_loads jolcg} {
     lappend includes ".include $root/ip/$block.sp"
 }
 

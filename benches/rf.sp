@@ -10,7 +10,7 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 xdut vdd vss rfin rfout iref rref en lg_code0 lg_code1 lg_code2 lg_code3 lg_code4 lg_half lg_cal lg_track lg_rst lg_step lg_strobe cmp jolcg
 
 .control
-sp lin 400 0.1g 20g
+sp lin 399 0.1g 20g
 wrdata sp.txt S_1_1 S_1_2 S_2_1 S_2_2
 noise v(rfout) vport1 lin 1 3.7e9 3.7e9 1
 setplot noise1

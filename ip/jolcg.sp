@@ -43,6 +43,9 @@ xcomparator inp inn strobe cmp vdd vss strongarm
 * signal path
 xcore rfin rfout s1 s2 d1 d2 x vb1 ib3 ib5 vb6 g1r g2r xr vdd vss core
 
+* routes from the core to the coils
+xroutes s1 s2 d1 d2 x vss route_loads
+
 * coils, outside the drawn core
 xl1 s1 vss ind_q8 l=9n
 xl3 vdd s2 ind_q8 l=9n

@@ -10,6 +10,6 @@ $(MODEL_DIR)/jolcg.osdi: model/jolcg.va
 	openvaf $< -o $@ > $(MODEL_DIR)/openvaf.log 2>&1 || { cat $(MODEL_DIR)/openvaf.log; exit 1; }
 
 # the model bench with the gain-stage capacitor slip beside the project's own, kept in doc/
-fault-record: cosim model layout
+fault-record: $(SIM_NEEDS)
 	tclsh benches/fault_record.tcl > $(BUILD)/fault_gain_stage_cap_unit.txt
 	mv $(BUILD)/fault_gain_stage_cap_unit.txt doc/fault_gain_stage_cap_unit.txt
