@@ -189,6 +189,28 @@ proc model::core_only {netlist folder} {
     return $path
 }
 
+# the estimated routes to the coils, as a list of net and farads to vss, from the netlist's route_loads
+proc model::route_loads {netlist folder} {
+    variable nodes
+    set text [bench::read_text $netlist]
+    if {![regexp -nocase {\n\.subckt route_loads .*?\n\.ends} $text routes]} {
+        bench::fail "the netlist holds no route_loads"
+    }
+    set path [file join $folder route_loads.spice]
+    bench::write_text $path $routes
+    lassign [coupling::read_capacitors $path] capacitors
+    set loads {}
+    foreach capacitor $capacitors {
+        lassign $capacitor a b farads
+        set net [expr {$a eq "vss" ? $b : $a}]
+        if {"vss" ni [list $a $b] || ![dict exists $nodes $net]} {
+            bench::fail "the route load from $a to $b does not join a node of the model to vss"
+        }
+        lappend loads $net $farads
+    }
+    return $loads
+}
+
 # wiring capacitance of the extracted core between nodes of the model, and from each node to ac ground
 # Every net that is not a node of the model (the rails, bias and replica nets) is an ac ground here.
 proc model::wiring {netlist folder} {
@@ -210,6 +232,13 @@ proc model::wiring {netlist folder} {
         if {$first eq $second} {
             continue
         }
+        set before [expr {[dict exists $wiring $key] ? [dict get $wiring $key] : 0.0}]
+        dict set wiring $key [expr {$before + $farads}]
+    }
+
+    # the routes to the coils lie outside the extracted cell
+    foreach {net farads} [route_loads $netlist $folder] {
+        set key cw_$net
         set before [expr {[dict exists $wiring $key] ? [dict get $wiring $key] : 0.0}]
         dict set wiring $key [expr {$before + $farads}]
     }

@@ -18,6 +18,7 @@ xl1 s1 vss ind_q8 l=9n
 xl3 vdd s2 ind_q8 l=9n
 xl2 d1 x ind_q8 l=19n
 xl4 x d2 ind_q8 l=7n
+xroutes s1 s2 d1 d2 x vss route_loads
 rload rfout 0 50
 
 * passives of the path, each alone as the netlist gives it

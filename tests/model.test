@@ -28,7 +28,7 @@ test declared {every parameter of the model is found in its source} -body {
 test wiring-known {capacitors to ac grounds and between nodes are summed, each pair in either order} -body {
     set wiring [model::wiring [file join $cases model_core.spice] $scratch]
     lmap key [lsort [dict keys $wiring]] {list $key [format %.2f [expr {[dict get $wiring $key] * 1e15}]]}
-} -result {{cw_d1 5.00} {cw_d1_s1 2.00} {cw_g3_y 4.00}}
+} -result {{cw_d1 5.00} {cw_d1_s1 2.00} {cw_g3_y 4.00} {cw_s1 20.00} {cw_x 7.00}}
 
 test wiring-garbled {a capacitor without a value fails} -body {
     model::wiring [file join $cases model_core_garbled.spice] $scratch
@@ -37,6 +37,19 @@ test wiring-garbled {a capacitor without a value fails} -body {
 test wiring-no-core {a netlist without the core fails} -body {
     model::wiring [file join $cases offset_ramp.txt] $scratch
 } -returnCodes error -result {the netlist holds no core}
+
+test routes-known {each route load is added to its node's capacitance to ac ground, either end on vss} -body {
+    set loads [model::route_loads [file join $cases model_core.spice] $scratch]
+    lmap {net farads} $loads {list $net [format %.2f [expr {$farads * 1e15}]]}
+} -result {{s1 20.00} {x 7.00}}
+
+test routes-between {a route load between two nodes fails} -body {
+    model::route_loads [file join $cases model_routes_between.spice] $scratch
+} -returnCodes error -result {the route load from d1 to x does not join a node of the model to vss}
+
+test routes-missing {a netlist without the routes fails} -body {
+    model::wiring [file join $cases model_core_no_routes.spice] $scratch
+} -returnCodes error -result {the netlist holds no route_loads}
 
 # tones
 

@@ -12,3 +12,7 @@ Cw4 vdd vss 100f
 Cw5 xgain_g3 y 4e-15
 Cw6 d2 d2 7f
 .ends
+.subckt route_loads s1 s2 d1 d2 x vss
+cr_s1 s1 vss 20f
+cr_x vss x 7f
+.ends
