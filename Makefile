@@ -8,7 +8,7 @@ SIM_NEEDS := cosim model layout
 
 -include $(wildcard mk/*.mk)
 
-.PHONY: all whole check tcl-test signoff rdc-sweep crossings noise-shares
+.PHONY: all whole check tcl-test signoff rdc-sweep crossings noise-shares route-loads
 
 all: cosim
 
@@ -40,3 +40,8 @@ crossings: $(SIM_NEEDS)
 noise-shares: $(SIM_NEEDS)
 	tclsh benches/noise_shares.tcl > $(BUILD)/noise_shares.txt
 	mv $(BUILD)/noise_shares.txt doc/noise_shares.txt
+
+# rf at ss_hot with the routes to the coils at half, once and twice their estimate, kept in doc/
+route-loads: $(SIM_NEEDS)
+	tclsh benches/route_loads_record.tcl > $(BUILD)/route_loads.txt
+	mv $(BUILD)/route_loads.txt doc/route_loads.txt
