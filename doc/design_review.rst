@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before design work. DR-1 to DR-10 are the faults found in the first plan, all fixed in the plan. DR-11 and DR-12 came from a second reading of the plan and the specification. DR-13 to DR-18 came from runs on the first cut and a review of the plan of the second stage, which rebalanced the gain, closed gm under mismatch at the fast corner and drew the core. Each entry names the failing case, its severity, the fix, and the test or run that covers it. The benches named below run in ``signoff run`` at all five corners of signoff/jolcg.limits.toml. The rf and whole benches run on the extracted core, and the gm bench on the schematic.
+The plan was reviewed by reading and hand calculation before design work. DR-1 to DR-10 are the faults found in the first plan, all fixed in the plan. DR-11 and DR-12 came from a second reading of the plan and the specification. DR-13 to DR-18 came from runs on the first cut and a review of the plan of the second stage, which rebalanced the gain, closed gm under mismatch at the fast corner and drew the core. DR-19 to DR-29 came from runs of the signed-off IP, with a resistance extraction of the drawn core in a copy of its configuration, and DR-30 to DR-35 from a review by hand calculation of the plan for the gain step, the linearity bench and the views at the pins. Each entry names the failing case, its severity, the fix, and the test or run that covers it. The benches named below run in ``signoff run`` at all five corners of signoff/jolcg.limits.toml. The rf and whole benches run on the extracted core, and the gm bench on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,88 @@ The plan was reviewed by reading and hand calculation before design work. DR-1 t
      - degrades gm margin
      - The step stops at 6 units with the pair's sizes kept, and RREF (101.6 ohm) is set on the mean of the corners.
      - gm bench prints gm_step_nonlinearity_pct from the balance of a second search with both step copies at half width, at every corner.
+   * - DR-19
+     - The routes from the core's edge to the coils belong to no extracted cell. With 20 fF on each of S1, S2, D1, D2 and X the least S21 at ss_hot fell from 9.38 to 6.56 dB (band edges included), and the peak moved down from 3.69 GHz.
+     - blocks s21 at ss_hot
+     - The route loads are a subcircuit of their own (ip/route_loads.sp, outside the LVS cell) that the top and the core bench instantiate, so every run carries them, extracted or schematic, and the model adds them to its node capacitances. L1 to L4 are chosen again on the extracted core with them.
+     - s21 and nf on the extracted core at every corner, core_s21, and ``make route-loads`` (doc/route_loads.txt: the rf bench at ss_hot with the routes at half and twice the estimate).
+   * - DR-20
+     - Local interconnect carried the pair's current over half of each 5 um finger. On a resistance extraction M1's finger terminals sat 107 to 165 ohm from S1 and M2's 213 to 429 ohm from S2, and core_s21 fell to 5.42 dB at tt and 4.43 dB at ss_hot.
+     - blocks core_s21 with resistance
+     - Every contact column of the pair and replica rows carries a met1 strap over its whole length. The coupling that the straps add is judged through S11 and S21.
+     - ``make rc-record`` (doc/rc_record.txt: core_s21 at the five corners and the rf rows at tt and ss_hot on the resistance extraction), ``make coupling``.
+   * - DR-21
+     - The replica's sources returned through the guard ring's 0.29 um met1 line and its ties, so with resistance the replica's gm ratio to the pair was 2.16 rather than 2 (nfet 2.09, pfet 2.24) and the calibrated core would land about 8% high in gm, unseen by the schematic gm bench.
+     - blocks gm_sum in silicon
+     - Each replica row has its own source bus with the pair's metal per unit finger.
+     - ``make rc-record`` (the gm ratio of M1 to M1r and of M2 to M2r at a fixed DC bias on both extractions).
+   * - DR-22
+     - Every finger of M1r and M2r had its drain on the right, while the pair's alternate, so the rows were not symmetric for the replica.
+     - degrades matching
+     - The replica's fingers alternate in step with the pair's, symmetric about each row's centre.
+     - the drawn rows of layout/core.tcl, described in doc/core_layout.md with the layout picture.
+   * - DR-23
+     - VDD and VSS were 3 um met1 rails carrying 8.2 to 8.6 mA with their pins at one end, at the kit's met1 limit at 90 C and over it at 125 C, with about 50 mV of drop to the buffer.
+     - blocks use at a top level
+     - The rails are sized for the largest supply current at 125 C, doubled on upper metal, with their pins over the gain stage and buffer.
+     - rail widths against the kit's limits in doc/core_layout.md, DRC and LVS in signoff/core.toml.
+   * - DR-24
+     - Bias devices sat near triode at the slow corners: the VB6 copy (vds 198 mV against vdsat 217 mV at ss_hot), the ib3 cascode (47 mV of margin at ss_hot) and the cascode bias generator (9 mV short at ss_cold).
+     - degrades margin
+     - The cascode bias comes from a current-referenced generator and the VB6 copy has room.
+     - gm bench prints the least vds - vdsat over the bias and DAC devices at every corner, and the crossings record.
+   * - DR-25
+     - On the extracted netlist at ss_hot the later stages made 37% of the output noise (the follower's sink M5 14%, M6 10%, M3 8%) against 7% in the schematic shares, and NF kept 0.69 dB of margin before the route loads.
+     - degrades nf margin
+     - A quieter sink, and the noise shares printed on the extracted netlist by grouping its devices by the nets they join.
+     - nf at every corner, the rf bench's noise shares on the extracted core, doc/noise_shares.txt.
+   * - DR-26
+     - The rf sweep's 50 MHz grid stopped at 3.242 and 4.190 GHz, and at ss_hot S21 was 9.25 dB at 4.2 GHz against the 9.38 dB printed.
+     - degrades s21
+     - The sweep runs on a 50 MHz grid from 0.1 to 20 GHz with points on 3.2 and 4.2 GHz.
+     - rf bench at every corner.
+   * - DR-27
+     - Compression is read 20 cycles after each level step, while the gain stage's self-bias (R4 with C7, about 80 ns) still moves, so P1dB reads about 1 dB high (-16.9 against -17.75 dBm settled at tt), and the model's limits are fitted to the same short levels.
+     - degrades the P1dB figures by about 1 dB
+     - Settled levels in a linearity bench at the held code, with the model's limits fitted from block runs.
+     - open, taken up with the linearity bench.
+   * - DR-28
+     - IIP3 is the model's alone (the transistors give -12.1 dBm at ss_cold, the model -10.4 dBm), and the model's S21 is checked at 3.7 GHz only, where it agrees best (1.07 dB at the band edges at ss_cold).
+     - degrades the stretch rows' truth
+     - Two-tone IIP3 on transistors with its slopes checked, and the model's agreement printed over the band.
+     - open, taken up with the linearity bench.
+   * - DR-29
+     - The model has two terminals only, is silent in .noise, has no enable, code or mode input, keeps its parameter cards in run folders only, and its defaults are stale (isat 2 mA against 13.1 mA fitted).
+     - degrades the view
+     - Noise sources fitted to .noise of the blocks, a mode input, cards written by the model bench and committed, defaults from the tt card.
+     - open, taken up with the gain step.
+   * - DR-30
+     - A resistor with a switch across a drain coil leaves the open switch's capacitance on the tank (about 60 fF for 300 ohm, wCR 0.43), which costs about 3.6 dB on each tank in the high mode.
+     - blocks s21 and core_s21 in the high mode
+     - Every open switch's capacitance is counted on its node in the high-mode budgets, and the step acts at the gain stage's inputs, by ratios where it can.
+     - open, taken up with the gain step.
+   * - DR-31
+     - A step set by resistors against the tanks leaves its 10 to 14 dB window at the band edges and corners (9.5 dB at 3.2 GHz at ss_hot, 14.35 dB at 3.7 GHz at ff_cold when centred at tt).
+     - blocks gain_step
+     - The step comes from a ratio of matched parts, worked by hand at 3.2, 3.7 and 4.2 GHz at ss_hot and ff_cold before sizing.
+     - open, taken up with the gain step.
+   * - DR-32
+     - NF in the low mode grows by the step times the later stages' share of the noise, about 14.4 dB at ss_hot for a 12.6 dB step.
+     - blocks a 12 dB limit on nf_low
+     - nf_low at most 15 dB, budgeted from the noise shares on the extracted netlist.
+     - open, taken up with the gain step.
+   * - DR-33
+     - In the low mode the pair limits compression, near 0.8 of its current per device, about -15.2 dBm available at ff_cold's current.
+     - blocks a -14 dBm limit on p1db_low
+     - p1db_low at least -16 dBm at every corner, aim -13 dBm at tt.
+     - open, taken up with the gain step.
+   * - DR-34
+     - The drawn macro has the coil terminals on its edge and no coils, while the top holds ideal coils, which LVS refuses, and lacks those ports. Route loads kept in the macro's runs would be counted twice.
+     - blocks the macro's lvs
+     - jolcg_macro at the macro's pins with the coil terminals and no ideal element, wrapped by jolcg with the coils, and the macro's own extracted routes in place of the route loads.
+     - open, taken up with the views at the pins and the macro.
+   * - DR-35
+     - Settled compression in the whole bench would need five levels of 400 ns at 16 points a cycle, about 118,000 points at 5 to 7 ms a point, about half an hour a corner.
+     - blocks the CI budget
+     - Linearity in a bench of its own at the held code on the signal path, with two levels on each side of each compression point.
+     - open, taken up with the linearity bench.
