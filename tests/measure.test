@@ -348,3 +348,166 @@ test db20-known {a magnitude of 10 is 20 dB, a complex pair by its magnitude} -b
 } -result {20.0000 -20.0000 0.0000}
 
 cleanupTests
+
+# net groups of a flat netlist
+
+proc read_case {name} {
+    set channel [open [file join $::cases $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test subckt-devices-nets {each device of the subcircuit with its nets, a continuation joined, others left out} -body {
+    set devices [measure::subckt_devices [read_case netlist_net_groups.spice] core]
+    list [dict size $devices] [dict get $devices x0] [dict get $devices x1] [dict get $devices x2] \
+        [dict get $devices x3] [dict get $devices cw0]
+} -result {8 {out g5 vss vss} {vss g5 out vss} {vdd d6 vss} {d6 g5} {g5 vss}}
+
+test subckt-devices-garbled {an unknown element, a missing or unclosed subcircuit fails} -body {
+    list [failure {measure::subckt_devices [read_case netlist_net_groups_source.spice] core}] \
+        [code {measure::subckt_devices [read_case netlist_net_groups.spice] buffer}] \
+        [code {measure::subckt_devices [read_case netlist_net_groups_open.spice] core}] \
+        [code {measure::subckt_devices "" core}]
+} -match glob -result {{MEASURE: 'vbad a vss 0' in core is no device*} MEASURE MEASURE MEASURE}
+
+test net-groups-first {a device joins the first group that one of its nets matches, in either order} -body {
+    set devices [measure::subckt_devices [read_case netlist_net_groups.spice] core]
+    set sink_first [measure::net_groups $devices {sink {g5 ib5} follower {d6 g6}}]
+    set follower_first [measure::net_groups $devices {follower {d6 g6} sink {g5 ib5}}]
+    list [dict get $sink_first sink] [dict get $sink_first follower] \
+        [dict get $follower_first follower] [dict get $follower_first sink]
+} -result {{x0 x1 x3 x5 cw0} {x2 x4} {x2 x3 x4} {x0 x1 x5 cw0}}
+
+test net-groups-glob {net patterns are globs, and a device on no group's net is left out} -body {
+    set devices [dict create xa {xbuffer_g5 vss} xb {y vss} xc {vdd vss}]
+    dict get [measure::net_groups $devices {later {xbuffer_* y}}] later
+} -result {xa xb}
+
+test net-groups-empty {a group that no device reaches fails and is named, as do rules that are not pairs} -body {
+    set devices [measure::subckt_devices [read_case netlist_net_groups.spice] core]
+    list [failure {measure::net_groups $devices {sink g5 pair {s1 s2}}}] [code {measure::net_groups $devices {sink}}] \
+        [code {measure::net_groups $devices {}}]
+} -match glob -result {{MEASURE: *group pair} MEASURE MEASURE}
+
+test device-patterns-names {a group's pattern finds its devices' noise names under the instance, and no longer name} -body {
+    set patterns [measure::device_patterns {sink {x1 x5}} xdut.xcore]
+    set pattern [dict get $patterns sink]
+    lmap name {m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8 r.xdut.xcore.x5.x0.rbody m.xdut.xcore.x15.msky130_fd_pr__nfet_01v8
+        m.xdut.xcore.xbuffer.x1.msky130_fd_pr__nfet_01v8 r.xdut.xl1.r1} {regexp -- $pattern $name}
+} -result {1 1 0 0 0}
+
+test noise-shares-net-groups {shares by net groups of the flat core, and the tanks by name} -body {
+    set devices [measure::subckt_devices [read_case netlist_net_groups.spice] core]
+    set patterns [measure::device_patterns [measure::net_groups $devices {sink {g5 ib5} follower {d6 g6}}] xdut.xcore]
+    set summary "onoise.m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8 = 1e-09
+onoise.m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8 = 1e-09
+onoise_r.xdut.xcore.x2.x0.rbody = 2e-09
+onoise.m.xdut.xcore.x4.msky130_fd_pr__nfet_01v8 = 1e-09
+onoise_r.xdut.xl2.r1 = 3e-09
+onoise_spectrum = 4e-09
+"
+    set shares [measure::noise_shares $summary [dict merge $patterns [list tanks {\.xl[24]\.r1$}]]]
+    list [near [dict get $shares sink] 12.5] [near [dict get $shares follower] 31.25] [near [dict get $shares tanks] 56.25] \
+        [near [dict get $shares rest] 0.0]
+} -result {ok ok ok ok}
+
+# loop probe
+
+test move-gates-sink {the gates on g5 move and the probe goes in before the end, other nets and subcircuits stay} -body {
+    lassign [measure::move_gates [read_case netlist_net_groups.spice] core g5 g5_gate {{vprobe g5_gate g5 dc 0}}] text moved
+    set devices [measure::subckt_devices [string map {"vprobe g5_gate g5 dc 0" "* probe"} $text] core]
+    list $moved [dict get $devices x0] [dict get $devices x1] [dict get $devices x5] [dict get $devices x3] \
+        [lindex [measure::subckt_devices $text other] 1 1] [regexp {vprobe g5_gate g5 dc 0\n\.ends core} $text]
+} -result {2 {out g5_gate vss vss} {vss g5_gate out vss} {g5 ib5 vss} {d6 g5} g5 1}
+
+test move-gates-garbled {a gate on a continuation line or a subcircuit that is never closed fails} -body {
+    set text "* core\n.subckt core a g vss\nX0 a\n+ g vss vss sky130_fd_pr__nfet_01v8 w=1\n.ends core\n"
+    list [code {measure::move_gates $text core g g_gate}] \
+        [code {measure::move_gates [read_case netlist_net_groups_open.spice] core a a_gate}]
+} -result {MEASURE MEASURE}
+
+# a two-port with admittances y11 y12 y21 y22 between the forward side (1) and the return side (2),
+# as the probe's two runs see it
+proc probe_runs {y11 y12 y21 y22} {
+    set sum1 [list [expr {[lindex $y11 0] + [lindex $y21 0]}] [expr {[lindex $y11 1] + [lindex $y21 1]}]]
+    set sum2 [list [expr {[lindex $y12 0] + [lindex $y22 0]}] [expr {[lindex $y12 1] + [lindex $y22 1]}]]
+    set ratio [measure::complex_divide $sum1 $sum2]
+    set ratio [list [expr {-[lindex $ratio 0]}] [expr {-[lindex $ratio 1]}]]
+    set forward [measure::complex_divide {1 0} [list [expr {1 - [lindex $ratio 0]}] [expr {-[lindex $ratio 1]}]]]
+    set return [measure::complex_multiply $ratio $forward]
+    set into_return [list [expr {[lindex $y21 0] + [lindex $y22 0]}] [expr {[lindex $y21 1] + [lindex $y22 1]}]]
+    set into_forward [list [expr {[lindex $y11 0] + [lindex $y12 0]}] [expr {[lindex $y11 1] + [lindex $y12 1]}]]
+    list $return $forward $into_return $into_forward
+}
+
+test loop-gain-known {y21 / (y11 + y22) without a reverse path, (y21 - y12) / (y11 + 2 y12 + y22) with one} -body {
+    set results {}
+    foreach {y11 y12 y21 y22 re im} {
+        {1e-3 0} {0 0} {20e-3 0} {4e-3 0} 4.0 0.0
+        {0 1e-3} {0 0} {20e-3 0} {4e-3 0} 4.705882352941 -1.176470588235
+        {1e-3 0} {1e-3 0} {20e-3 0} {4e-3 0} 2.714285714286 0.0
+        {1e-3 0} {0 0} {-20e-3 0} {4e-3 0} -4.0 0.0
+    } {
+        lassign [probe_runs $y11 $y12 $y21 $y22] va vb ia ib
+        set gain [lindex [measure::loop_gain [list $va] [list $vb] [list $ia] [list $ib]] 0]
+        lappend results [near [lindex $gain 0] $re -abs 1e-9] [near [lindex $gain 1] $im -abs 1e-9]
+    }
+    set results
+} -result {ok ok ok ok ok ok ok ok}
+
+test loop-gain-garbled {vectors of unequal length, empty ones and a value that is no number fail} -body {
+    list [code {measure::loop_gain {{1 0}} {{1 0} {1 0}} {{1 0}} {{1 0}}}] [code {measure::loop_gain {} {} {} {}}] \
+        [code {measure::loop_gain {{1 x}} {{1 0}} {{1 0}} {{1 0}}}] [code {measure::loop_gain {{1 0}} {{0 0}} {{1 0}} {{1 0}}}]
+} -result {MEASURE MEASURE MEASURE MEASURE}
+
+# a loop gain 4 min(f / 1 GHz, 1 GHz / f), crossing 1 at 0.25 and 4 GHz, with its phase linear in log f
+proc band_loop {scale phase_at_100mhz degrees_per_decade} {
+    set frequency {}
+    set gain {}
+    for {set n 0} {$n <= 80} {incr n} {
+        set f [expr {1e7 * 10 ** ($n / 20.0)}]
+        set size [expr {$scale * min($f / 1e9, 1e9 / $f)}]
+        set angle [expr {($phase_at_100mhz + $degrees_per_decade * log10($f / 1e8)) * acos(-1) / 180}]
+        lappend frequency $f
+        lappend gain [list [expr {$size * cos($angle)}] [expr {$size * sin($angle)}]]
+    }
+    list $frequency $gain
+}
+
+test phase-margin-worst-crossing {the least margin of the two crossings, whichever comes first} -body {
+    # high crossing worst: 45 - 80 log10(40) = -83.165 degrees; low crossing worst: 150 - 80 log10(2.5) = 118.165
+    lassign [band_loop 4 45 -80] frequency gain
+    set high [measure::phase_margin $frequency $gain]
+    lassign [band_loop 4 150 -80] frequency gain
+    set low [measure::phase_margin $frequency $gain]
+    list [near [dict get $high margin] 96.835 -abs 1e-3] [near [dict get $high crossing] 4e9 -rel 1e-6] \
+        [near [dict get $high peak] 4.0] [near [dict get $low margin] 61.835 -abs 1e-3] [near [dict get $low crossing] 2.5e8 -rel 1e-6]
+} -result {ok ok ok ok ok}
+
+test phase-margin-sign {the same loop with its sign turned, positive feedback, keeps 180 less the margin} -body {
+    lassign [band_loop 4 45 -80] frequency gain
+    set turned [lmap value $gain {list [expr {-[lindex $value 0]}] [expr {-[lindex $value 1]}]}]
+    near [dict get [measure::phase_margin $frequency $turned] margin] [expr {180 - 166.835}] -abs 1e-3
+} -result ok
+
+test phase-margin-near-180 {a crossing where the phase passes -180 between samples} -body {
+    # -115.96 - 40 log10(40) = -180.0424 degrees at 4 GHz; the samples lie either side of -180
+    lassign [band_loop 4 -115.96 -40] frequency gain
+    near [dict get [measure::phase_margin $frequency $gain] margin] 0.0424 -abs 1e-3
+} -result ok
+
+test phase-margin-no-crossing {a loop gain below 1 everywhere gives 180 degrees, no crossing and its peak} -body {
+    lassign [band_loop 0.8 45 -80] frequency gain
+    set margin [measure::phase_margin $frequency $gain]
+    list [dict get $margin margin] [dict get $margin crossing] [near [dict get $margin peak] 0.8]
+} -result {180.0 {} ok}
+
+test phase-margin-garbled {a sweep that ends above 1, falling or unequal frequencies, or a gain that is no number fails} -body {
+    lassign [band_loop 4 45 -80] frequency gain
+    list [failure {measure::phase_margin [lrange $frequency 30 end] [lrange $gain 30 end]}] \
+        [code {measure::phase_margin [lreverse $frequency] [lreverse $gain]}] \
+        [code {measure::phase_margin $frequency [lrange $gain 1 end]}] \
+        [code {measure::phase_margin $frequency [lreplace $gain 3 3 {nan 0}]}] \
+        [code {measure::phase_margin {1e9} {{0.5 0}}}]
+} -match glob -result {{MEASURE: *at or above 1 at an end*} MEASURE MEASURE MEASURE MEASURE}

@@ -727,3 +727,241 @@ proc measure::iip3_dbm {pin_dbm fundamentals products} {
     }
     expr {$pin + 10 * log10($weakest / $strongest)}
 }
+
+# the devices of one subcircuit of a netlist, as a dict of lower-case name and the nets it connects
+# An X line connects the nets ahead of its subcircuit name, an M line four and a C, R, L or D line two.
+# Any other line inside the subcircuit fails, since its nets would be unknown.
+proc measure::subckt_devices {text subckt} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set subckt [string tolower $subckt]
+    set inside 0
+    set found 0
+    set devices [dict create]
+    foreach line $lines {
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[catch {llength $line}]} {
+            fail "'$line' is not a netlist line"
+        }
+        set words [string tolower $line]
+        if {!$inside} {
+            if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $subckt} {
+                set inside 1
+                set found 1
+            }
+            continue
+        }
+        if {[string match .ends* [lindex $words 0]]} {
+            set inside 0
+            continue
+        }
+        set name [lindex $words 0]
+        set fields [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
+        switch -glob -- $name {
+            x* { set nets [lrange $fields 0 end-1] }
+            m* { set nets [lrange $fields 0 3] }
+            [crld]* { set nets [lrange $fields 0 1] }
+            default { fail "'$line' in $subckt is no device that a net group can take" }
+        }
+        if {[llength $nets] < 2 || [dict exists $devices $name]} {
+            fail "'$line' in $subckt has too few nets or repeats a name"
+        }
+        dict set devices $name $nets
+    }
+    if {!$found || $inside} {
+        fail "the netlist holds no complete subcircuit $subckt"
+    }
+    return $devices
+}
+
+# devices grouped by the nets that they connect, as a dict of group and device names
+# rules is a list of group names and net patterns (glob), in order. A device joins the first group
+# that one of its nets matches, and is left out where none does. A group without a device fails.
+proc measure::net_groups {devices rules} {
+    if {[llength $rules] == 0 || [llength $rules] % 2} {
+        fail "the net groups are not pairs of a name and nets"
+    }
+    set groups [dict create]
+    foreach {group patterns} $rules {
+        dict set groups $group {}
+    }
+    dict for {name nets} $devices {
+        foreach {group patterns} $rules {
+            set hit 0
+            foreach net $nets {
+                foreach pattern $patterns {
+                    if {[string match $pattern $net]} {
+                        set hit 1
+                    }
+                }
+            }
+            if {$hit} {
+                dict lappend groups $group $name
+                break
+            }
+        }
+    }
+    set empty [lmap group [dict keys $groups] {
+        if {[llength [dict get $groups $group]]} continue
+        set group
+    }]
+    if {[llength $empty]} {
+        fail "no device connects the nets of the group [join $empty {, }]"
+    }
+    return $groups
+}
+
+# patterns that find each group's devices in ngspice's noise summary, where they sit under instance
+# (the path of the subcircuit, such as xdut.xcore); a device's noise is named by its type letter and
+# path, then its own parts
+proc measure::device_patterns {groups instance} {
+    set path [string map {. \\.} [string tolower $instance]]
+    dict map {group names} $groups {
+        if {[llength $names] == 0} {
+            fail "the group $group has no device"
+        }
+        string cat {^[a-z]\.} $path {\.(?:} [join [lmap name $names {string map {. \\.} $name}] |] {)\.}
+    }
+}
+
+# the netlist with the gate of every transistor of the subcircuit that sits on net moved to the new net,
+# and lines added at the end of the subcircuit, then the number of transistors moved
+# A transistor is an M line or an X line of a *fet* model. Only one-line devices are moved, and a gate
+# on a continuation line fails rather than stay behind.
+proc measure::move_gates {text subckt net new {added {}}} {
+    set subckt [string tolower $subckt]
+    set net [string tolower $net]
+    set inside 0
+    set moved 0
+    set result {}
+    set closed 0
+    foreach line [split $text \n] {
+        set words [expr {[catch {string tolower [lrange $line 0 end]} parsed] ? {} : $parsed}]
+        if {!$inside} {
+            set inside [expr {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $subckt}]
+        } elseif {[string match .ends* [lindex $words 0]]} {
+            set inside 0
+            set closed 1
+            lappend result {*}$added
+        } elseif {[string index [string trim $line] 0] eq "+" && [lsearch -exact $words $net] >= 0} {
+            fail "a continuation line of $subckt reaches $net"
+        } elseif {[regexp {^[mx]} [lindex $words 0]] && [lindex $words 2] eq $net} {
+            set fields [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
+            if {[string index [lindex $words 0] 0] eq "m" || [string match *fet* [lindex $fields end]]} {
+                set line [join [lreplace $line 2 2 $new]]
+                incr moved
+            }
+        }
+        lappend result $line
+    }
+    if {!$closed} {
+        fail "the netlist holds no complete subcircuit $subckt"
+    }
+    list [join $result \n] $moved
+}
+
+# complex quotient and product of pairs {re im}
+proc measure::complex_divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set size [expr {$br * $br + $bi * $bi}]
+    if {$size == 0} {
+        fail "a division by a complex zero"
+    }
+    list [expr {($ar * $br + $ai * $bi) / $size}] [expr {($ai * $br - $ar * $bi) / $size}]
+}
+
+proc measure::complex_multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+# loop gain at a break point from Middlebrook's two injections, with T positive for negative feedback
+# The first run drives a series voltage across the break and gives the voltage on the return side (a)
+# and on the forward side (b); the second injects a current and gives the currents flowing from the
+# probe into the return side and into the forward side. Tv = -va / vb, Ti = ia / ib and
+# T = (Tv Ti - 1) / (Tv + Ti + 2), which is y21 / (y11 + y22) for a loop with no reverse path.
+proc measure::loop_gain {va vb ia ib} {
+    set size [llength $va]
+    if {$size == 0 || [llength $vb] != $size || [llength $ia] != $size || [llength $ib] != $size} {
+        fail "the loop probe's four vectors need the same, non-empty length"
+    }
+    set columns {}
+    foreach vector [list $va $vb $ia $ib] name {va vb ia ib} {
+        lassign [complex_vector $vector $name] real imaginary
+        lappend columns [lmap re $real im $imaginary {list $re $im}]
+    }
+    lassign $columns va vb ia ib
+    lmap a $va b $vb i $ia j $ib {
+        set voltage [complex_divide $a $b]
+        set voltage [list [expr {-[lindex $voltage 0]}] [expr {-[lindex $voltage 1]}]]
+        set current [complex_divide $i $j]
+        set product [complex_multiply $voltage $current]
+        set numerator [list [expr {[lindex $product 0] - 1}] [lindex $product 1]]
+        set denominator [list [expr {[lindex $voltage 0] + [lindex $current 0] + 2}] [expr {[lindex $voltage 1] + [lindex $current 1]}]]
+        complex_divide $numerator $denominator
+    }
+}
+
+# phase margin of a loop gain (T positive for negative feedback) over a rising frequency sweep, as a
+# dict: margin in degrees, crossing (the frequency of the worst unity crossing, empty where none) and
+# peak, the largest |T|
+# At each crossing of |T| = 1 the margin is 180 less the angle of T from the positive axis, with T's
+# log magnitude and phase interpolated in log frequency, and the least over the crossings is taken.
+# Where |T| stays below 1 the loop cannot reach -1 at any phase, and the margin is given as 180.
+# A sweep that starts or ends with |T| at or above 1 may hide a crossing, and fails.
+proc measure::phase_margin {frequency gain} {
+    set frequency [vector $frequency frequency]
+    set size [llength $frequency]
+    if {$size < 2 || [llength $gain] != $size} {
+        fail "the loop gain needs at least two points and one for each frequency"
+    }
+    lassign [complex_vector $gain "loop gain"] real imaginary
+    for {set n 0} {$n < $size} {incr n} {
+        if {[lindex $frequency $n] <= 0 || ($n > 0 && [lindex $frequency $n] <= [lindex $frequency $n-1])} {
+            fail "the frequencies are not positive and rising"
+        }
+    }
+    set pi [expr {acos(-1)}]
+    set magnitudes [lmap re $real im $imaginary {expr {hypot($re, $im)}}]
+    if {[lsearch -exact [lmap value $magnitudes {expr {$value > 0}}] 0] >= 0} {
+        fail "the loop gain is 0 at some frequency"
+    }
+    if {[lindex $magnitudes 0] >= 1 || [lindex $magnitudes end] >= 1} {
+        fail "the loop gain is at or above 1 at an end of the sweep, which may hide a crossing"
+    }
+    set margin 180.0
+    set crossing {}
+    for {set n 1} {$n < $size} {incr n} {
+        set low [expr {log([lindex $magnitudes $n-1])}]
+        set high [expr {log([lindex $magnitudes $n])}]
+        if {($low < 0) == ($high < 0)} {
+            continue
+        }
+        set fraction [expr {-$low / ($high - $low)}]
+        set angle_a [expr {atan2([lindex $imaginary $n-1], [lindex $real $n-1])}]
+        set angle_b [expr {atan2([lindex $imaginary $n], [lindex $real $n])}]
+        # the shorter way round between the two samples
+        set turn [expr {$angle_b - $angle_a}]
+        set turn [expr {$turn - 2 * $pi * round($turn / (2 * $pi))}]
+        set angle [expr {$angle_a + $fraction * $turn}]
+        set angle [expr {$angle - 2 * $pi * round($angle / (2 * $pi))}]
+        set here [expr {180.0 - abs($angle) * 180 / $pi}]
+        if {$crossing eq "" || $here < $margin} {
+            set margin $here
+            set f_a [lindex $frequency $n-1]
+            set crossing [expr {$f_a * pow([lindex $frequency $n] / $f_a, $fraction)}]
+        }
+    }
+    dict create margin $margin crossing $crossing peak [tcl::mathfunc::max {*}$magnitudes]
+}
