@@ -7,7 +7,15 @@ source [file join $root tools bench.tcl]
 
 namespace eval jolcg {
     variable mid_scale 16
-    variable noise_groups {pair {xcore\.xpair\.xm[12]\.} tanks {\.xl[24]\.r1$} later {xcore\.x(gain|buffer)\.}}
+    variable coil_losses {\.xl[24]\.r1$}
+    variable noise_names [list pair {xcore\.xpair\.xm[12]\.} tanks $coil_losses later {xcore\.x(gain|buffer)\.}]
+    variable later_names {
+        m3 {xcore\.xgain\.x(m3|m3d|r3)\.} m4 {xcore\.xgain\.x(m4|r4)\.}
+        m5 {xcore\.xbuffer\.x(m5|m5d|r5)\.} m6 {xcore\.xbuffer\.x(m6|r6)\.} rd {xcore\.xbuffer\.xrd\d\.}
+    }
+    # the same groups on the extracted core, whose nets keep the schematic's names (xbuffer/g5 is xbuffer_g5)
+    variable noise_nets {pair {s1 s2 d1 d2 x vb1} later {y xgain_* xbuffer_* ib3 ib5 rfout}}
+    variable later_nets {m3 {xgain_g3 ib3} m4 xgain_g4 m5 {xbuffer_g5 ib5} m6 xbuffer_g6 rd xbuffer_d6}
 }
 
 proc jolcg::column {columns name} {
@@ -92,10 +100,70 @@ proc jolcg::whole {corner} {
     puts [format "p1db_dbm = %.4f" [measure::compression_point [list $bench::tone_dbm {*}$bench::sweep_levels_dbm] $gains]]
 }
 
-# rf: the code that the whole circuit reaches, then .sp and .noise
+# rf: the code that the whole circuit reaches, then .sp and .noise, and the follower's loop gain
+
+# noise groups of the schematic core by name, of the extracted core by the nets that its devices
+# connect; the coils lie outside the core and keep their names in both
+proc jolcg::noise_groups {corner} {
+    variable noise_names
+    variable noise_nets
+    variable later_names
+    variable later_nets
+    variable coil_losses
+    if {[dict get $corner core] ne "extracted"} {
+        return [list $noise_names $later_names]
+    }
+    set devices [measure::subckt_devices [bench::read_text [dict get $corner netlist]] core]
+    set groups [measure::device_patterns [measure::net_groups $devices $noise_nets] xdut.xcore]
+    set groups [dict create pair [dict get $groups pair] tanks $coil_losses later [dict get $groups later]]
+    set later [measure::device_patterns [measure::net_groups $devices $later_nets] xdut.xcore]
+    return [list $groups $later]
+}
+
+# a deck that breaks the follower's loop at the gate of M5 with Middlebrook's two injections
+# The gates of M5 move to a net of their own in a copy of the netlist, so that their capacitance
+# stays on the forward side of the probe, and the probe's voltage source joins that net to the rest
+# of g5 (CF, R5 and their wiring). The voltage run comes first, then the current run.
+proc jolcg::loop_deck {corner} {
+    set folder [dict get $corner folder]
+    if {[dict get $corner core] eq "extracted"} {
+        lassign {core xbuffer_g5 xdut.xcore} subckt net path
+    } else {
+        lassign {buffer g5 xdut.xcore.xbuffer} subckt net path
+    }
+    set gate ${net}_gate
+    set probe [list "vprobe $gate $net dc 0 ac 1" "iprobe 0 $net dc 0 ac 0"]
+    lassign [measure::move_gates [bench::read_text [dict get $corner netlist]] $subckt $net $gate $probe] text moved
+    if {$moved == 0} {
+        bench::fail "no transistor of $subckt has its gate on $net"
+    }
+    set netlist [file join $folder cells_loop.spice]
+    bench::write_text $netlist $text
+    dict set corner netlist $netlist
+    bench::write_text [file join $folder common_loop.spice] [bench::common $corner]
+    set sweep "ac dec 40 1meg 100g"
+    return "* jolcg follower loop gain at the gate of M5, logic held at the calibrated code
+.include \"common_loop.spice\"
+.include \"held_logic.spice\"
+rsource rfin 0 50
+rload rfout 0 50
+[bench::top]
+.control
+$sweep
+wrdata loop_voltage.txt v($path.$net) v($path.$gate)
+alter @v.$path.vprobe\[acmag\]=0
+alter @i.$path.iprobe\[acmag\]=1
+$sweep
+* the injected current enters on the return side, and the source carries the rest to the gates
+let return_current = 1 + i(v.$path.vprobe)
+let forward_current = -i(v.$path.vprobe)
+wrdata loop_current.txt return_current forward_current
+.endc
+.end
+"
+}
 
 proc jolcg::rf {corner} {
-    variable noise_groups
     set keep [list v(lg_done) v(lg_code0) v(lg_code1) v(lg_code2) v(lg_code3) v(lg_code4)]
     set code [dict get [bench::calibrate $corner search [expr {$bench::done_by + 0.1e-6}] "" $keep] code]
     set folder [dict get $corner folder]
@@ -110,11 +178,17 @@ proc jolcg::rf {corner} {
     if {![regexp -line {^inoise_spectrum = (\S+)$} $log -> input_noise]} {
         bench::fail "the noise run printed no inoise_spectrum"
     }
-    # the flat extracted core matches no group, so its shares come from a schematic run (make noise-shares)
-    set groups {}
-    if {[dict get $corner core] ne "extracted"} {
-        set groups [measure::noise_shares $log $noise_groups]
-    }
+    lassign [noise_groups $corner] groups later
+    set shares [measure::noise_shares $log $groups]
+    set later_shares [measure::noise_shares $log $later]
+
+    bench::run_ngspice $corner rf_loop [loop_deck $corner]
+    set voltages [measure::read_complex_columns [file join $folder loop_voltage.txt] {return forward}]
+    set currents [measure::read_complex_columns [file join $folder loop_current.txt] {return forward}]
+    set loop [measure::loop_gain [dict get $voltages return] [dict get $voltages forward] \
+        [dict get $currents return] [dict get $currents forward]]
+    set margin [measure::phase_margin [dict get $voltages x] $loop]
+
     puts "code = $code"
     set s21_db [measure::db20 [dict get $sp s21]]
     set s21_min [measure::band_extreme $frequency $s21_db 3.2e9 4.2e9 min]
@@ -125,9 +199,15 @@ proc jolcg::rf {corner} {
     puts [format "s21_ripple_db = %.4f" [expr {$s21_max - $s21_min}]]
     puts [format "nf_db = %.4f" [measure::noise_figure_db $input_noise]]
     puts [format "mu_min = %.4f" [tcl::mathfunc::min {*}$mu]]
-    dict for {group share} $groups {
+    dict for {group share} $shares {
         puts [format "noise_%s_pct = %.2f" $group $share]
     }
+    dict for {group share} [dict remove $later_shares rest] {
+        puts [format "noise_%s_pct = %.2f" $group $share]
+    }
+    # a loop gain below 1 at every frequency prints 180 degrees, and its peak says how far below
+    puts [format "follower_loop_pm_deg = %.2f" [dict get $margin margin]]
+    puts [format "follower_loop_peak_db = %.2f" [expr {20 * log10([dict get $margin peak])}]]
 }
 
 # gm: the trimmed gm sum of the core's pair, its neighbours and mid-scale
