@@ -28,11 +28,11 @@ set size(cy) {w 19 l 19}
 set size(c8) {w 22.21 l 22.21}
 set size(r6) {w 0.35 l 19.13}
 set size(m6) {w 5 l 0.15 fingers 24}
-set size(rd) {w 5.73 l 1.5 count 4}
+set size(rd) {w 5.73 l 2.1 count 4}
 set size(cf) {w 22.21 l 22.21}
-set size(m5d) {w 3 l 0.3 fingers 1}
+set size(m5d) {w 2 l 0.3 fingers 1}
 set size(r5) {w 0.35 l 19.13}
-set size(m5) {w 3 l 0.3 fingers 100}
+set size(m5) {w 2 l 0.3 fingers 100}
 set size(couta) {w 30 l 30}
 set size(coutb) {w 30 l 30}
 set size(rout) {w 0.69 l 3.13}
