@@ -141,7 +141,7 @@ proc jolcg::loop_deck {corner} {
     bench::write_text $netlist $text
     dict set corner netlist $netlist
     bench::write_text [file join $folder common_loop.spice] [bench::common $corner]
-    set sweep "ac dec 40 1meg 100g"
+    set sweep "ac dec 20 1meg 100g"
     return "* jolcg follower loop gain at the gate of M5, logic held at the calibrated code
 .include \"common_loop.spice\"
 .include \"held_logic.spice\"

@@ -1,17 +1,16 @@
 #!/usr/bin/env tclsh
-# noise shares of the pair, the drain tanks and the later stages, from rf runs on the schematic core
+# noise shares of the pair, the drain tanks and the later stages, from rf runs on the extracted core
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools summary.tcl]
 cd $root
 
-# the extracted core is flat, so only the schematic's device names fall into the groups
 set corners {tt ss_cold ss_hot ff_cold ff_hot}
-set names {nf_db noise_pair_pct noise_tanks_pct noise_later_pct noise_rest_pct}
+set names {nf_db noise_pair_pct noise_tanks_pct noise_later_pct noise_rest_pct noise_m3_pct noise_m4_pct noise_m5_pct noise_m6_pct noise_rd_pct}
 set rows {}
+# signoff sim exits non-zero where a row is missed, so the run is judged by its summary lines
+catch {exec signoff sim signoff/jolcg.toml rf --corner [join $corners ,] --samples 0 -j 2 --out build/noise_shares 2>@1} output
 foreach corner $corners {
-    # signoff sim exits non-zero where a row is missed, so the run is judged by its summary line
-    catch {exec signoff sim signoff/jolcg.toml rf --corner $corner --samples 0 --schematic 2>@1} output
     set figures [summary::figures $output rf $corner]
     set row [list $corner]
     foreach name $names {
@@ -20,9 +19,9 @@ foreach corner $corners {
     lappend rows $row
 }
 
-puts "# written by make noise-shares: signoff sim signoff/jolcg.toml rf --schematic --samples 0, schematic core with estimated wire loads"
-puts "# the coils are those chosen on the extracted core, so the schematic's tanks sit higher in frequency and its nf differs from the extracted one"
-puts "# shares of the output noise power at 3.7 GHz, in percent"
+puts "# written by make noise-shares: signoff sim signoff/jolcg.toml rf --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0, extracted core with the route loads"
+puts "# shares of the output noise power at 3.7 GHz, in percent; the extracted devices are grouped by the nets that they connect"
+puts "# m3 to rd split the later stages: m3 with its diode and r3, m4 with r4, m5 with its diode and r5, m6 with r6, and the drain resistors"
 puts "corner [join $names { }]"
 foreach row $rows {
     puts [join $row " "]
