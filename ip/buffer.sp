@@ -11,10 +11,10 @@ xr6 g6 vb6 vss sky130_fd_pr__res_high_po w=0.35 l=19.13
 xm6 d6 g6 out vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 
 * drain sense
-* 55 ohm turns a fall of the follower current into a rise at d6, which cf passes to the sink,
+* 48 ohm turns a fall of the follower current into a rise at d6, which cf passes to the sink,
 * so the sink takes the negative half of the load current and m6 no longer cuts off.
-* it is 1.4 times the 39 ohm of 3 um sink fingers, which holds the loop gain with the
-* narrower sink.
+* the strips are 1.4 times as long as for 3 um sink fingers (39 ohm), which holds the
+* loop gain with the narrower sink.
 * four strips keep the density near 0.25 ma/um, and d6 stays 1.0 v above out at ss_cold
 xrd1 vdd d6 vss sky130_fd_pr__res_high_po w=5.73 l=2.1
 xrd2 vdd d6 vss sky130_fd_pr__res_high_po w=5.73 l=2.1
