@@ -133,10 +133,10 @@ The plan was reviewed by reading and hand calculation before design work. DR-1 t
      - The cascode bias comes from a current-referenced generator and the VB6 copy has room.
      - gm bench prints the least vds - vdsat over the bias and DAC devices at every corner, and the crossings record.
    * - DR-25
-     - On the extracted netlist at ss_hot the later stages made 37% of the output noise (the follower's sink M5 14%, M6 10%, M3 8%) against 7% in the schematic shares, and NF kept 0.69 dB of margin before the route loads.
+     - The review gave the later stages 37% of the output noise at ss_hot on the extracted netlist (the follower's sink M5 14%, M6 10%, M3 8%) against 7% in the schematic shares, with 0.69 dB of NF margin before the route loads. Those shares summed the devices' noise densities rather than their powers. On power the same run gives 11% for the later stages (M5 2.3%, M6 4.9%, M3 2.1%), as doc/notes/rf-noise-shares-extracted.md records.
      - degrades nf margin
-     - A quieter sink, and the noise shares printed on the extracted netlist by grouping its devices by the nets they join.
-     - nf at every corner, the rf bench's noise shares on the extracted core, doc/noise_shares.txt.
+     - The sink has 2 um fingers for a fifth less gm/Id at the same current, with 48 ohm at the follower's drain to hold the loop's gain, and the noise shares are printed on the extracted netlist by grouping its devices by the nets they join.
+     - nf at every corner, the rf bench's noise shares on the extracted core (noise_pair_pct, noise_later_pct and the later stages by device), ``make noise-shares`` (doc/noise_shares.txt).
    * - DR-26
      - The rf sweep's 50 MHz grid stopped at 3.242 and 4.190 GHz, and at ss_hot S21 was 9.25 dB at 4.2 GHz against the 9.38 dB printed.
      - degrades s21
