@@ -14,9 +14,17 @@ xmsink pbias nbias vss vss sky130_fd_pr__nfet_01v8 l=2 w=8 nf=8 ad=1.16 as=1.45 
 xmpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; low overdrive leaves 0.5 v for the copies at 1.7 v
 xmpoff pbias en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the pfet line off
 
+* vb6 line
+* a low-density diode of its own gives the copy a small vdsat, so it stays saturated under vb6 at 1.7 v
+xmsink6 pbias6 nbias vss vss sky130_fd_pr__nfet_01v8 l=2 w=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 ; 4 units, 5.3 ua
+xmpd6 pbias6 pbias6 vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; an eighth of the density of xmpd
+xmpoff6 pbias6 en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the vb6 line off
+
 * vb6
-xmp6 vb6 pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 10.7 ua copy
-xr6 vb6 vss vss sky130_fd_pr__res_high_po w=0.35 l=139 ; 131 kohm gives 1.40 v at tt, which keeps m5 out of triode at ss_hot
+* an m6 slice over a resistor drop, so out follows the resistor alone and m5 keeps its room at low resistance
+xmp6 vb6 pbias6 vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=128 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86 ; 4 copies, 21 ua
+xm6r vb6 vb6 vbr vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one finger of m6 at its current density
+xr6 vbr vss vss sky130_fd_pr__res_high_po w=0.35 l=17 ; 16 kohm gives 1.38 v at tt
 
 * buffer sink reference
 * fixed rather than a dac unit, because the follower needs its full current at the small codes of ff_cold

@@ -29,7 +29,10 @@ xmoff pg en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2
 
 * cascode bias
 xmcs vcp nbias vss vss sky130_fd_pr__nfet_01v8 l=2 w=22 nf=22 ad=3.19 as=3.48 pd=28.38 ps=30.96 ; 22 units, 29 ua, so vcp slews onto 4.8 pf of cascode gates within 0.1 us at ss_cold
-xmcb vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 ; long and narrow, so vcp sits near 0.3 v and leaves 0.3 v across each top device
+* vcp sits a cascode gate-source voltage and a triode drop below vdd, both from the same current,
+* so the drop follows the vdsat of the top devices over the corners
+xmct vcpt vcp vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; in triode, 0.2 to 0.3 v across it, which leaves the top devices 0.1 to 0.16 v over vdsat
+xmcd vcp vcp vcpt vdd sky130_fd_pr__pfet_01v8 l=0.5 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 ; the density of the cascodes
 xmcoff vcp en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the cascode line off
 
 * vb1 diode
