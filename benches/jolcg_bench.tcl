@@ -8,6 +8,16 @@ source [file join $root tools bench.tcl]
 namespace eval jolcg {
     variable mid_scale 16
     variable noise_groups {pair {xcore\.xpair\.xm[12]\.} tanks {\.xl[24]\.r1$} later {xcore\.x(gain|buffer)\.}}
+    # bias and dac devices that carry current at a held code and must stay saturated
+    # The switches and the triode half of the vcp generator (xmct) work in triode by design, and the
+    # vcm and step copies carry current only while the search runs.
+    variable saturated {
+        xbias.xmref nfet xbias.xmsink nfet xbias.xmpd pfet xbias.xmp5 pfet
+        xbias.xmsink6 nfet xbias.xmpd6 pfet xbias.xmp6 pfet xbias.xm6r nfet
+        xidac.xmbase nfet xidac.xmhalf nfet xidac.xmb0 nfet xidac.xmb1 nfet xidac.xmb2 nfet
+        xidac.xmb3 nfet xidac.xmb4 nfet xidac.xmpd pfet xidac.xmpc pfet xidac.xmcs nfet xidac.xmcd pfet
+        xidac.xmv1p pfet xidac.xmv1c pfet xidac.xmv1 nfet xidac.xm3p pfet xidac.xm3c pfet
+    }
 }
 
 proc jolcg::column {columns name} {
@@ -239,6 +249,7 @@ proc jolcg::mean {values} {
 
 proc jolcg::gm {corner} {
     variable mid_scale
+    variable saturated
     if {[dict get $corner core] eq "extracted"} {
         bench::fail "the gm rows are judged on the schematic, and this netlist holds the extracted core"
     }
@@ -280,6 +291,12 @@ proc jolcg::gm {corner} {
             lappend points "alter vlg_code$bit dc = [bench::level $corner $value $bit]"
         }
         lappend points op "echo gm_$label = \$&$pair_nfet \$&$pair_pfet"
+        if {$label eq "code$code"} {
+            foreach {name type} $saturated {
+                set device @m.xdut.$name.msky130_fd_pr__${type}_01v8
+                lappend points "echo headroom $name $type \$&$device\[vds\] \$&$device\[vdsat\]"
+            }
+        }
     }
     set text "[bench::common $corner][bench::fixed_logic $corner $code]rsource rfin 0 50\nrload rfout 0 50\n[bench::top]
 .control
@@ -296,6 +313,8 @@ proc jolcg::gm {corner} {
         dict set held $label [expr {$nfet + $pfet}]
     }
 
+    set records [measure::headroom_records $log [dict keys $saturated]]
+    lassign [measure::least_headroom $records] tightest headroom
     set error [measure::gm_error_pct $trimmed]
     set below [measure::gm_error_pct [dict get $held code[expr {max($code - 1, 0)}]]]
     set above [measure::gm_error_pct [dict get $held code[expr {min($code + 1, 31)}]]]
@@ -311,6 +330,9 @@ proc jolcg::gm {corner} {
     puts [format "gm_override_check_pct = %.4f" [expr {100 * ($again - $trimmed) / $trimmed}]]
     puts [format "gm_operating_point_check_pct = %.4f" [expr {100 * ([dict get $held code$code] - $trimmed) / $trimmed}]]
     puts [format "xr_step_mv_per_pct = %.4f" [expr {$per_pct * 1e3}]]
+    puts [format "bias_headroom_mv = %.1f" [expr {$headroom * 1e3}]]
+    # the device that sets it, by name
+    puts [format "headroom_%s_mv = %.1f" [string map {. _} $tightest] [expr {$headroom * 1e3}]]
     set to_xr {}
     set to_rref {}
     foreach step [column $columns v(lg_step)] xr [column $columns $bench::istep_to_xr\[id\]] \

@@ -347,4 +347,48 @@ test db20-known {a magnitude of 10 is 20 dB, a complex pair by its magnitude} -b
     lmap value [measure::db20 {10 {0 -0.1} 1}] {format %.4f $value}
 } -result {20.0000 -20.0000 0.0000}
 
+# bias headroom
+
+proc read_case {name} {
+    set channel [open [file join $::cases $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test headroom-known {the gain-stage copy sets the least room at tt, 0.27569 - 0.147726 V} -body {
+    set names {xbias.xmp6 xidac.xmpd xidac.xm3p xidac.xm3c xidac.xmcs}
+    lassign [measure::least_headroom [measure::headroom_records [read_case headroom_tt.log] $names]] name margin
+    list $name [near $margin 0.127964 -abs 1e-6]
+} -result {xidac.xm3p ok}
+
+test headroom-orders {the least room in both orders, and a pfet by magnitude in either sign} -body {
+    set records {{a nfet 0.30 0.18} {b pfet 0.25 0.20} {c pfet -0.40 -0.21}}
+    set found {}
+    foreach order [list $records [lreverse $records] {{c pfet -0.25 -0.21} {a nfet 0.30 0.18}} {{a nfet 0.30 0.18} {c pfet -0.25 -0.21}}] {
+        lassign [measure::least_headroom $order] name margin
+        lappend found $name [near $margin [expr {$name eq "b" ? 0.05 : 0.04}]]
+    }
+    return $found
+} -result {b ok b ok c ok c ok}
+
+test headroom-nfet-sign {an nfet below its vdsat, or with its drain under its source, has negative room} -body {
+    list [near [lindex [measure::least_headroom {{a nfet 0.10 0.18}}] 1] -0.08] \
+        [near [lindex [measure::least_headroom {{a nfet -0.10 0.05} {b nfet 0.5 0.1}}] 1] -0.15]
+} -result {ok ok}
+
+test headroom-garbled {a device missing, cut short, not a number, given twice or of no known type fails} -body {
+    set log [read_case headroom_garbled.log]
+    list [code {measure::headroom_records $log {xidac.xm3p}}] \
+        [code {measure::least_headroom [measure::headroom_records $log {xidac.xmpd}]}] \
+        [code {measure::headroom_records $log {xidac.xmnone}}] \
+        [code {measure::headroom_records "$log\nheadroom xidac.xmcs nfet 0.4 0.1" {xidac.xmcs}}] \
+        [code {measure::least_headroom {{a bjt 0.3 0.1}}}] \
+        [code {measure::least_headroom {}}] [code {measure::headroom_records $log {}}]
+} -result {MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE}
+
+test headroom-near-names {a name is matched whole, so xmb1 does not take the line of xmb10} -body {
+    measure::headroom_records "headroom xidac.xmb10 nfet 0.5 0.1\nheadroom xidac.xmb1 nfet 0.6 0.1" {xidac.xmb1}
+} -result {{xidac.xmb1 nfet 0.6 0.1}}
+
 cleanupTests

@@ -727,3 +727,50 @@ proc measure::iip3_dbm {pin_dbm fundamentals products} {
     }
     expr {$pin + 10 * log10($weakest / $strongest)}
 }
+
+# the device with the least room above vdsat, as its name and vds - vdsat in volts
+# Each record is {name type vds vdsat} with type nfet or pfet. A pfet is judged on |vds| - |vdsat|, since
+# its signs follow the simulator's convention.
+proc measure::least_headroom {records} {
+    if {[catch {llength $records} size] || $size == 0} {
+        fail "no devices to judge"
+    }
+    set least ""
+    foreach record $records {
+        if {[catch {llength $record} fields] || $fields != 4} {
+            fail "'$record' is not a device with its type, vds and vdsat"
+        }
+        lassign $record name type vds vdsat
+        set vds [number $vds "vds of $name"]
+        set vdsat [number $vdsat "vdsat of $name"]
+        switch -- $type {
+            nfet { set margin [expr {$vds - $vdsat}] }
+            pfet { set margin [expr {abs($vds) - abs($vdsat)}] }
+            default { fail "device $name is of type '$type', neither nfet nor pfet" }
+        }
+        if {$least eq "" || $margin < [lindex $least 1]} {
+            set least [list $name $margin]
+        }
+    }
+    return $least
+}
+
+# the records {name type vds vdsat} of the named devices from the lines "headroom NAME TYPE VDS VDSAT" of a log
+proc measure::headroom_records {log names} {
+    if {[llength $names] == 0} {
+        fail "no devices are named"
+    }
+    set records {}
+    foreach name $names {
+        set pattern "^headroom [string map {. \\.} $name] (\\S+) (\\S+) (\\S+)\\s*\$"
+        set found [regexp -all -inline -line $pattern $log]
+        if {[llength $found] == 0} {
+            fail "the log gives no vds and vdsat of $name"
+        }
+        if {[llength $found] > 4} {
+            fail "the log gives $name more than once"
+        }
+        lappend records [list $name {*}[lrange $found 1 3]]
+    }
+    return $records
+}
