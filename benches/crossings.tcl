@@ -13,6 +13,7 @@ set columns {
     gm gm_err_above_pct above_pct
     gm gm_nearest_ratio nearest_ratio
     gm xr_step_mv_per_pct xr_mv_per_pct
+    gm bias_headroom_mv headroom_mv
     rf s21_min_db s21_min_db
     rf s21_mid_db s21_mid_db
     rf s11_max_db s11_max_db
@@ -33,13 +34,25 @@ foreach corner $corners {
     foreach {bench name heading} $columns {
         lappend row [summary::figure [dict get $runs $bench] $name]
     }
+
+    # the device that sets the headroom, from the name of its own figure
+    set devices {}
+    foreach name [dict keys [dict get $runs gm]] {
+        if {[regexp {^headroom_(\w+)_mv$} $name -> device]} {
+            lappend devices $device
+        }
+    }
+    if {[llength $devices] != 1} {
+        error "the gm run at $corner names [llength $devices] devices for its headroom, not one"
+    }
+    set row [linsert $row 8 [lindex $devices 0]]
     lappend rows $row
 }
 
 # misses against the rows
 set misses {}
 foreach row $rows {
-    lassign $row corner code error below above nearest perpct s21 mid s11 nf mu
+    lassign $row corner code error below above nearest perpct headroom device s21 mid s11 nf mu
     if {$code < 2 || $code > 29} { lappend misses "$corner: code $code outside 2 to 29" }
     if {abs($error) > 10} { lappend misses "$corner: gm error $error% (at most 10)" }
     if {$nearest > 1} { lappend misses "$corner: the held code is not the nearest, gm_nearest_ratio $nearest (at most 1)" }
@@ -50,6 +63,7 @@ foreach row $rows {
     if {$s11 > -7} { lappend misses "$corner: s11 $s11 dB (at most -7)" }
     if {$nf > 6} { lappend misses "$corner: nf $nf dB (at most 6)" }
     if {$mu < 1} { lappend misses "$corner: mu $mu (at least 1)" }
+    if {$headroom < 50} { lappend misses "$corner: bias headroom $headroom mV at $device (at least 50)" }
 }
 
 puts "# written by make crossings: signoff sim benches/crossings.toml gm and rf --samples 0, one run each, gm on the schematic and rf on the extracted core"
@@ -57,6 +71,7 @@ puts "# corners: ss_1v9_cold (ss, 1.9 V, -40 C, res and cap high), ff_1v7_hot (f
 puts "# ss_passives_low (ss, 1.8 V, 27 C, res and cap low), ff_passives_high (ff, 1.8 V, 27 C, high), tt_1v7_hot (tt, 1.7 V, 125 C)"
 set headings {corner}
 foreach {bench name heading} $columns { lappend headings $heading }
+set headings [linsert $headings 8 headroom_device]
 puts [join $headings " "]
 foreach row $rows { puts [join $row " "] }
 if {[llength $misses]} {
