@@ -14,6 +14,7 @@ set columns {
     gm gm_nearest_ratio nearest_ratio
     gm xr_step_mv_per_pct xr_mv_per_pct
     gm bias_headroom_mv headroom_mv
+    gm search_headroom_mv search_headroom_mv
     rf s21_min_db s21_min_db
     rf s21_mid_db s21_mid_db
     rf s11_max_db s11_max_db
@@ -52,7 +53,7 @@ foreach corner $corners {
 # misses against the rows
 set misses {}
 foreach row $rows {
-    lassign $row corner code error below above nearest perpct headroom device s21 mid s11 nf mu
+    lassign $row corner code error below above nearest perpct headroom device search s21 mid s11 nf mu
     if {$code < 2 || $code > 29} { lappend misses "$corner: code $code outside 2 to 29" }
     if {abs($error) > 10} { lappend misses "$corner: gm error $error% (at most 10)" }
     if {$nearest > 1} { lappend misses "$corner: the held code is not the nearest, gm_nearest_ratio $nearest (at most 1)" }

@@ -18,6 +18,8 @@ namespace eval jolcg {
         xidac.xmb3 nfet xidac.xmb4 nfet xidac.xmpd pfet xidac.xmpc pfet xidac.xmcs nfet xidac.xmcd pfet
         xidac.xmv1p pfet xidac.xmv1c pfet xidac.xmv1 nfet xidac.xm3p pfet xidac.xm3c pfet
     }
+    # copies that carry current only while the search runs, judged at the strobes
+    variable search_copies {xidac.xmrp pfet xidac.xmrc pfet xidac.xmxp pfet xidac.xmxc pfet xbias.xmpc pfet}
 }
 
 proc jolcg::column {columns name} {
@@ -202,6 +204,49 @@ proc jolcg::balance_code {corner columns} {
     return [measure::balance_point $codes $inputs 2.0]
 }
 
+# the search of bench::calibrate, which also saves vds and vdsat of the search copies
+proc jolcg::search_with_copies {corner stop keep} {
+    variable search_copies
+    lassign [bench::search_deck $corner search $stop] text saves
+    set extra {}
+    foreach {name type} $search_copies {
+        foreach quantity {vds vdsat} {
+            lappend extra @m.xdut.$name.msky130_fd_pr__${type}_01v8\[$quantity\]
+        }
+    }
+    set lines {}
+    set extended 0
+    foreach line [split $text \n] {
+        if {[regexp {^(save|wrdata search\.txt) } $line]} {
+            append line " " [join $extra]
+            incr extended
+        }
+        lappend lines $line
+    }
+    if {$extended != 2} {
+        bench::fail "the search deck has $extended of its save and wrdata lines"
+    }
+    bench::run_ngspice $corner search [join $lines \n]
+    set columns [measure::read_columns [file join [dict get $corner folder] search.txt] \
+        [concat $saves $extra] [concat $keep $extra]]
+    return [dict create columns $columns code [bench::held_code $corner $columns]]
+}
+
+# least vds - vdsat of the search copies over the strobes, as the device and its room
+proc jolcg::search_headroom {corner columns} {
+    variable search_copies
+    lassign [trial_edges $corner $columns] starts decisions
+    set records {}
+    foreach decision $decisions {
+        foreach {name type} $search_copies {
+            set device @m.xdut.$name.msky130_fd_pr__${type}_01v8
+            lappend records [list $name $type [lindex [column $columns $device\[vds\]] $decision-1] \
+                [lindex [column $columns $device\[vdsat\]] $decision-1]]
+        }
+    }
+    return [measure::least_headroom $records]
+}
+
 # a device line with its widths, areas, perimeters and fingers halved
 proc jolcg::halve_sizes {line} {
     set result ""
@@ -260,9 +305,10 @@ proc jolcg::gm {corner} {
         $bench::comparator_inp $bench::comparator_inn]
     set keep [list v(lg_done) {*}$trial $bench::xr_node $pair_nfet $pair_pfet $bench::replica_nfet\[gm\] \
         $bench::replica_pfet\[gm\] $bench::istep_to_rref\[id\] $bench::istep_to_xr\[id\]]
-    set search [bench::calibrate $corner search [expr {$bench::done_by + 0.1e-6}] "" $keep]
+    set search [search_with_copies $corner [expr {$bench::done_by + 0.1e-6}] $keep]
     set columns [dict get $search columns]
     set code [dict get $search code]
+    lassign [search_headroom $corner $columns] search_tightest search_headroom
     set trimmed [expr {[lindex [column $columns $pair_nfet] end] + [lindex [column $columns $pair_pfet] end]}]
     set per_pct [xr_step_per_pct $corner $columns]
 
@@ -333,6 +379,8 @@ proc jolcg::gm {corner} {
     puts [format "bias_headroom_mv = %.1f" [expr {$headroom * 1e3}]]
     # the device that sets it, by name
     puts [format "headroom_%s_mv = %.1f" [string map {. _} $tightest] [expr {$headroom * 1e3}]]
+    puts [format "search_headroom_mv = %.1f" [expr {$search_headroom * 1e3}]]
+    puts [format "search_headroom_%s_mv = %.1f" [string map {. _} $search_tightest] [expr {$search_headroom * 1e3}]]
     set to_xr {}
     set to_rref {}
     foreach step [column $columns v(lg_step)] xr [column $columns $bench::istep_to_xr\[id\]] \

@@ -16,23 +16,23 @@ VB6 now comes from a pfet line of its own at an eighth of the reference's densit
 
 ## Results
 
-Least vds - vdsat (mV) and its device, from `signoff sim signoff/jolcg.toml gm --corner CORNER --samples 0` at the five corners and `signoff sim benches/crossings.toml gm --corner CORNER --samples 0` at the crossings. The figures before come from the same bench on 2d2e44d, with xmcb in place of the devices that were added.
+Least vds - vdsat (mV) with its device, at the held code (bias_headroom_mv) and at the strobes of the search (search_headroom_mv), from `signoff sim signoff/jolcg.toml gm --corner CORNER --samples 0` at the five corners and `signoff sim benches/crossings.toml gm --corner CORNER --samples 0` at the crossings. The figures before come from the same bench run on the circuits of 2d2e44d, with xmcb in the held set in place of the devices that were added.
 
-| Corner | Code | Before | Device before | After | Device after |
+| Corner | Code | Held, before | Held, after | Search, before | Search, after |
 |---|---|---|---|---|---|
-| tt | 17 | 94.6 | xidac.xmcs | 128.0 | xidac.xm3p |
-| ss_cold | 16 | -9.2 | xidac.xmcs | 114.0 | xidac.xmcs |
-| ss_hot | 26 | -19.6 | xbias.xmp6 | 90.7 | xbias.xmp6 |
-| ff_cold | 6 | 196.5 | xidac.xmcs | 162.6 | xidac.xm3p |
-| ff_hot | 16 | 242.8 | xidac.xmcs | 149.0 | xidac.xmpd |
-| ss_1v9_cold | 13 | 163.1 | xidac.xmcs | 134.7 | xidac.xm3p |
-| ff_1v7_hot | 22 | 55.0 | xidac.xmcs | 116.4 | xidac.xm3p |
-| ss_passives_low | 18 | 77.1 | xidac.xmcs | 126.2 | xidac.xm3p |
-| ff_passives_high | 11 | 35.7 | xbias.xmp6 | 154.3 | xidac.xm3p |
-| tt_1v7_hot | 25 | 37.3 | xidac.xmcs | 105.4 | xidac.xm3p |
+| tt | 17 | 94.6 (xidac.xmcs) | 128.0 (xidac.xm3p) | 146.2 (xidac.xmxc) | 99.3 (xidac.xmxp) |
+| ss_cold | 16 | -9.2 (xidac.xmcs) | 114.0 (xidac.xmcs) | 191.0 (xidac.xmrp) | 88.8 (xidac.xmrp) |
+| ss_hot | 26 | -19.6 (xbias.xmp6) | 90.7 (xbias.xmp6) | -74.5 (xidac.xmxc) | 52.1 (xbias.xmpc) |
+| ff_cold | 6 | 196.5 (xidac.xmcs) | 162.6 (xidac.xm3p) | 249.3 (xidac.xmxp) | 117.4 (xidac.xmxp) |
+| ff_hot | 16 | 242.8 (xidac.xmcs) | 149.0 (xidac.xmpd) | -56.6 (xidac.xmxc) | 109.6 (xidac.xmxp) |
+| ss_1v9_cold | 13 | 163.1 (xidac.xmcs) | 134.7 (xidac.xm3p) | 244.2 (xidac.xmrp) | 123.7 (xidac.xmrp) |
+| ff_1v7_hot | 22 | 55.0 (xidac.xmcs) | 116.4 (xidac.xm3p) | -93.5 (xidac.xmxc) | 88.0 (xidac.xmxc) |
+| ss_passives_low | 18 | 77.1 (xidac.xmcs) | 126.2 (xidac.xm3p) | 124.1 (xidac.xmxc) | 102.1 (xidac.xmxp) |
+| ff_passives_high | 11 | 35.7 (xbias.xmp6) | 154.3 (xidac.xm3p) | 123.1 (xidac.xmxc) | 130.7 (xidac.xmxp) |
+| tt_1v7_hot | 25 | 37.3 (xidac.xmcs) | 105.4 (xidac.xm3p) | -84.3 (xidac.xmxc) | 89.2 (xidac.xmxc) |
 
 The held codes are unchanged at every corner and crossing. The 20 mismatch samples at tt and ff_cold (`signoff sim signoff/jolcg.toml gm --corner tt` and `--corner ff_cold`) keep bias_headroom_mv between 108 and 178 mV.
 
-The step copies carry current only during the search, so they are outside the figure. A development rerun of the gm bench's search deck at ss_hot and ff_hot, with their vds and vdsat saved, showed the copy into X_r (xidac.xmxc) in triode at the strobes before the fix (-76 mV at ss_hot and -57 mV at ff_hot, with X_r at 1.04 and 1.26 V). With the new vcp it keeps 90 and 137 mV, and the other step copies keep at least 95 mV. The vcm copy xbias.xmpc keeps 52 mV at ss_hot, as before. A development operating point at the held code puts the buffer's sink M5 at 181 to 318 mV of room at the five corners (225 to 263 mV before) and 162 to 337 mV at the crossings (24 to 503 mV before, the least at ss_passives_low).
+The step copies and the vcm copy carry current only during the search, so the bench judges them at the five strobes of its search instead (figure search_headroom_mv, with search_headroom_BLOCK_DEVICE_mv). Before the fix the step copy into X_r (xidac.xmxc) was in triode at the strobes where X_r sits high: -74.5 mV at ss_hot, -56.6 mV at ff_hot, -93.5 mV at ff_1v7_hot and -84.3 mV at tt_1v7_hot. With the new vcp every step copy keeps at least 88 mV at the corners and crossings, and the least search figure is that of the vcm copy xbias.xmpc, 52.1 mV at ss_hot, which the fix does not touch. A development operating point at the held code puts the buffer's sink M5 at 181 to 318 mV of room at the five corners (225 to 263 mV before) and 162 to 337 mV at the crossings (24 to 503 mV before, the least at ss_passives_low).
 
 The added devices move the fixed-seed mismatch draws of every later device in the netlist, so the 20 samples are a new set. The worst sample is 5.23% at tt (4.61% before) and 7.72% at ff_cold (6.52% before), against 10%. At ff_cold the sigma of the balance term is 3.15% (3.67% before) and that of the decision terms 1.19% (1.34% before), and the held codes still run from 3 to 10, so the spread of the calibration is unchanged and the worst sample is another draw.
