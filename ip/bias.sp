@@ -21,10 +21,10 @@ xmpd6 pbias6 pbias6 vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=32 nf=8 ad=4.64 as=5.8
 xmpoff6 pbias6 en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the vb6 line off
 
 * vb6
-* an m6 slice over a resistor drop, so out follows the resistor alone and m5 keeps its room at low resistance
+* a narrow m6 over a resistor drop, so out follows that drop rather than the whole of vb6, and m5 keeps its room at low resistance
 xmp6 vb6 pbias6 vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=128 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86 ; 4 copies, 21 ua
-xm6r vb6 vb6 vbr vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one finger of m6 at its current density
-xr6 vbr vss vss sky130_fd_pr__res_high_po w=0.35 l=17 ; 16 kohm gives 1.38 v at tt
+xm6r vb6 vb6 vbr vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; the current density of m6
+xr6 vbr vss vss sky130_fd_pr__res_high_po w=0.35 l=17 ; 18 kohm gives 1.38 v at tt
 
 * buffer sink reference
 * fixed rather than a dac unit, because the follower needs its full current at the small codes of ff_cold

@@ -12,7 +12,7 @@ VB6 was a copy of the pfet reference into 131 kohm of res_high_po. At ss_hot the
 
 vcp now sits a cascode gate-source voltage and a triode drop below VDD. The 22-unit sink draws its current through a pfet diode at the density of the cascodes (xmcd, l = 0.5 um) and a narrow pfet in triode above it (xmct, 3 um, l = 0.5 um) whose gate is vcp. The triode drop is 0.21 to 0.28 V and grows with the vdsat of the top devices over the corners, so the top devices keep 100 to 160 mV over vdsat and vcp rises to 0.23 V at ss_cold and 0.42 V at ss_hot. The vcp line keeps the sink's 22 units, so its slew onto the cascode gates is unchanged.
 
-VB6 now comes from a pfet line of its own at an eighth of the reference's density (4 units into 32 um, l = 1 um), whose copy (128 um, 21 uA) has a vdsat near 0.10 V at ss_hot against 0.22 V before. The copy feeds one finger of M6 at M6's current density, diode-connected, over 16 kohm. VB6 is then M6's gate-source voltage over a resistor drop, so the level of OUT follows the resistor alone and no longer carries the spread of a 131 kohm drop. VB6 is 1.38 V at tt as before.
+VB6 now comes from a pfet line of its own at an eighth of the reference's density (4 units into 32 um, l = 1 um), whose copy (128 um, 21 uA) has a vdsat near 0.10 V at ss_hot against 0.22 V before. The copy feeds a diode-connected nfet at the current density of M6 (0.42 um, l = 0.15 um) over 18 kohm. VB6 is then a gate-source voltage like that of M6 over a resistor drop, so OUT follows a drop of 0.37 V at tt rather than the spread of the whole of VB6. Its narrow width puts its gate-source voltage 0.05 to 0.10 V above that of M6, most at the slow corners, and the resistor is sized with that offset. VB6 is 1.38 V at tt as before.
 
 ## Results
 
@@ -36,3 +36,5 @@ The held codes are unchanged at every corner and crossing. The 20 mismatch sampl
 The step copies and the vcm copy carry current only during the search, so the bench judges them at the five strobes of its search instead (figure search_headroom_mv, with search_headroom_BLOCK_DEVICE_mv). Before the fix the step copy into X_r (xidac.xmxc) was in triode at the strobes where X_r sits high: -74.5 mV at ss_hot, -56.6 mV at ff_hot, -93.5 mV at ff_1v7_hot and -84.3 mV at tt_1v7_hot. With the new vcp every step copy keeps at least 88 mV at the corners and crossings, and the least search figure is that of the vcm copy xbias.xmpc, 52.1 mV at ss_hot, which the fix does not touch. A development operating point at the held code puts the buffer's sink M5 at 181 to 318 mV of room at the five corners (225 to 263 mV before) and 162 to 337 mV at the crossings (24 to 503 mV before, the least at ss_passives_low).
 
 The added devices move the fixed-seed mismatch draws of every later device in the netlist, so the 20 samples are a new set. The worst sample is 5.23% at tt (4.61% before) and 7.72% at ff_cold (6.52% before), against 10%. At ff_cold the sigma of the balance term is 3.15% (3.67% before) and that of the decision terms 1.19% (1.34% before), and the held codes still run from 3 to 10, so the spread of the calibration is unchanged and the worst sample is another draw.
+
+The rest of the circuit moves little. On the whole bench (`signoff sim signoff/jolcg.toml whole --corner ss_cold` and `--corner tt`) settle is 2.349 us and startup 2.371 us at ss_cold (2.350 and 2.371 us before), and the power at tt is 16.18 mW (16.16 mW before). The pd bench at ff_hot (`signoff sim signoff/jolcg.toml pd --corner ff_hot`) gives 0.893 uA (0.892 uA before). The rf bench at ss_cold and ff_hot moves the least S21 by 0.05 dB and NF by under 0.01 dB, and the transistor P1dB at ss_cold moves from -18.12 to -18.29 dBm.
