@@ -16,6 +16,18 @@ namespace eval jolcg {
     # the same groups on the extracted core, whose nets keep the schematic's names (xbuffer/g5 is xbuffer_g5)
     variable noise_nets {pair {s1 s2 d1 d2 x vb1} later {y xgain_* xbuffer_* ib3 ib5 rfout}}
     variable later_nets {m3 {xgain_g3 ib3} m4 xgain_g4 m5 {xbuffer_g5 ib5} m6 xbuffer_g6 rd xbuffer_d6}
+    # bias and dac devices that carry current at a held code and must stay saturated
+    # The switches and the triode half of the vcp generator (xmct) work in triode by design, and the
+    # vcm and step copies carry current only while the search runs.
+    variable saturated {
+        xbias.xmref nfet xbias.xmsink nfet xbias.xmpd pfet xbias.xmp5 pfet
+        xbias.xmsink6 nfet xbias.xmpd6 pfet xbias.xmp6 pfet xbias.xm6r nfet
+        xidac.xmbase nfet xidac.xmhalf nfet xidac.xmb0 nfet xidac.xmb1 nfet xidac.xmb2 nfet
+        xidac.xmb3 nfet xidac.xmb4 nfet xidac.xmpd pfet xidac.xmpc pfet xidac.xmcs nfet xidac.xmcd pfet
+        xidac.xmv1p pfet xidac.xmv1c pfet xidac.xmv1 nfet xidac.xm3p pfet xidac.xm3c pfet
+    }
+    # copies that carry current only while the search runs, judged at the strobes
+    variable search_copies {xidac.xmrp pfet xidac.xmrc pfet xidac.xmxp pfet xidac.xmxc pfet xbias.xmpc pfet}
 }
 
 proc jolcg::column {columns name} {
@@ -272,6 +284,49 @@ proc jolcg::balance_code {corner columns} {
     return [measure::balance_point $codes $inputs 2.0]
 }
 
+# the search of bench::calibrate, which also saves vds and vdsat of the search copies
+proc jolcg::search_with_copies {corner stop keep} {
+    variable search_copies
+    lassign [bench::search_deck $corner search $stop] text saves
+    set extra {}
+    foreach {name type} $search_copies {
+        foreach quantity {vds vdsat} {
+            lappend extra @m.xdut.$name.msky130_fd_pr__${type}_01v8\[$quantity\]
+        }
+    }
+    set lines {}
+    set extended 0
+    foreach line [split $text \n] {
+        if {[regexp {^(save|wrdata search\.txt) } $line]} {
+            append line " " [join $extra]
+            incr extended
+        }
+        lappend lines $line
+    }
+    if {$extended != 2} {
+        bench::fail "the search deck has $extended of its save and wrdata lines"
+    }
+    bench::run_ngspice $corner search [join $lines \n]
+    set columns [measure::read_columns [file join [dict get $corner folder] search.txt] \
+        [concat $saves $extra] [concat $keep $extra]]
+    return [dict create columns $columns code [bench::held_code $corner $columns]]
+}
+
+# least vds - vdsat of the search copies over the strobes, as the device and its room
+proc jolcg::search_headroom {corner columns} {
+    variable search_copies
+    lassign [trial_edges $corner $columns] starts decisions
+    set records {}
+    foreach decision $decisions {
+        foreach {name type} $search_copies {
+            set device @m.xdut.$name.msky130_fd_pr__${type}_01v8
+            lappend records [list $name $type [lindex [column $columns $device\[vds\]] $decision-1] \
+                [lindex [column $columns $device\[vdsat\]] $decision-1]]
+        }
+    }
+    return [measure::least_headroom $records]
+}
+
 # a device line with its widths, areas, perimeters and fingers halved
 proc jolcg::halve_sizes {line} {
     set result ""
@@ -319,6 +374,7 @@ proc jolcg::mean {values} {
 
 proc jolcg::gm {corner} {
     variable mid_scale
+    variable saturated
     if {[dict get $corner core] eq "extracted"} {
         bench::fail "the gm rows are judged on the schematic, and this netlist holds the extracted core"
     }
@@ -329,9 +385,10 @@ proc jolcg::gm {corner} {
         $bench::comparator_inp $bench::comparator_inn]
     set keep [list v(lg_done) {*}$trial $bench::xr_node $pair_nfet $pair_pfet $bench::replica_nfet\[gm\] \
         $bench::replica_pfet\[gm\] $bench::istep_to_rref\[id\] $bench::istep_to_xr\[id\]]
-    set search [bench::calibrate $corner search [expr {$bench::done_by + 0.1e-6}] "" $keep]
+    set search [search_with_copies $corner [expr {$bench::done_by + 0.1e-6}] $keep]
     set columns [dict get $search columns]
     set code [dict get $search code]
+    lassign [search_headroom $corner $columns] search_tightest search_headroom
     set trimmed [expr {[lindex [column $columns $pair_nfet] end] + [lindex [column $columns $pair_pfet] end]}]
     set per_pct [xr_step_per_pct $corner $columns]
 
@@ -360,6 +417,12 @@ proc jolcg::gm {corner} {
             lappend points "alter vlg_code$bit dc = [bench::level $corner $value $bit]"
         }
         lappend points op "echo gm_$label = \$&$pair_nfet \$&$pair_pfet"
+        if {$label eq "code$code"} {
+            foreach {name type} $saturated {
+                set device @m.xdut.$name.msky130_fd_pr__${type}_01v8
+                lappend points "echo headroom $name $type \$&$device\[vds\] \$&$device\[vdsat\]"
+            }
+        }
     }
     set text "[bench::common $corner][bench::fixed_logic $corner $code]rsource rfin 0 50\nrload rfout 0 50\n[bench::top]
 .control
@@ -376,6 +439,8 @@ proc jolcg::gm {corner} {
         dict set held $label [expr {$nfet + $pfet}]
     }
 
+    set records [measure::headroom_records $log [dict keys $saturated]]
+    lassign [measure::least_headroom $records] tightest headroom
     set error [measure::gm_error_pct $trimmed]
     set below [measure::gm_error_pct [dict get $held code[expr {max($code - 1, 0)}]]]
     set above [measure::gm_error_pct [dict get $held code[expr {min($code + 1, 31)}]]]
@@ -391,6 +456,11 @@ proc jolcg::gm {corner} {
     puts [format "gm_override_check_pct = %.4f" [expr {100 * ($again - $trimmed) / $trimmed}]]
     puts [format "gm_operating_point_check_pct = %.4f" [expr {100 * ([dict get $held code$code] - $trimmed) / $trimmed}]]
     puts [format "xr_step_mv_per_pct = %.4f" [expr {$per_pct * 1e3}]]
+    puts [format "bias_headroom_mv = %.1f" [expr {$headroom * 1e3}]]
+    # the device that sets it, by name
+    puts [format "headroom_%s_mv = %.1f" [string map {. _} $tightest] [expr {$headroom * 1e3}]]
+    puts [format "search_headroom_mv = %.1f" [expr {$search_headroom * 1e3}]]
+    puts [format "search_headroom_%s_mv = %.1f" [string map {. _} $search_tightest] [expr {$search_headroom * 1e3}]]
     set to_xr {}
     set to_rref {}
     foreach step [column $columns v(lg_step)] xr [column $columns $bench::istep_to_xr\[id\]] \
