@@ -116,15 +116,17 @@ proc bench::run_ngspice {corner stem {text ""}} {
     set folder [dict get $corner folder]
     set deck [file join $folder $stem.sp]
     set log [file join $folder $stem.log]
+    set errors [file join $folder $stem.err]
     if {$text ne ""} {
         write_text $deck $text
     }
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b $stem.sp >& $log} message options]
+    # stderr has its own log, since a model warning written there can land inside a printed value
+    set status [catch {exec ngspice -b $stem.sp > $log 2> $errors} message options]
     cd $here
     set output [read_text $log]
-    set trouble [regexp -all -inline -nocase -line {^.*(?:error|timestep too small|simulation\(s\) aborted|singular matrix).*$} $output]
+    set trouble [regexp -all -inline -nocase -line {^.*(?:error|timestep too small|simulation\(s\) aborted|singular matrix).*$} "$output\n[read_text $errors]"]
     if {$status || [llength $trouble]} {
         set reason [expr {[llength $trouble] ? [join [lrange $trouble 0 1] "; "] : $message}]
         fail "ngspice failed in $deck: $reason"
