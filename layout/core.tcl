@@ -224,12 +224,14 @@ proc draw::guard_ring {type ring_left ring_right yc ring_y side {metal both}} {
 #
 # kinds: A and B are the two devices, D a dummy. Drains of A reach the drain bus on the
 # drain side (side = +1 is up) and sources of A the source bus opposite. B is turned round:
-# its drains reach an outer met3 bus beyond the source bus and its sources the ring on the
-# drain side. Gates of A are strapped on the source side and those of B on the drain side,
-# both leaving the ring to the right. Successive A units are mirrored, so that facing
-# contacts of neighbours are drain and drain or source and source.
+# its drains reach an outer met3 bus beyond the source bus, and its sources a met3 bus of
+# its own beyond the drain bus. Gates of A are strapped on the
+# source side and those of B on the drain side, both leaving the ring to the right.
+# Successive A units are mirrored, so that facing contacts of neighbours are drain and
+# drain or source and source, and successive B units are mirrored too, so that each
+# orientation of either device lies symmetric about the row's centre.
 
-proc draw::finger_row {type w l kinds side x0 yc drain_width source_width} {
+proc draw::finger_row {type w l kinds side x0 yc drain_width source_width replica_width} {
     set cell [draw::device_cell $type $w $l]
     set half [expr {$w / 2.0}]
     set contact [expr {$l / 2.0 + 0.145}]
@@ -243,20 +245,18 @@ proc draw::finger_row {type w l kinds side x0 yc drain_width source_width} {
 
     set drain_bus [list [expr {$yc + $side * ($ring_y + 0.6)}] [expr {$yc + $side * ($ring_y + 0.6 + $drain_width)}]]
     set source_bus [list [expr {$yc - $side * ($ring_y + 0.6)}] [expr {$yc - $side * ($ring_y + 0.6 + $source_width)}]]
-    set outer_bus [list [expr {$yc - $side * ($ring_y + 1.1 + $source_width)}] [expr {$yc - $side * ($ring_y + 1.7 + $source_width)}]]
+    set outer_bus [list [expr {$yc - $side * ($ring_y + 1.1 + $source_width)}] [expr {$yc - $side * ($ring_y + 2.1 + $source_width)}]]
+    set replica_bus [list [expr {$yc + $side * ($ring_y + 1.1 + $drain_width)}] [expr {$yc + $side * ($ring_y + 1.1 + $drain_width + $replica_width)}]]
 
-    draw::guard_ring $type $ring_left $ring_right $yc $ring_y $side drain
-    set drain_ring [expr {$yc + $side * $ring_y}]
-
-    # contact straps cover the half of each column at its bus end
-    variable strap_share
-    set reach [expr {max($strap_share * $w, 0.5)}]
+    draw::guard_ring $type $ring_left $ring_right $yc $ring_y $side both
 
     set a_drains {}
     set a_sources {}
     set b_drains {}
+    set b_sources {}
     set first_active ""
-    set mirror 0
+    set a_mirror 0
+    set b_mirror 0
     for {set index 0} {$index < $count} {incr index} {
         set kind [lindex $kinds $index]
         set x [expr {$x0 + $index * $pitch}]
@@ -273,20 +273,22 @@ proc draw::finger_row {type w l kinds side x0 yc drain_width source_width} {
         }
         if {$first_active eq ""} {set first_active $x}
 
-        # the column strapped toward the drain side, and the one toward the source side
+        # the column that leaves toward the drain side, and the one toward the source side
         if {$kind eq "A"} {
-            set up [expr {$x + ($mirror ? $contact : -$contact)}]
-            set down [expr {$x + ($mirror ? -$contact : $contact)}]
-            set mirror [expr {!$mirror}]
+            set mirror $a_mirror
+            set a_mirror [expr {!$a_mirror}]
         } else {
-            set up [expr {$x - $contact}]
-            set down [expr {$x + $contact}]
+            set mirror $b_mirror
+            set b_mirror [expr {!$b_mirror}]
         }
+        set up [expr {$x + ($mirror ? $contact : -$contact)}]
+        set down [expr {$x + ($mirror ? -$contact : $contact)}]
+
+        # met1 over the whole of each column, with two vias at the end that leaves the row
         foreach {column direction} [list $up $side $down [expr {-$side}]] {
-            set inner [expr {$yc + $direction * ($half - $reach)}]
-            draw::rect mcon [expr {$column - 0.085}] [expr {$inner + $direction * 0.06}] [expr {$column + 0.085}] [expr {$yc + $direction * ($half - 0.07)}]
-            draw::rect m1 [expr {$column - 0.115}] $inner [expr {$column + 0.115}] [expr {$yc + $direction * ($half - 0.01)}]
-            draw::via via1 $column [expr {$yc + $direction * ($half - 0.2)}]
+            draw::rect mcon [expr {$column - 0.085}] [expr {$yc - ($half - 0.07)}] [expr {$column + 0.085}] [expr {$yc + ($half - 0.07)}]
+            draw::rect m1 [expr {$column - 0.115}] [expr {$yc - ($half - 0.01)}] [expr {$column + 0.115}] [expr {$yc + ($half - 0.01)}]
+            draw::rect via1 [expr {$column - 0.13}] [expr {$yc + $direction * ($half - 0.83)}] [expr {$column + 0.13}] [expr {$yc + $direction * ($half - 0.05)}]
         }
 
         # gate contact
@@ -294,19 +296,22 @@ proc draw::finger_row {type w l kinds side x0 yc drain_width source_width} {
         draw::square mcon $x [expr {$yc + $gate_side * $gate}] 0.085
 
         if {$kind eq "A"} {
-            draw::wire m2 $up [expr {$yc + $side * ($half - 0.36)}] $up [expr {$yc + $side * ($ring_y + 0.7)}] 0.32
-            draw::wire m2 $down [expr {$yc - $side * ($half - 0.36)}] $down [expr {$yc - $side * ($ring_y + 0.7)}] 0.32
+            draw::wire m2 $up [expr {$yc + $side * ($half - 0.9)}] $up [expr {$yc + $side * ($ring_y + 0.7)}] 0.32
+            draw::wire m2 $down [expr {$yc - $side * ($half - 0.9)}] $down [expr {$yc - $side * ($ring_y + 0.7)}] 0.32
             lappend a_drains $up
             lappend a_sources $down
         } else {
-            draw::wire m2 $up [expr {$yc + $side * ($half - 0.36)}] $up [expr {$drain_ring + $side * 0.19}] 0.32
-            draw::via via1 $up $drain_ring
-            set yv [expr {$yc - $side * ($ring_y + 0.08)}]
-            draw::wire m2 $down [expr {$yc - $side * ($half - 0.36)}] $down $yv 0.32
-            draw::via via2 $down $yv
-            draw::square m2 $down $yv 0.23
-            draw::wire m3 $down $yv $down [lindex $outer_bus 1] 0.46
+            # sources over the drain bus on met3 to their own bus, drains over the source bus to the
+            # outer bus. The sources change layer through a via array, since a single via2 would
+            # put 3.4 ohm in series with every replica finger and none with the pair's
+            draw::wire m2 $up [expr {$yc + $side * ($half - 0.9)}] $up [expr {$yc + $side * ($ring_y + 0.34)}] 0.32
+            draw::rect via2 [expr {$up - 0.14}] [expr {$yc + $side * ($half + 0.1)}] [expr {$up + 0.14}] [expr {$yc + $side * ($ring_y + 0.3)}]
+            draw::wire m3 $up [expr {$yc + $side * ($half + 0.05)}] $up [lindex $replica_bus 1] 0.46
+            draw::wire m2 $down [expr {$yc - $side * ($half - 0.9)}] $down [expr {$yc - $side * ($ring_y + 0.34)}] 0.32
+            draw::rect via2 [expr {$down - 0.14}] [expr {$yc - $side * ($half + 0.1)}] [expr {$down + 0.14}] [expr {$yc - $side * ($ring_y + 0.3)}]
+            draw::wire m3 $down [expr {$yc - $side * ($half + 0.05)}] $down [lindex $outer_bus 1] 0.46
             lappend b_drains $down
+            lappend b_sources $up
         }
     }
 
@@ -323,19 +328,23 @@ proc draw::finger_row {type w l kinds side x0 yc drain_width source_width} {
     set a_drains [lsort -real $a_drains]
     set a_sources [lsort -real $a_sources]
     set b_drains [lsort -real $b_drains]
+    set b_sources [lsort -real $b_sources]
     draw::rect m2 [expr {[lindex $a_drains 0] - 0.16}] {*}[lindex $drain_bus 0] [expr {[lindex $a_drains end] + 0.16}] [lindex $drain_bus 1]
     draw::rect m2 [expr {[lindex $a_sources 0] - 0.16}] [lindex $source_bus 0] [expr {[lindex $a_sources end] + 0.16}] [lindex $source_bus 1]
     if {[llength $b_drains] > 0} {
         draw::rect m3 [expr {[lindex $b_drains 0] - 0.23}] [lindex $outer_bus 0] [expr {[lindex $b_drains end] + 0.23}] [lindex $outer_bus 1]
+        draw::rect m3 [expr {[lindex $b_sources 0] - 0.23}] [lindex $replica_bus 0] [expr {[lindex $b_sources end] + 0.23}] [lindex $replica_bus 1]
     }
 
     return [dict create ring_left $ring_left ring_right $ring_right ring_y $ring_y yc $yc side $side \
-        drain_bus $drain_bus outer_bus $outer_bus source_bus $source_bus a_gate $a_gate b_gate $b_gate exit $exit \
-        drain_ring $drain_ring source_ring [expr {$yc - $side * $ring_y}] \
+        drain_bus $drain_bus outer_bus $outer_bus source_bus $source_bus replica_bus $replica_bus \
+        a_gate $a_gate b_gate $b_gate exit $exit \
         drain_left [expr {[lindex $a_drains 0] - 0.16}] drain_right [expr {[lindex $a_drains end] + 0.16}] \
         source_left [expr {[lindex $a_sources 0] - 0.16}] source_right [expr {[lindex $a_sources end] + 0.16}] \
         outer_left [expr {[llength $b_drains] ? [lindex $b_drains 0] - 0.23 : 0}] \
         outer_right [expr {[llength $b_drains] ? [lindex $b_drains end] + 0.23 : 0}] \
+        replica_left [expr {[llength $b_sources] ? [lindex $b_sources 0] - 0.23 : 0}] \
+        replica_right [expr {[llength $b_sources] ? [lindex $b_sources end] + 0.23 : 0}] \
         top [expr {$yc + $ring_y + 0.5}] bottom [expr {$yc - $ring_y - 0.5}]]
 }
 
@@ -525,7 +534,7 @@ cd $output
 file delete -force core.mag core.gds
 load core -force
 box values 0 0 0 0
-set rail 3.0
+set rail 4.5
 set margin 6.0
 
 # matched rows: two units of the core device for each replica unit
@@ -556,12 +565,12 @@ set x_pair [expr {[dict get $c1 right] + 9.0}]
 set ring_n [expr {[size m1 w] / 2.0 + [draw::gate_offset nfet] + 0.7}]
 set ring_p [expr {[size m2 w] / 2.0 + [draw::gate_offset pfet] + 0.7}]
 set y [expr {$margin + $ring_n + 0.6 + $strap}]
-set n_row [draw::finger_row nfet [size m1 w] [size m1 l] [matched_kinds [size m1r fingers]] -1 $x_pair $y $strap $strap]
+set n_row [draw::finger_row nfet [size m1 w] [size m1 l] [matched_kinds [size m1r fingers]] -1 $x_pair $y $strap $strap [expr {$strap / 2.0}]]
 set y [expr {$y + $ring_n + 1.7 + $strap + $ring_p + 1.7 + $strap}]
 set p_rows {}
 set side 1
 for {set row 0} {$row < [size m2r fingers] / $replica_per_row} {incr row} {
-    lappend p_rows [draw::finger_row pfet [size m2 w] [size m2 l] [matched_kinds $replica_per_row] $side $x_pair $y $row_bus $row_bus]
+    lappend p_rows [draw::finger_row pfet [size m2 w] [size m2 l] [matched_kinds $replica_per_row] $side $x_pair $y $row_bus $row_bus [expr {$row_bus / 2.0}]]
     if {$side == 1} {
         set y [expr {$y + 2 * ($ring_p + 0.6 + $strap) + 1.0}]
     } else {
@@ -571,7 +580,7 @@ for {set row 0} {$row < [size m2r fingers] / $replica_per_row} {incr row} {
 }
 set ring_left [dict get $n_row ring_left]
 set ring_right [dict get $n_row ring_right]
-set pair_top [expr {max([lindex [dict get [lindex $p_rows end] drain_bus] 1], [lindex [dict get [lindex $p_rows end] outer_bus] 1])}]
+set pair_top [expr {max([lindex [dict get [lindex $p_rows end] drain_bus] 1], [lindex [dict get [lindex $p_rows end] outer_bus] 1], [lindex [dict get [lindex $p_rows end] replica_bus] 1])}]
 
 # lanes right of the rows
 set lane(d2) [expr {$ring_right + 1.0 + $strap / 2.0}]
@@ -589,7 +598,7 @@ foreach info $p_rows {
     lassign [dict get $info source_bus] s0 s1
     draw::rect m2 [expr {$lane(s2) - 0.5}] $s0 [dict get $info source_right] $s1
     lassign [dict get $info outer_bus] o0 o1
-    draw::rect m3 [dict get $info outer_left] $o0 [expr {$lane(xr) + 0.3}] $o1
+    draw::rect m3 [dict get $info outer_left] $o0 [expr {$lane(xr) + 0.5}] $o1
     draw::wire m1 [dict get $info exit] [dict get $info a_gate] $lane(x) [dict get $info a_gate] 0.29
     draw::via via1 $lane(x) [dict get $info a_gate]
     draw::wire m1 [dict get $info exit] [dict get $info b_gate] $lane(g2r) [dict get $info b_gate] 0.29
@@ -613,8 +622,8 @@ draw::wire m2 $lane(g2r) $g2r_low $lane(g2r) [expr {$pair_top + 1.0}] 1.0
 
 # nfet row: replica drains down to the xr lane, gates to their lanes
 lassign [dict get $n_row outer_bus] o0 o1
-draw::rect m3 [dict get $n_row outer_left] $o0 [expr {$lane(xr) + 0.3}] $o1
-draw::wire m3 $lane(xr) 0 $lane(xr) [lindex [span $p_rows outer_bus] 1] 0.6
+draw::rect m3 [dict get $n_row outer_left] $o0 [expr {$lane(xr) + 0.5}] $o1
+draw::wire m3 $lane(xr) 0 $lane(xr) [lindex [span $p_rows outer_bus] 1] 1.0
 draw::wire m1 [dict get $n_row exit] [dict get $n_row a_gate] $lane(vb1) [dict get $n_row a_gate] 0.29
 draw::stack m1 m3 $lane(vb1) [dict get $n_row a_gate]
 draw::wire m1 [dict get $n_row exit] [dict get $n_row b_gate] $lane(g1r) [dict get $n_row b_gate] 0.29
@@ -629,10 +638,13 @@ set c5a [draw::capacitor xc5a [size c5a w] [size c5a l] [dict get $cvb1 x] [expr
 set c5b [draw::capacitor xc5b [size c5b w] [size c5b l] [dict get $cvb1 x] [expr {[dict get $c5a top] + 2.0 + [size c5b l] / 2.0 + 0.2}]]
 set top_edge [expr {[dict get $c5b top] + $margin}]
 set channel_top [expr {$top_edge - 4.5}]
-set channel_bottom 4.5
+set channel_bottom 5.5
 
+# stubs cross the rails, which keep their via stacks clear of them
+set crossings {}
 proc port_stub {name layer x y1 y2 width} {
     draw::wire $layer $x $y1 $x $y2 $width
+    lappend ::crossings [list [expr {$y2 > $y1 ? "top" : "bottom"}] [expr {$x - $width / 2.0}] [expr {$x + $width / 2.0}] $name]
     set edge [expr {$y2 > $y1 ? $y2 - 0.5 : $y2}]
     draw::label_port $name $layer [expr {$x - $width / 2.0}] $edge [expr {$x + $width / 2.0}] [expr {$edge + 0.5}] c
 }
@@ -677,8 +689,10 @@ set x_d1 [expr {[dict get $c4 left] - 1.5}]
 draw::wire m2 [dict get $n_row drain_right] $y_d1 $x_d1 $y_d1 0.5
 draw::stack m2 m4 $x_d1 $y_d1
 plate_strap $x_d1 $y_d1 $c4 0.5
-# the port stub crosses the vss rail on met4, which keeps d1 off the rail
-set x_d1_stub [expr {[dict get $n_row drain_right] - $strap / 2.0}]
+# the port stub crosses the vss rail on met4, which keeps d1 off the rail. It stands just
+# right of the bus, clear of the replica source crossing the bus at the last B unit
+set x_d1_stub [expr {[dict get $n_row drain_right] + 0.1}]
+draw::rect m2 [dict get $n_row drain_right] $d0 [expr {$x_d1_stub + $strap / 2.0}] $d1
 draw::stack m2 m4 $x_d1_stub $y_d1 [expr {$strap - 0.6}]
 port_stub d1 m4 $x_d1_stub $y_d1 0 $strap
 
@@ -689,7 +703,7 @@ draw::stack m3 m4 $lane(vb1) $y_vb1
 plate_strap $lane(vb1) $y_vb1 $cvb1 0.6
 draw::label_port vb1 m3 [expr {$lane(vb1) - 0.3}] 0 [expr {$lane(vb1) + 0.3}] 0.5 c
 draw::label_port g1r m3 [expr {$lane(g1r) - 0.3}] 0 [expr {$lane(g1r) + 0.3}] 0.5 c
-draw::label_port xr m3 [expr {$lane(xr) - 0.3}] 0 [expr {$lane(xr) + 0.3}] 0.5 c
+draw::label_port xr m3 [expr {$lane(xr) - 0.5}] 0 [expr {$lane(xr) + 0.5}] 0.5 c
 
 # x into c5a and c5b, and up to the edge
 draw::stack m2 m4 $lane(x) $x_high
@@ -724,6 +738,47 @@ port_stub d2 m4 $x_d2 [expr {[dict get $c7 plate_top] - $strap}] $top_edge $stra
 # ring ties of the pair rows
 draw::wire m1 $ring_left [expr {[dict get $n_row yc] + $ring_n}] $ring_left 1.5 0.5
 draw::wire m1 $ring_left [expr {[dict get [lindex $p_rows 0] yc] - $ring_p}] $ring_left [expr {$top_edge - 1.5}] 0.5
+
+# replica sources: the nfet row's bus onto the vss rail along its length, where the two overlap,
+# and through a via array at its left end
+lassign [lsort -real [dict get $n_row replica_bus]] r0 r1
+set x_tie [dict get $n_row replica_left]
+set x_tie_right [expr {$x_tie + $strap / 2.0}]
+draw::rect m1 $x_tie [expr {$rail - 0.1}] $x_tie_right $r1
+draw::rect m2 $x_tie $r0 $x_tie_right $r1
+foreach cut {via1 via2} {
+    draw::rect $cut [expr {$x_tie + 0.1}] [expr {$r0 + 0.1}] [expr {$x_tie_right - 0.1}] [expr {$r1 - 0.1}]
+}
+draw::rect m2 $x_tie $r0 [dict get $n_row replica_right] [expr {$rail - 0.02}]
+foreach cut {via1 via2} {
+    draw::rect $cut $x_tie_right [expr {$r0 + 0.06}] [expr {[dict get $n_row replica_right] - 0.1}] [expr {$rail - 0.08}]
+}
+
+# the pfet rows' buses over the s2 lane on met3 to a vdd spine left of it, which runs up to
+# the vdd rail. The spine is as wide as the s2 lane, although it serves half the fingers,
+# because its run to the pin is about twice that of s2, which turns to met3 at c2
+set spine_width $strap
+set spine [expr {$lane(s2) - $strap / 2.0 - 0.75 - $spine_width / 2.0}]
+set spine_low {}
+foreach info $p_rows {
+    lassign [lsort -real [dict get $info replica_bus]] r0 r1
+    draw::rect m3 [expr {$spine - 0.5}] $r0 [dict get $info replica_left] $r1
+    lappend spine_low [expr {$r0 - 0.3}]
+}
+set spine_low [tcl::mathfunc::min {*}$spine_low]
+draw::wire m2 $spine $spine_low $spine [expr {$top_edge - 0.2}] $spine_width
+draw::rect via1 [expr {$spine - $spine_width / 2.0 + 0.1}] [expr {$top_edge - $rail + 0.2}] [expr {$spine + $spine_width / 2.0 - 0.1}] [expr {$top_edge - 0.3}]
+# met1 under the whole spine and met3 over it where s2 and c7 leave room
+set spine_left [expr {$spine - $spine_width / 2.0}]
+set spine_right [expr {$spine + $spine_width / 2.0}]
+draw::rect m1 $spine_left $spine_low $spine_right [expr {$top_edge - $rail + 0.1}]
+draw::rect via1 [expr {$spine_left + 0.1}] [expr {$spine_low + 0.1}] [expr {$spine_right - 0.1}] [expr {$top_edge - $rail}]
+set spine_m3 [expr {max($spine_left, [dict get $c2 right] + 1.2)}]
+foreach {low high} [list $spine_low [expr {$y_s2 - $strap / 2.0 - 0.4}] [expr {$y_s2 + $strap / 2.0 + 0.4}] [expr {[dict get $c7 bottom] - 1.3}] \
+        [expr {[dict get $c7 top] + 1.3}] [expr {$top_edge - $rail - 0.5}]] {
+    draw::rect m3 $spine_m3 $low $spine_right $high
+    draw::rect via2 [expr {$spine_m3 + 0.1}] [expr {$low + 0.1}] [expr {$spine_right - 0.1}] [expr {$high - 0.1}]
+}
 
 # gain stage: m3 low, m4 high, r4, r3 and the m3 diode to the right
 set x_gain [expr {[dict get $c5a right] + 6.0 + 0.915 + 1.2}]
@@ -922,11 +977,79 @@ draw::rect m1 [lindex [dict get $m5 strip] 0] 1.5 [lindex [dict get $m5 strip] 1
 draw::rect m1 [lindex [dict get $m6 strip] 0] [expr {[dict get $m5 ring_top] - 1.0}] [lindex [dict get $m6 strip] 1] [dict get $m6 ring_top]
 draw::rect m1 [lindex [dict get $m5d strip] 0] 1.5 [lindex [dict get $m5d strip] 1] [dict get $m5d ring_top]
 
-# rails
-draw::rect m1 0 0 $right_edge $rail
-draw::rect m1 0 [expr {$top_edge - $rail}] $right_edge $top_edge
-draw::label_port vss m1 0 0 0.5 $rail c
-draw::label_port vdd m1 0 [expr {$top_edge - $rail}] 0.5 $top_edge c
+# rails: met1 along both edges, doubled on met5 with via stacks between them
+#
+# met5 stays off the d1 and d2 stubs, which it would load by about 1 fF each; the met1
+# rail alone carries the current of the pair rows there. Each stack is a via array on
+# every level from met1 to met5, placed along the rail wherever no stub or lane crosses it
+set rail_upper 4.5
+set stack_width 4.0
+set stack_gap 2.0
+foreach {lane_name half_width} {vb1 0.3 g1r 0.3 xr 0.5} {
+    lappend crossings [list bottom [expr {$lane($lane_name) - $half_width}] [expr {$lane($lane_name) + $half_width}] $lane_name]
+}
+lappend crossings [list bottom [expr {$ib3_lane - 0.23}] [expr {$ib3_lane + 0.23}] ib3]
+lappend crossings [list bottom [expr {$ib5_lane - 0.23}] [expr {$ib5_lane + 0.23}] ib5]
+lappend crossings [list bottom [expr {$x_vss - 0.5}] [expr {$x_vss + 0.5}] vss]
+# the replica bus of the nfet row reaches into the vss rail
+lappend crossings [list bottom $x_tie [dict get $n_row replica_right] replica]
+
+proc rail_stack {x1 x2 y1 y2} {
+    draw::rect via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.3}] [expr {$x2 - 0.1}] [expr {$y2 - 0.3}]
+    draw::rect m2 $x1 [expr {$y1 + 0.2}] $x2 [expr {$y2 - 0.2}]
+    draw::rect via2 [expr {$x1 + 0.1}] [expr {$y1 + 0.3}] [expr {$x2 - 0.1}] [expr {$y2 - 0.3}]
+    draw::rect m3 $x1 [expr {$y1 + 0.1}] $x2 [expr {$y2 - 0.1}]
+    draw::rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.3}] [expr {$x2 - 0.1}] [expr {$y2 - 0.3}]
+    draw::rect m4 $x1 $y1 $x2 $y2
+    draw::rect via4 [expr {$x1 + 0.19}] [expr {$y1 + 0.19}] [expr {$x2 - 0.19}] [expr {$y2 - 0.19}]
+}
+
+set stacks 0
+foreach {edge y1 y2 upper1 upper2} [list bottom 0 $rail 0 $rail_upper \
+        top [expr {$top_edge - $rail}] $top_edge [expr {$top_edge - $rail_upper}] $top_edge] {
+    draw::rect m1 0 $y1 $right_edge $y2
+
+    # met5, with a gap over each drain stub
+    set gaps {}
+    foreach crossing $crossings {
+        lassign $crossing side left right name
+        if {$side eq $edge && $name in {d1 d2}} {
+            lappend gaps [list [expr {$left - 1.0}] [expr {$right + 1.0}]]
+        }
+    }
+    set x 0
+    foreach gap [lsort -real -index 0 $gaps] {
+        draw::rect m5 $x $upper1 [lindex $gap 0] $upper2
+        set x [lindex $gap 1]
+    }
+    draw::rect m5 $x $upper1 $right_edge $upper2
+
+    # stacks in the free stretches, 1 um clear of every crossing and 1.5 um inside met5
+    set blocked [list [list -1 0.5] [list [expr {$right_edge - 0.5}] [expr {$right_edge + 1}]]]
+    foreach crossing $crossings {
+        lassign $crossing side left right name
+        if {$side eq $edge} {
+            set clear [expr {$name in {d1 d2} ? 2.5 : 1.0}]
+            lappend blocked [list [expr {$left - $clear}] [expr {$right + $clear}]]
+        }
+    }
+    set x 0.5
+    foreach block [lsort -real -index 0 $blocked] {
+        lassign $block left right
+        while {$x + $stack_width <= $left} {
+            rail_stack $x [expr {$x + $stack_width}] $y1 $y2
+            incr stacks
+            set x [expr {$x + $stack_width + $stack_gap}]
+        }
+        set x [expr {max($x, $right)}]
+    }
+}
+
+# pins over the gain stage and buffer, where most of the supply current is drawn
+set pin_left [expr {$x_gain - 3.0}]
+set pin_right [expr {$ib5_lane - 2.0}]
+draw::label_port vss m5 $pin_left 0 $pin_right 0.5 c
+draw::label_port vdd m5 $pin_left [expr {$top_edge - 0.5}] $pin_right $top_edge c
 
 # write out
 # a generator call can leave its device's fixed bounding box on the top cell; drop it
