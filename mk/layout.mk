@@ -2,7 +2,7 @@ LAYOUT_DIR := $(BUILD)/layout
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 EXTRACTED  := $(BUILD)/extracted/core.spice
 
-.PHONY: layout layout-picture coupling
+.PHONY: layout layout-picture coupling rc-record
 
 # the core, drawn from the kit's device generators
 layout: $(LAYOUT_DIR)/core.gds
@@ -29,3 +29,8 @@ coupling: $(EXTRACTED)
 
 # the core's configuration judges the drawn layout
 signoff: layout
+
+# core_s21, the rf rows and the gm ratio on the core extracted with wire resistance, kept in doc/
+rc-record: $(SIM_NEEDS)
+	tclsh benches/rc_record.tcl > $(BUILD)/rc_record.txt
+	mv $(BUILD)/rc_record.txt doc/rc_record.txt
