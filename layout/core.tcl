@@ -1051,6 +1051,13 @@ set pin_right [expr {$ib5_lane - 2.0}]
 draw::label_port vss m5 $pin_left 0 $pin_right 0.5 c
 draw::label_port vdd m5 $pin_left [expr {$top_edge - 0.5}] $pin_right $top_edge c
 
+# places of the matched rows and the cell, for the picture of the layout
+set places [open core.places w]
+puts $places "cell 0 0 $right_edge $top_edge"
+puts $places "rows {M1 and M1r} [dict get $n_row ring_left] [dict get $n_row bottom] [dict get $n_row ring_right] [dict get $n_row top]"
+puts $places "rows {M2 and M2r} [dict get [lindex $p_rows 0] ring_left] [dict get [lindex $p_rows 0] bottom] [dict get [lindex $p_rows end] ring_right] [dict get [lindex $p_rows end] top]"
+close $places
+
 # write out
 # a generator call can leave its device's fixed bounding box on the top cell; drop it
 select top cell

@@ -15,7 +15,7 @@ $(LAYOUT_DIR)/core.gds: layout/core.tcl
 
 # the committed picture, drawn by Magic on a virtual display (xvfb), since its plot is blank without one
 layout-picture: $(LAYOUT_DIR)/core.gds
-	LAYOUT_GDS=$(abspath $<) LAYOUT_PICTURE=$(abspath doc/core_layout.png) xvfb-run -a -s "-screen 0 1280x1024x24" \
+	LAYOUT_GDS=$(abspath $<) LAYOUT_PLACES=$(abspath $(LAYOUT_DIR)/core.places) LAYOUT_PICTURE=$(abspath doc/core_layout.png) xvfb-run -a -s "-screen 0 1280x1024x24" \
 	  magic -d XR -noconsole -rcfile $(MAGICRC) tools/layout_picture.tcl < /dev/null > $(LAYOUT_DIR)/picture.log 2>&1 \
 	  || { tail -n 20 $(LAYOUT_DIR)/picture.log; exit 1; }
 
