@@ -18,8 +18,12 @@ The ripple over 3.2 to 4.2 GHz is 3.46 to 5.07 dB on the extracted core (worst a
 
 ## Drain-source coupling of the pair (pair_drain_source_coupling)
 
-4.3 fF from D1 to S1 and 12.9 fF from D2 to S2 against the 1 fF aim of DR-17. Recorded attempts in layout-contact-coupling.md: drains and sources at opposite ends of each row, neighbouring units mirrored drain to drain, and straps shortened to 30% (3.95 fF for D1-S1 in a row of M1 alone). The contacts of each 5 um finger couple by 0.33 fF on their own, so ten and thirty fingers set a floor of 3.3 and 9.9 fF, above the aim. S11 holds at every corner on the extracted core (-11.50 dB at worst).
+8.8 fF from D1 to S1 and 26.6 fF from D2 to S2 against the 1 fF aim of DR-17, since every contact column carries a full-length met1 strap (4.3 and 12.9 fF with the straps over half of each column, doc/notes/layout-full-straps.md). Recorded attempts in layout-contact-coupling.md: drains and sources at opposite ends of each row, neighbouring units mirrored drain to drain, and straps shortened to 30% (3.95 fF for D1-S1 in a row of M1 alone). The contacts of each 5 um finger couple by 0.33 fF on their own, so ten and thirty fingers set a floor of 3.3 and 9.9 fF, above the aim. S11 holds at every corner on the extracted core (-11.50 dB at worst).
 
 ## Rounding at one crossing (crossing_gm_rounding)
 
 This is a listed crossing case, not a row of the corners. At ff, 1.7 V and 125 C the held code is one above the nearest, with a gm error of 0.83% against 0.73% one code below (gm_nearest_ratio 1.13, doc/crossings.txt), while gm_sum holds with a large margin. The step nonlinearity of the replica differs by corner (-1.3 to -3.2%), and RREF (101.6 ohm) was chosen from 102.0 ohm so that every corner of the specification holds its nearest code, which leaves this crossing just past the edge.
+
+## core_s21 with wire resistance (core_s21_rc)
+
+On the resistance extraction (`make rc-record`, doc/rc_record.txt) core_s21 is 5.07 dB at tt, 5.21 dB at ss_cold, 1.85 dB at ss_hot, 8.44 dB at ff_cold and 4.58 dB at ff_hot, against the 7 dB aim. The extraction joins each finger's lumped terminal to the metal through two or three diffusion contacts, which keeps the finger terminals 95 and 201 ohm from S1 and S2 whatever the straps. Recorded attempts, with full-length straps, guard ring metal and the rails, are in layout-full-straps.md.
