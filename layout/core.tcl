@@ -979,9 +979,9 @@ draw::rect m1 [lindex [dict get $m5d strip] 0] 1.5 [lindex [dict get $m5d strip]
 
 # rails: met1 along both edges, doubled on met5 with via stacks between them
 #
-# met5 stays off the d1 and d2 stubs, which it would load by about 1 fF each; the met1
+# met5 stays off the d1 and d2 stubs, which it would load by about 1 fF each, and the met1
 # rail alone carries the current of the pair rows there. Each stack is a via array on
-# every level from met1 to met5, placed along the rail wherever no stub or lane crosses it
+# every level from met1 to met5, placed along the rail wherever no stub or lane crosses it.
 set rail_upper 4.5
 set stack_width 4.0
 set stack_gap 2.0
