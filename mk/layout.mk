@@ -2,7 +2,7 @@ LAYOUT_DIR := $(BUILD)/layout
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 EXTRACTED  := $(BUILD)/extracted/core.spice
 
-.PHONY: layout layout-picture coupling
+.PHONY: layout layout-picture coupling rc-record
 
 # the core, drawn from the kit's device generators
 layout: $(LAYOUT_DIR)/core.gds
@@ -15,7 +15,7 @@ $(LAYOUT_DIR)/core.gds: layout/core.tcl
 
 # the committed picture, drawn by Magic on a virtual display (xvfb), since its plot is blank without one
 layout-picture: $(LAYOUT_DIR)/core.gds
-	LAYOUT_GDS=$(abspath $<) LAYOUT_PICTURE=$(abspath doc/core_layout.png) xvfb-run -a -s "-screen 0 1280x1024x24" \
+	LAYOUT_GDS=$(abspath $<) LAYOUT_PLACES=$(abspath $(LAYOUT_DIR)/core.places) LAYOUT_PICTURE=$(abspath doc/core_layout.png) xvfb-run -a -s "-screen 0 1280x1024x24" \
 	  magic -d XR -noconsole -rcfile $(MAGICRC) tools/layout_picture.tcl < /dev/null > $(LAYOUT_DIR)/picture.log 2>&1 \
 	  || { tail -n 20 $(LAYOUT_DIR)/picture.log; exit 1; }
 
@@ -29,3 +29,8 @@ coupling: $(EXTRACTED)
 
 # the core's configuration judges the drawn layout
 signoff: layout
+
+# core_s21, the rf rows and the gm ratio on the core extracted with wire resistance, kept in doc/
+rc-record: $(SIM_NEEDS)
+	tclsh benches/rc_record.tcl > $(BUILD)/rc_record.txt
+	mv $(BUILD)/rc_record.txt doc/rc_record.txt
