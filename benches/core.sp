@@ -31,10 +31,10 @@ rxr xr vss 1meg
 xroutes s1 s2 d1 d2 x vss route_loads
 
 * coils, placed as in the top
-xl1 s1 vss ind_q8 l=9n
-xl3 vdd s2 ind_q8 l=9n
-xl2 d1 x ind_q8 l=19n
-xl4 x d2 ind_q8 l=7n
+xl1 s1 vss ind_q8 l=8n
+xl3 vdd s2 ind_q8 l=8n
+xl2 d1 x ind_q8 l=15.5n
+xl4 x d2 ind_q8 l=6.25n
 
 * ports
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50

@@ -14,10 +14,10 @@ rsource source rfin 50
 xpair rfin s1 s2 d1 d2 x vb1 vdd vss input_pair
 xgain d1 d2 y ib3 vdd vss gain_stage
 xbuffer y rfout ib5 vb6 vdd vss buffer
-xl1 s1 vss ind_q8 l=9n
-xl3 vdd s2 ind_q8 l=9n
-xl2 d1 x ind_q8 l=19n
-xl4 x d2 ind_q8 l=7n
+xl1 s1 vss ind_q8 l=8n
+xl3 vdd s2 ind_q8 l=8n
+xl2 d1 x ind_q8 l=15.5n
+xl4 x d2 ind_q8 l=6.25n
 xroutes s1 s2 d1 d2 x vss route_loads
 rload rfout 0 50
 

@@ -47,10 +47,10 @@ xcore rfin rfout s1 s2 d1 d2 x vb1 ib3 ib5 vb6 g1r g2r xr vdd vss core
 xroutes s1 s2 d1 d2 x vss route_loads
 
 * coils, outside the drawn core
-xl1 s1 vss ind_q8 l=9n
-xl3 vdd s2 ind_q8 l=9n
-xl2 d1 x ind_q8 l=19n
-xl4 x d2 ind_q8 l=7n
+xl1 s1 vss ind_q8 l=8n
+xl3 vdd s2 ind_q8 l=8n
+xl2 d1 x ind_q8 l=15.5n
+xl4 x d2 ind_q8 l=6.25n
 
 * wire load estimate
 * rref and iref reach the pads
