@@ -428,6 +428,18 @@ test net-groups-glob {net patterns are globs, and a device on no group's net is 
     dict get [measure::net_groups $devices {later {xbuffer_* y}}] later
 } -result {xa xb}
 
+test net-groups-resistance {the nodes of a net split by a resistance extraction join the net's group} -body {
+    set devices [dict create xa {d1__label3xt9 x__label2xt19 vdd} xb {xbuffer_g5__a_31716_2097t67 vss__label14xt73} xc {vss__label14xt1 vdd}]
+    set groups [measure::net_groups $devices {pair {d1 x} later {xbuffer_*}}]
+    list [dict get $groups pair] [dict get $groups later]
+} -result {xa xb}
+
+test move-gates-resistance {the gates on the nodes of a split net move, and those on a net that only begins alike stay} -body {
+    set text ".subckt core a b\nX1 out g5__a_1t2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3\nX2 out g5__a_1t3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3\nX3 out g50 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3\n.ends\n"
+    lassign [measure::move_gates $text core g5 g5_gate] moved_text moved
+    list $moved [regexp -all -inline {g5_gate|g50} $moved_text]
+} -result {2 {g5_gate g5_gate g50}}
+
 test net-groups-empty {a group that no device reaches fails and is named, as do rules that are not pairs} -body {
     set devices [measure::subckt_devices [read_case netlist_net_groups.spice] core]
     list [failure {measure::net_groups $devices {sink g5 pair {s1 s2}}}] [code {measure::net_groups $devices {sink}}] \

@@ -798,8 +798,10 @@ proc measure::net_groups {devices rules} {
         foreach {group patterns} $rules {
             set hit 0
             foreach net $nets {
+                # a resistance extraction splits a net into nodes named net__suffix
+                regsub {__.*$} $net {} base
                 foreach pattern $patterns {
-                    if {[string match $pattern $net]} {
+                    if {[string match $pattern $base]} {
                         set hit 1
                     }
                 }
@@ -854,7 +856,7 @@ proc measure::move_gates {text subckt net new {added {}}} {
             lappend result {*}$added
         } elseif {[string index [string trim $line] 0] eq "+" && [lsearch -exact $words $net] >= 0} {
             fail "a continuation line of $subckt reaches $net"
-        } elseif {[regexp {^[mx]} [lindex $words 0]] && [lindex $words 2] eq $net} {
+        } elseif {[regexp {^[mx]} [lindex $words 0]] && ([lindex $words 2] eq $net || [string match "${net}__*" [lindex $words 2]])} {
             set fields [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
             if {[string index [lindex $words 0] 0] eq "m" || [string match *fet* [lindex $fields end]]} {
                 set line [join [lreplace $line 2 2 $new]]
