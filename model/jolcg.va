@@ -125,6 +125,7 @@ module jolcg_lna(rfin, rfout);
     parameter real cw_s1_x = 0;
     parameter real cw_g4_x = 0;
     parameter real cw_d6_y = 0;
+    parameter real cw_d6_g4 = 0;
     parameter real cw_g5_rfout = 0;
 
     real w0;
@@ -188,6 +189,7 @@ module jolcg_lna(rfin, rfout);
         I(d6, g6) <+ (cgd6 + cw_d6_g6) * ddt(V(d6, g6));
         I(d6, out) <+ cw_d6_out * ddt(V(d6, out));
         I(d6, y) <+ cw_d6_y * ddt(V(d6, y));
+        I(d6, g4) <+ cw_d6_g4 * ddt(V(d6, g4));
         I(out) <+ (csb6 + cw_out) * ddt(V(out));
 
         // drain sense into the sink

@@ -16,7 +16,7 @@ The nodes of the model are those of the schematic: S1, S2, D1, D2, X, the gates 
 | follower | C8 from Y to G6 with R6, i(D6 to OUT) = gm6 v(G6, OUT) - gmb6 v(OUT) + gds6 v(D6, OUT), Cgs6, Cgd6 and Cgb6, RD from D6 to AC ground |
 | sink | CF from D6 to G5 with R5 and Cgs5, i(OUT) = gm5 v(G5) + gds5 v(OUT), Cgd5 and Cdb5 |
 | output | COUT from OUT to RFOUT, the 2 kohm output resistor |
-| wiring | cw_N from each node N to AC ground and cw_A_B between nodes A and B, from the extracted core |
+| wiring | cw_N from each node N to AC ground and cw_A_B between nodes A and B, from the extracted core and the routes to the coils |
 
 ## Parameters
 
@@ -24,7 +24,7 @@ The model bench (benches/model.tcl, bench model of signoff/jolcg.toml) takes eve
 
 1. The calibration of the whole circuit from EN, with the extracted core and the logic in d_cosim, gives the held code (the search of the rf bench).
 2. The signal-path blocks on the schematic (input_pair, gain_stage, buffer, with bias and idac holding the code through the kit inverters, benches/model_blocks.sp) are run with the extracted core's wiring capacitors placed on their nets. Their operating point gives gm, gmb, gds and the capacitances of M1 to M6 (BSIM4's intrinsic entries with the overlaps and junctions added) and the branch current. A copy of each resistor and capacitor of the three blocks, taken from the netlist, gives its value at the corner. An AC run of the blocks from 50 ohm into 50 ohm gives the amplitudes of D1 and D2 at 3.7 GHz.
-3. The wiring capacitors of the extracted core give the cw_ parameters. A capacitor between two nodes of the model that has no parameter stops the bench.
+3. The wiring capacitors of the extracted core, and the estimated routes to the coils (ip/route_loads.sp) on S1, S2, D1, D2 and X, give the cw_ parameters. A capacitor between two nodes of the model that has no parameter stops the bench.
 4. The gain stage and follower (benches/model_output.sp) are driven on D1 and D2 with the amplitudes and phase of step 2, level by level (-40 dBm, then -26 to -10 dBm of equivalent input, 20 cycles each), into 50 ohm. isat is set so that the model's output stage, with the pair made linear, compresses at the same output power. ipair is three times the branch current: a square-law common-gate device cuts off at twice its bias, and tanh falls by 1 dB at 0.66 of its limit (doc/notes/model-pair-compression.md).
 
 The bench then runs the model: S-parameters from 0.1 to 20.1 GHz, the same tone-level sweep from 50 ohm (p1db_dbm), and two tones of -30 dBm each at 3.70 and 3.71 GHz, whose products at 3.69 and 3.72 GHz are read over 100 ns after 20 ns (iip3_dbm, from the weaker tone and the stronger product). For the comparison it runs the extracted chain at the held code with the logic's outputs held: S-parameters (s21_err_db is the model's S21 at 3.7 GHz less the chain's, in absolute value) and the same tone-level sweep (p1db_vs_transistors_db). It writes compression.txt (input power, the model's and the transistors' output power) for the datasheet's curve.
