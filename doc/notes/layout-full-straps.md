@@ -15,3 +15,5 @@ The target of at least 7 dB at every corner on the resistance extraction stays m
 The ring metal matters only with resistance, where a ring left in local interconnect puts a few hundred ohm between the wells and the rails (4.74 dB with no met1 on the long sides). The layout keeps the last row of the table. Its record is doc/rc_record.txt: core_s21 with resistance is 5.07 dB at tt, 5.21 dB at ss_cold, 1.85 dB at ss_hot, 8.44 dB at ff_cold and 4.58 dB at ff_hot, so only ff_cold meets 7 dB. The truth lies between the two extractions, and the coils, to be chosen again on the capacitance extraction, decide both.
 
 On the resistance extraction the whole circuit's search also ends at code 31, the top of the DAC, at tt and at ss_hot (17 and 27 on the capacitance extraction, `signoff sim benches/jolcg_rc.toml rf --corner tt`), since the same contact floor lowers the replica's gm as much as the pair's. The rf rows there are in doc/rc_record.txt.
+
+With the coils chosen again on the redrawn core (rf-route-loads-coils.md), `make rc-record` gives core_s21 with resistance of 5.47 dB at tt, 6.71 dB at ss_cold, 4.08 dB at ss_hot, 6.90 dB at ff_cold and 3.97 dB at ff_hot, and the search on the resistance extraction ends at code 31 at tt and ss_hot again. The gm ratio of pair to replica with resistance is 2.0033 for the nfets, 2.0116 for the pfets and 2.0070 for the sum, within 1% of 2.

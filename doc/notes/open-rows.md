@@ -26,4 +26,4 @@ This is a listed crossing case, not a row of the corners. At ff, 1.7 V and 125 C
 
 ## core_s21 with wire resistance (core_s21_rc)
 
-On the resistance extraction (`make rc-record`, doc/rc_record.txt) core_s21 is 5.07 dB at tt, 5.21 dB at ss_cold, 1.85 dB at ss_hot, 8.44 dB at ff_cold and 4.58 dB at ff_hot, against the 7 dB aim. The extraction joins each finger's lumped terminal to the metal through two or three diffusion contacts, which keeps the finger terminals 95 and 201 ohm from S1 and S2 whatever the straps. Recorded attempts, with full-length straps, guard ring metal and the rails, are in layout-full-straps.md.
+On the resistance extraction (`make rc-record`, doc/rc_record.txt, with the coils chosen on the redrawn core) core_s21 is 5.47 dB at tt, 6.71 dB at ss_cold, 4.08 dB at ss_hot, 6.90 dB at ff_cold and 3.97 dB at ff_hot, against the 7 dB aim. The rf rows there are S21 6.05 and 4.67 dB and NF 7.62 and 9.11 dB at tt and ss_hot. The extraction joins each finger's lumped terminal to the metal through two or three diffusion contacts, which keeps the finger terminals 95 and 201 ohm from S1 and S2 whatever the straps, so this extraction bounds the loss from above. Recorded attempts, with full-length straps, guard ring metal and the rails, are in layout-full-straps.md.
