@@ -130,8 +130,8 @@ The plan was reviewed by reading and hand calculation before design work. DR-1 t
    * - DR-24
      - Bias devices sat near triode at the slow corners: the VB6 copy (vds 198 mV against vdsat 217 mV at ss_hot), the ib3 cascode (47 mV of margin at ss_hot) and the cascode bias generator (9 mV short at ss_cold).
      - degrades margin
-     - The cascode bias comes from a current-referenced generator and the VB6 copy has room.
-     - gm bench prints the least vds - vdsat over the bias and DAC devices at every corner, and the crossings record.
+     - The cascode bias comes from a current-referenced generator (a pfet diode at the cascodes' density with a triode pfet above it, fed from the same sink), and VB6 has its own low-density pfet line into a replica of M6 over a resistor, so its copy keeps room at ss_hot.
+     - project row bias_headroom (at least 50 mV, gm bench at every corner), the same figure at the strobes for the step and VCM copies, and both in the crossings record (doc/crossings.txt).
    * - DR-25
      - The review gave the later stages 37% of the output noise at ss_hot on the extracted netlist (the follower's sink M5 14%, M6 10%, M3 8%) against 7% in the schematic shares, with 0.69 dB of NF margin before the route loads. Those shares summed the devices' noise densities rather than their powers. On power the same run gives 11% for the later stages (M5 2.3%, M6 4.9%, M3 2.1%), as doc/notes/rf-noise-shares-extracted.md records.
      - degrades nf margin

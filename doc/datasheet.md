@@ -4,7 +4,7 @@ jolcg is a 3.2 to 4.2 GHz low-noise amplifier hard macro for SKY130 (sky130A) th
 
 The RF input and output are AC-coupled on chip and need no external coupling capacitors. An external current reference on IREF and a precision resistor on RREF set the bias and the gm target. The calibration logic is clocked by CLK, runs for 38 clock cycles and reports its result on DONE and CODE[4:0].
 
-Note that the coils L1 to L4 are not drawn. Every figure in this datasheet uses lumped models of them (Q = 8 at 3.7 GHz) outside the core, with L1 and L3 at 9 nH, L2 at 19 nH and L4 at 7 nH.
+Note that the coils L1 to L4 are not drawn. Every figure in this datasheet uses lumped models of them (Q = 8 at 3.7 GHz) outside the core, with L1 and L3 at 8 nH, L2 at 15.5 nH and L4 at 6.25 nH, and with an estimated 20 fF on each route from the core to a coil (S1, S2, D1, D2 and X).
 
 ## Block diagram
 
@@ -85,35 +85,40 @@ With EN low the macro is powered down and draws less than 1 uA at 125 C (pd_curr
 
 ## Electrical characteristics
 
-The figures come from the run of `signoff run signoff/jolcg.toml` and `signoff run signoff/core.toml` that `.ci/run` made on a clone of revision 039e582 (tables in build/signoff/jolcg/spec/table.md and build/signoff/core/spec/table.md). The transistor figures are the same as those of the earlier run on f1daf94, since the circuits did not change between the two. The column "From" says what each figure was simulated on. "extracted" is the drawn core after extraction (capacitance only) with the rest of the circuit on the schematic, "schematic" is every block on the schematic with estimated wire loads, and "model" is the behavioural model.
+The figures come from the run of `make signoff` (`signoff run signoff/core.toml` and `signoff run signoff/jolcg.toml`, both ending SIGNOFF PASS) on revision 3720fb8 (tables in build/signoff/jolcg/spec/table.md and build/signoff/core/spec/table.md). The column "From" says what each figure was simulated on. "extracted" is the drawn core after extraction (capacitance only) with the rest of the circuit on the schematic, "schematic" is every block on the schematic with estimated wire loads, and "model" is the behavioural model.
 
 | Parameter | Limit | From | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| gain of a 3.7 GHz tone after calibration (dB) | at least 7 | extracted | 14.35 | 15.04 | 14.31 | 13.80 | 12.72 |
+| gain of a 3.7 GHz tone after calibration (dB) | at least 7 | extracted | 13.63 | 14.39 | 13.49 | 13.22 | 11.96 |
 | trimmed code, whole circuit | | extracted | 17 | 17 | 27 | 6 | 16 |
-| settle: code final and pair current within 2% (us) | at most 3 | extracted | 2.35 | 2.35 | 2.37 | 2.34 | 2.09 |
-| startup: every bias current within 2% (us) | at most 3 | extracted | 2.37 | 2.37 | 2.37 | 2.37 | 2.38 |
-| power after calibration (mW) | at most 22 at tt | extracted | 16.16 | 13.97 | 17.23 | 14.87 | 18.73 |
-| input P1dB of the tone, transistors (dBm) | stretch, at least -18 | extracted | -16.77 | -19.23 | -17.51 | -17.40 | -15.95 |
-| least S21, 3.2 to 4.2 GHz (dB) | at least 7 | extracted | 10.91 | 10.54 | 9.38 | 10.48 | 9.56 |
-| S21 at 3.7 GHz (dB) | | extracted | 14.42 | 15.14 | 14.43 | 13.85 | 12.77 |
-| S21 ripple, 3.2 to 4.2 GHz (dB) | aim at most 3 | extracted | 3.64 | 4.65 | 5.07 | 3.83 | 3.46 |
-| largest S11, 3.2 to 4.2 GHz (dB) | at most -7 | extracted | -13.91 | -15.54 | -15.14 | -12.53 | -11.50 |
-| noise figure at 3.7 GHz (dB) | at most 6 | extracted | 4.32 | 3.68 | 5.31 | 3.43 | 5.23 |
+| code final and pair current within 2% (us) | at most 3 | extracted | 2.34 | 2.35 | 2.09 | 2.34 | 2.09 |
+| every bias current within 2% (us) | at most 3 | extracted | 2.38 | 2.37 | 2.38 | 2.37 | 2.38 |
+| power after calibration (mW) | at most 22 at tt | extracted | 16.08 | 14.05 | 17.14 | 15.00 | 18.41 |
+| input P1dB of the tone (dBm) | stretch, at least -18 | extracted | -16.41 | -19.04 | -16.92 | -15.97 | -16.27 |
+| least S21, 3.2 to 4.2 GHz (dB) | at least 7 | extracted | 9.31 | 9.00 | 7.70 | 9.11 | 7.99 |
+| S21 at 3.7 GHz (dB) | | extracted | 13.72 | 14.53 | 13.65 | 13.27 | 12.02 |
+| S21 ripple, 3.2 to 4.2 GHz (dB) | aim at most 3 | extracted | 4.55 | 5.53 | 5.95 | 4.67 | 4.35 |
+| largest S11, 3.2 to 4.2 GHz (dB) | at most -7 | extracted | -14.88 | -15.04 | -14.52 | -13.52 | -12.29 |
+| noise figure at 3.7 GHz (dB) | at most 6 | extracted | 4.43 | 3.75 | 5.40 | 3.56 | 5.37 |
+| later stages' share of the output noise at 3.7 GHz (%) | | extracted | 9.5 | 7.6 | 9.3 | 11.6 | 14.2 |
 | least mu, 0.1 to 20 GHz | at least 1 | extracted | 1.057 | 1.053 | 1.052 | 1.064 | 1.062 |
-| core alone at ss_hot's currents, S21 (dB) | at least 7 | extracted | 11.79 | 11.99 | 9.18 | 13.24 | 10.16 |
+| phase margin of the sink loop (deg) | at least 45 | extracted | 154.6 | 134.0 | 151.6 | 157.6 | 180 |
+| peak loop gain of the sink loop (dB) | | extracted | 0.87 | 3.16 | 1.10 | 0.66 | -1.73 |
+| core alone at ss_hot's currents (dB) | at least 7 | extracted | 10.48 | 10.63 | 7.61 | 11.97 | 8.86 |
 | trimmed code, gm bench | | schematic | 17 | 16 | 26 | 6 | 16 |
-| gm1 + gm2 error after calibration (%) | at most 10 | schematic | 0.69 | 0.56 | 0.68 | 0.26 | 0.17 |
-| held code over nearest neighbour | at most 1 | schematic | 0.46 | 0.28 | 0.75 | 0.07 | 0.11 |
-| gm step to the codes below and above (%) | aim at most 8 | schematic | 1.5, 2.8 | 2.0, 2.8 | 0.9, 2.2 | 4.2, 3.6 | 1.7, 2.2 |
-| X_r step per 1% of gm (mV) | | schematic | 3.57 | 4.58 | 6.35 | 1.43 | 2.47 |
-| step nonlinearity, full against half step (%) | | schematic | -2.11 | -1.34 | -1.95 | -3.22 | -1.90 |
-| gm error at mid-scale code 16, before calibration (%) | stretch | schematic | 1.49 | 0.55 | 17.11 | 30.99 | 0.17 |
-| supply current with EN low at 125 C (uA) | at most 20 | extracted | 0.17 | 0.04 | 0.04 | 0.89 | 0.89 |
-| model S21 at 3.7 GHz less the extracted chain's, absolute (dB) | at most 1 | model | 0.34 | 0.66 | 0.63 | 0.36 | 0.01 |
-| model input P1dB (dBm) | stretch, at least -18 | model | -16.69 | -19.42 | -17.92 | -14.80 | -14.74 |
-| model input IP3, tones at 3.70 and 3.71 GHz (dBm) | stretch, at least -11 | model | -7.63 | -10.40 | -8.82 | -5.69 | -5.61 |
-| model P1dB less the transistors' (dB) | | model | 0.21 | -0.13 | -0.34 | 2.62 | 1.26 |
+| gm1 + gm2 error after calibration (%) | at most 10 | schematic | 0.68 | 0.53 | 0.67 | 0.27 | 0.17 |
+| held code over nearest neighbour | at most 1 | schematic | 0.45 | 0.26 | 0.72 | 0.08 | 0.10 |
+| gm step to the codes below and above (%) | aim at most 8 | schematic | 1.5, 2.8 | 2.0, 2.7 | 0.9, 2.2 | 4.2, 3.6 | 1.7, 2.1 |
+| X_r step per 1% of gm (mV) | | schematic | 3.57 | 4.57 | 6.39 | 1.43 | 2.50 |
+| step nonlinearity, full against half step (%) | | schematic | -2.11 | -1.35 | -1.79 | -3.23 | -1.68 |
+| error at mid-scale code 16 (%) | stretch | schematic | 1.50 | 0.53 | 17.12 | 30.98 | 0.17 |
+| least vds - vdsat of the bias and DAC devices (mV) | at least 50 | schematic | 128.0 | 114.0 | 90.7 | 162.6 | 149.0 |
+| the same over the step and VCM copies at the strobes (mV) | | schematic | 99.3 | 88.8 | 52.1 | 117.4 | 109.6 |
+| supply current with EN low at 125 C (uA) | at most 20 | extracted | 0.17 | 0.05 | 0.05 | 1.21 | 1.21 |
+| model S21 at 3.7 GHz less the extracted chain's, absolute (dB) | at most 1 | model | 0.20 | 0.59 | 0.54 | 0.54 | 0.14 |
+| model input P1dB (dBm) | stretch, at least -18 | model | -15.66 | -18.82 | -16.61 | -11.95 | -14.29 |
+| model input IP3, tones at 3.70 and 3.71 GHz (dBm) | stretch, at least -11 | model | -6.72 | -9.93 | -7.71 | -2.89 | -5.19 |
+| model P1dB less the transistors' (dB) | | model | 0.88 | 0.27 | 0.36 | 4.05 | 2.10 |
 
 The logic and its flow are judged once, not per corner.
 
@@ -126,27 +131,27 @@ The logic and its flow are judged once, not per corner.
 | worst hold slack, including removal of the reset release (ns) | at least 0 | flow, sky130hd | 0.085 (fast) |
 
 
-The noise figure is taken from .noise with the code held, since ngspice has no periodic noise analysis for this clocked circuit. gm is read from the model's operating point, which lies about 2% above the gm seen at the device terminals. The input P1dB on transistors comes from a tone-level sweep (-26 to -13 dBm) after the -40 dBm tone in the whole bench. At ss_cold it is 1.2 dB short of the -18 dBm aim, because the gate drive of M3 and M4 limits it, and the model misses it there by the same amount. The model's parameters come from runs of the schematic blocks at each corner's code with the extracted wiring, and doc/model.md gives its equations and accuracy. The logic bench and the flow are described in doc/cal_fsm.md and doc/flow.md. The S21 ripple misses its 3 dB aim at every corner on the extracted core, because the coils are chosen for the least S21 in the band and for the noise figure at the worst corner.
+The noise figure is taken from .noise with the code held, since ngspice has no periodic noise analysis for this clocked circuit. gm is read from the model's operating point, which lies about 2% above the gm seen at the device terminals. The input P1dB on transistors comes from a tone-level sweep (-26 to -13 dBm) after the -40 dBm tone in the whole bench. At ss_cold it is 1.0 dB short of the -18 dBm aim, because the gate drive of M3 and M4 limits it, and the model misses it there by 0.8 dB. The model's parameters come from runs of the schematic blocks at each corner's code with the extracted wiring, and doc/model.md gives its equations and accuracy. The logic bench and the flow are described in doc/cal_fsm.md and doc/flow.md. The S21 ripple misses its 3 dB aim at every corner on the extracted core, because the coils are chosen for the least S21 in the band and for the noise figure at the worst corner. The least S21 at ss_hot is 8.52 and 5.31 dB with the routes to the coils at half and twice their estimate (`make route-loads`, doc/route_loads.txt), so the routes to the coils must stay within about 20 fF a net.
 
 ## Crossings and mismatch
 
-Over 20 fixed-seed mismatch samples of the gm bench (schematic), the largest gm1 + gm2 error is 4.61% at tt and 6.52% at ff_cold, against a limit of 10%. At ff_cold the held codes run from 3 to 10. The StrongARM alone has an input offset sigma of 1.26 mV over 20 seeds at tt (doc/comparator_offset.txt).
+Over 20 fixed-seed mismatch samples of the gm bench (schematic), the largest gm1 + gm2 error is 5.23% at tt and 7.72% at ff_cold, against a limit of 10%. At ff_cold the held codes run from 3 to 10. The StrongARM alone has an input offset sigma of 1.26 mV over 20 seeds at tt (doc/comparator_offset.txt).
 
-The crossings of the specification's ranges are recorded in doc/crossings.txt by `make crossings`, with gm on the schematic and rf on the extracted core. Every row of the specification holds there. At ff, 1.7 V and 125 C the held code is one above the nearest (gm error 0.83% against 0.73% one code below), which misses the project's rounding limit.
+The crossings of the specification's ranges are recorded in doc/crossings.txt by `make crossings`, with gm on the schematic and rf on the extracted core. Every row of the specification holds there (run of `make crossings` on revision 3720fb8). At ff, 1.7 V and 125 C the held code is one above the nearest (gm error 0.82% against -0.74% one code below), which misses the project's rounding limit.
 
 | Crossing | Code | gm error (%) | Least S21 (dB) | Largest S11 (dB) | NF (dB) | Least mu |
 |---|---|---|---|---|---|---|
-| ss, 1.9 V, -40 C, high passives | 13 | 0.76 | 10.98 | -15.81 | 3.65 | 1.053 |
-| ff, 1.7 V, 125 C, low passives | 22 | 0.83 | 9.25 | -10.94 | 5.21 | 1.063 |
-| ss, 1.8 V, 27 C, low passives | 18 | 0.48 | 9.80 | -15.61 | 4.39 | 1.066 |
-| ff, 1.8 V, 27 C, high passives | 11 | -0.72 | 10.41 | -11.54 | 4.24 | 1.051 |
-| tt, 1.7 V, 125 C, typical passives | 25 | 0.39 | 10.31 | -13.53 | 5.28 | 1.056 |
+| ss, 1.9 V, -40 C, high passives | 13 | 0.74 | 9.38 | -14.60 | 3.72 | 1.053 |
+| ff, 1.7 V, 125 C, low passives | 22 | 0.82 | 7.57 | -11.69 | 5.37 | 1.063 |
+| ss, 1.8 V, 27 C, low passives | 18 | 0.46 | 8.99 | -13.27 | 4.49 | 1.066 |
+| ff, 1.8 V, 27 C, high passives | 11 | -0.73 | 8.98 | -12.45 | 4.36 | 1.051 |
+| tt, 1.7 V, 125 C, typical passives | 25 | 0.38 | 8.69 | -14.43 | 5.38 | 1.056 |
 
 ## Typical curves
 
 ![S21 and S11 at the five corners](s21_s11.png)
 
-S21 and S11 against frequency at the five corners, each at its calibrated code, on the extracted core. The band of 3.2 to 4.2 GHz is shaded. Run: the rf bench of the signoff run on revision 039e582, drawn by `make plots RUN=039e582`.
+S21 and S11 against frequency at the five corners, each at its calibrated code, on the extracted core. The band of 3.2 to 4.2 GHz is shaded. Run: the rf bench of the signoff run on revision 3720fb8, drawn by `make plots RUN=3720fb8`.
 
 ![Noise figure at tt and at the worst corner](nf.png)
 
@@ -158,13 +163,13 @@ The code on CODE[4:0], the replica node X_r and the pair current (through L1) ag
 
 ![Output power of the model against input power at tt](model_compression.png)
 
-Output power against available input power at 3.7 GHz at tt and code 17, for the model (line) with its 1 dB compression point (-16.7 dBm), and for the extracted chain at the same code (points). Each level lasts 20 cycles of the tone and is read over its last 12. Run: the model bench of the same run (spec/model/tt/compression.txt).
+Output power against available input power at 3.7 GHz at tt and code 17, for the model (line) with its 1 dB compression point (-15.7 dBm), and for the extracted chain at the same code (points). Each level lasts 20 cycles of the tone and is read over its last 12. Run: the model bench of the same run (spec/model/tt/compression.txt).
 
 The pictures are generated by `make plots RUN=REVISION`, which runs tools/plots.tcl on build/signoff/jolcg with gnuplot and writes them into doc/. Each picture carries the run's name in its lower right corner.
 
 ## Layout
 
-The drawn core (input pair, replica, gain stage and follower with their MIM capacitors and poly resistors) measures 249.5 um by 117.5 um (29316 um2, `signoff run signoff/core.toml`). It is clean in DRC and LVS. VSS runs along its bottom edge and VDD along its top edge, RFIN enters on the left and RFOUT leaves on the right. The bias, DAC, gm sensing, comparator and logic are not drawn yet, so the area of the whole macro is not known. doc/core_layout.md describes the floorplan and the ports.
+The drawn core (input pair, replica, gain stage and follower with their MIM capacitors and poly resistors) measures 249.5 um by 117.5 um (29316 um2, `signoff run signoff/core.toml`). It is clean in DRC and LVS. VSS runs along its bottom edge and VDD along its top edge, each on met1 doubled on met5 and sized for the largest supply current at 125 C, with the supply pins over the gain stage and follower. RFIN enters on the left and RFOUT leaves on the right. The bias, DAC, gm sensing, comparator and logic are not drawn yet, so the area of the whole macro is not known. doc/core_layout.md describes the floorplan and the ports.
 
 ![Layout of the core](core_layout.png)
 
@@ -177,9 +182,9 @@ The input stage follows "Wideband common gate LNA with novel input matching arch
 | process | SKY130, 130 nm | 130 nm CMOS |
 | supply (V) | 1.8 (1.7 to 1.9) | 1.4, with the buffer on its own 1 V supply |
 | band (GHz) | 3.2 to 4.2 | 2.3 to 4.4 (3 dB bandwidth) |
-| S21 (dB) | 14.42 at 3.7 GHz, at least 10.91 in the band (at least 9.38) | 15 |
-| S11 (dB) | at most -13.91 in the band (at most -11.50) | below -6.5, below -10 from 2.6 to 4 GHz |
-| NF (dB) | 4.32 at 3.7 GHz (3.43 to 5.31) | 3.7 least (at 3.53 GHz), 5.3 on average in the band |
-| power (mW) | 16.16 (13.97 to 18.73) | 2.6 |
+| S21 (dB) | 13.72 at 3.7 GHz, at least 9.31 in the band (at least 7.70) | 15 |
+| S11 (dB) | at most -14.88 in the band (at most -12.29) | below -6.5, below -10 from 2.6 to 4 GHz |
+| NF (dB) | 4.43 at 3.7 GHz (3.56 to 5.40) | 3.7 least (at 3.53 GHz), 5.3 on average in the band |
+| power (mW) | 16.08 (14.05 to 18.41) | 2.6 |
 
 The published power covers the input and gain stages from 1.4 V (1.87 mA), while the jolcg figure is the whole supply power after calibration, including the follower that drives 50 ohm and the bias and calibration circuits.

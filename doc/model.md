@@ -31,20 +31,20 @@ The bench then runs the model: S-parameters from 0.1 to 20.1 GHz, the same tone-
 
 ## Accuracy
 
-Run of `signoff run signoff/jolcg.toml` made by `.ci/run` on revision 039e582. S21 is at 3.7 GHz. "blocks" is the chain of the schematic blocks with the extracted wiring of step 2.
+Run of `make signoff` on revision 3720fb8, with the routes to the coils in the chain and in the model. S21 is at 3.7 GHz. "blocks" is the chain of the schematic blocks with the extracted wiring of step 2.
 
 | Corner | Code | S21 blocks (dB) | S21 model (dB) | S21 extracted (dB) | s21_err_db | P1dB model (dBm) | P1dB transistors (dBm) | IIP3 model (dBm) | isat (mA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 17 | 14.10 | 14.77 | 14.43 | 0.34 | -16.69 | -16.90 | -7.63 | 13.1 |
-| ss_cold | 17 | 15.17 | 15.82 | 15.16 | 0.66 | -19.42 | -19.29 | -10.40 | 10.8 |
-| ss_hot | 27 | 14.20 | 15.07 | 14.45 | 0.63 | -17.92 | -17.58 | -8.82 | 12.5 |
-| ff_cold | 6 | 12.96 | 13.50 | 13.85 | 0.36 | -14.80 | -17.42 | -5.69 | 14.1 |
-| ff_hot | 16 | 12.14 | 12.78 | 12.77 | 0.01 | -14.74 | -16.00 | -5.61 | 13.2 |
+| tt | 17 | 13.41 | 13.93 | 13.72 | 0.20 | -15.66 | -16.54 | -6.72 | 13.4 |
+| ss_cold | 17 | 14.58 | 15.12 | 14.53 | 0.59 | -18.82 | -19.09 | -9.93 | 10.6 |
+| ss_hot | 27 | 13.43 | 14.19 | 13.65 | 0.54 | -16.61 | -16.97 | -7.71 | 13.1 |
+| ff_cold | 6 | 12.39 | 12.73 | 13.27 | 0.54 | -11.95 | -16.01 | -2.89 | 19.9 |
+| ff_hot | 16 | 11.41 | 11.89 | 12.02 | 0.14 | -14.29 | -16.39 | -5.19 | 12.6 |
 
-The model stays within 0.66 dB of the extracted chain's S21 (row model_s21, at most 1 dB). It lies 0.5 to 0.9 dB above the blocks' chain whose parameters it takes, because it leaves out the transcapacitances of the BSIM4 devices. Its P1dB follows the transistors within 0.35 dB at tt and at the slow corners. At the fast corners it is 1.3 to 2.6 dB optimistic, because the drain swing of the pair, which the model does not limit, compresses the chain first there. The stretch row p1db (-18 dBm) is missed at ss_cold only, where the transistors miss it too, and iip3 holds its -11 dBm at every corner.
+The model stays within 0.59 dB of the extracted chain's S21 (row model_s21, at most 1 dB). It lies 0.5 to 0.9 dB above the blocks' chain whose parameters it takes, because it leaves out the transcapacitances of the BSIM4 devices. Its P1dB follows the transistors within 0.9 dB at tt and at the slow corners. At the fast corners it is 2.1 to 4.1 dB optimistic, because the drain swing of the pair, which the model does not limit, compresses the chain first there. The stretch row p1db (-18 dBm) is missed at ss_cold only, where the transistors miss it too, and iip3 holds its -11 dBm at every corner.
 
-The model bench takes 64 s of CPU at tt (`signoff sim signoff/jolcg.toml model --corner tt --samples 0`), of which the calibration search and the extracted chain's tone sweep take most.
+The model bench takes 53 s of CPU at tt (`signoff sim signoff/jolcg.toml model --corner tt --samples 0`), of which the calibration search and the extracted chain's tone sweep take most.
 
 ## Planted fault
 
-tests/faults/gain_stage_cap_unit.patch enters the side of C7 in millimetres in ip/gain_stage.sp, so that C7 falls from 1.5 pF to about 1.5 aF. The drawn core keeps the intended size, so the extracted rows do not see the slip. The model takes C7 from the schematic, so its S21 at tt falls from 14.77 to 9.65 dB while the chain keeps 14.43 dB, and s21_err_db reaches 4.78 dB against 1 dB (doc/fault_gain_stage_cap_unit.txt, `make fault-record`). signoff/jolcg.toml plants it against row model_s21, and signoff/core.toml against LVS, which finds the schematic and the drawn C7 apart.
+tests/faults/gain_stage_cap_unit.patch enters the side of C7 in millimetres in ip/gain_stage.sp, so that C7 falls from 1.5 pF to about 1.5 aF. The drawn core keeps the intended size, so the extracted rows do not see the slip. The model takes C7 from the schematic, so its S21 at tt falls from 13.93 to 8.04 dB while the chain keeps 13.72 dB, and s21_err_db reaches 5.68 dB against 1 dB (doc/fault_gain_stage_cap_unit.txt, `make fault-record` on revision 3720fb8). signoff/jolcg.toml plants it against row model_s21, and signoff/core.toml against LVS, which finds the schematic and the drawn C7 apart.

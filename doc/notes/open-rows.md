@@ -1,10 +1,10 @@
 # Rows still open at release
 
-These items stay on signoff/pending with their best figures from the run of `signoff run signoff/jolcg.toml` that `.ci/run` made on revision 039e582, and `make coupling` and `make crossings` for the layout and crossing records.
+These items stay on signoff/pending with their best figures from the run of `make signoff` on revision 3720fb8, and `make coupling`, `make crossings` and `make rc-record` for the layout, crossing and resistance records.
 
 ## P1dB at ss_cold (p1db_transistors, p1db_model)
 
-The transistors reach -19.23 dBm and the model -19.42 dBm at ss_cold, against the -18 dBm stretch aim. Every other corner holds it. At -18 dBm the gates of M3 and M4 swing about their overdrive, so the gain stage's current clips while Y is well inside its swing, and ss_cold has the least overdrive (rf-gain-linearity-trade.md, Limiting node). Three variants were run against it there and at tt, all recorded in rf-gain-linearity-trade.md:
+The transistors reach -19.04 dBm and the model -18.82 dBm at ss_cold, against the -18 dBm stretch aim. Every other corner holds it. At -18 dBm the gates of M3 and M4 swing about their overdrive, so the gain stage's current clips while Y is well inside its swing, and ss_cold has the least overdrive (rf-gain-linearity-trade.md, Limiting node). Three variants were run against it there and at tt, all recorded in rf-gain-linearity-trade.md:
 
 1. A load capacitor at Y with the full-width gain stage and a plain follower of 6.2 mA: -20.43 dBm at tt.
 2. Y's bias raised by 0.11 to 0.15 V with a divider in M4's self-bias: no change of P1dB at tt or ss_cold.
@@ -14,7 +14,7 @@ More drive of M3 and M4 means more current or more gain at Y, which the power at
 
 ## S21 ripple (s21_ripple)
 
-The ripple over 3.2 to 4.2 GHz is 3.46 to 5.07 dB on the extracted core (worst at ss_hot), against a 3 dB aim. Recorded attempts: a resistive load at Y (5.8 dB, rf-y-load-ripple.md), L2 retuned to 24 nH on that load (2.5 dB, but NF 5.0 dB at tt), a capacitor at Y (3.1 to 3.5 dB on the schematic, rf-gain-linearity-trade.md), and the coils chosen again on the extracted core over a grid of L1 to L4 (rf-coils-extracted.md), scored on the least S21 with NF beside it, where other drain coils raised NF at ss_hot to 6.3 to 6.8 dB against the 6 dB row. The binding rows (S21 at least 7 dB and NF at most 6 dB) are met, so the tanks stay set for them.
+The ripple over 3.2 to 4.2 GHz is 4.35 to 5.95 dB on the extracted core with the route loads (worst at ss_hot; 3.46 to 5.07 dB before the routes were carried), against a 3 dB aim. Recorded attempts: a resistive load at Y (5.8 dB, rf-y-load-ripple.md), L2 retuned to 24 nH on that load (2.5 dB, but NF 5.0 dB at tt), a capacitor at Y (3.1 to 3.5 dB on the schematic, rf-gain-linearity-trade.md), and the coils chosen again on the extracted core over a grid of L1 to L4 (rf-coils-extracted.md), scored on the least S21 with NF beside it, where other drain coils raised NF at ss_hot to 6.3 to 6.8 dB against the 6 dB row. The binding rows (S21 at least 7 dB and NF at most 6 dB) are met, so the tanks stay set for them.
 
 ## Drain-source coupling of the pair (pair_drain_source_coupling)
 
@@ -22,7 +22,7 @@ The ripple over 3.2 to 4.2 GHz is 3.46 to 5.07 dB on the extracted core (worst a
 
 ## Rounding at one crossing (crossing_gm_rounding)
 
-This is a listed crossing case, not a row of the corners. At ff, 1.7 V and 125 C the held code is one above the nearest, with a gm error of 0.83% against 0.73% one code below (gm_nearest_ratio 1.13, doc/crossings.txt), while gm_sum holds with a large margin. The step nonlinearity of the replica differs by corner (-1.3 to -3.2%), and RREF (101.6 ohm) was chosen from 102.0 ohm so that every corner of the specification holds its nearest code, which leaves this crossing just past the edge.
+This is a listed crossing case, not a row of the corners. At ff, 1.7 V and 125 C the held code is one above the nearest, with a gm error of 0.82% against -0.74% one code below (gm_nearest_ratio 1.11, doc/crossings.txt), while gm_sum holds with a large margin. The step nonlinearity of the replica differs by corner (-1.3 to -3.2%), and RREF (101.6 ohm) was chosen from 102.0 ohm so that every corner of the specification holds its nearest code, which leaves this crossing just past the edge.
 
 ## core_s21 with wire resistance (core_s21_rc)
 
