@@ -36,7 +36,7 @@ crossings: $(SIM_NEEDS)
 	tclsh benches/crossings.tcl > $(BUILD)/crossings.txt
 	mv $(BUILD)/crossings.txt doc/crossings.txt
 
-# noise shares by device group, from the schematic core, kept in doc/
+# noise shares by device group, from the extracted core, kept in doc/
 noise-shares: $(SIM_NEEDS)
 	tclsh benches/noise_shares.tcl > $(BUILD)/noise_shares.txt
 	mv $(BUILD)/noise_shares.txt doc/noise_shares.txt

@@ -82,7 +82,7 @@ The figures below come from the layout as drawn now. The wiring capacitance of a
 | wiring on G4 | 116.7 fF, of which 65.8 fF is C7's plate overlap | the same, `xgain_g4` |
 | wiring on G6 | 71.4 fF, of which 44.3 fF is C8's plate overlap | the same, `xbuffer_g6` |
 | wiring on OUT | 239.9 fF, of which 158.4 fF is the plate overlap of COUTA and COUTB | the same, `xbuffer_out` |
-| core_s21 | 8.43 dB at tt, 8.27 dB at ss_cold, 5.18 dB at ss_hot, 11.81 dB at ff_cold, 8.17 dB at ff_hot, with L1 = L3 = 9 nH, L2 = 19 nH, L4 = 7 nH and the route loads of ip/route_loads.sp | `signoff sim signoff/core.toml core --corner X` |
+| core_s21 | 10.48 dB at tt, 10.63 dB at ss_cold, 7.61 dB at ss_hot, 11.97 dB at ff_cold, 8.86 dB at ff_hot, with L1 = L3 = 8 nH, L2 = 15.5 nH, L4 = 6.25 nH and the route loads of ip/route_loads.sp (run of `make signoff` on revision 3720fb8) | `signoff sim signoff/core.toml core --corner X` |
 | core_s21 on the resistance extraction, rf rows there, gm ratio of pair to replica | doc/rc_record.txt | `make rc-record` |
 
 The plate overlaps are met4 over met3 inside the MIM capacitors, which the extraction counts beside each device (doc/notes/layout-mim-overlap.md). The coupling between drain and source is mostly that of the fingers' own contacts (doc/notes/layout-contact-coupling.md), and the loss of S21 against the schematic is traced in doc/notes/layout-extracted-s21.md. The full-length straps double the drain-source coupling (4.25 and 12.94 fF with half straps) and, with the replica buses and the rails, cost 1.1 to 1.3 dB of core_s21 on the capacitance extraction (9.66 dB at tt and 6.47 dB at ss_hot before them), as doc/notes/layout-full-straps.md records.
