@@ -92,7 +92,7 @@ The drawn core measures 249.5 um by 117.5 um (29316 um2, `signoff run signoff/co
 
 ![Layout of the core](doc/core_layout.png)
 
-CPU time of one bench at tt on this 8-core machine (`signoff sim signoff/jolcg.toml BENCH --corner tt --samples 0`, one thread each, including signoff's own extraction, user and system time of revision 3720fb8): whole 43 s, model 53 s, rf 20 s, gm 16 s, pd 7 s, and the core bench 3 s. The flow takes 112 s of CPU (86 s of wall time on two cores, `make flow`). `make signoff` on revision 3720fb8 took 5 min 42 s of wall time and 25.6 min of CPU.
+CPU time of one bench at tt on this 8-core machine (`signoff sim signoff/jolcg.toml BENCH --corner tt --samples 0`, one thread each, including signoff's own extraction, user and system time of revision 3720fb8): whole 43 s, model 53 s, rf 20 s, gm 16 s, pd 7 s, and the core bench 3 s. The flow takes 112 s of CPU (86 s of wall time on two cores, `make flow`). `make signoff` on revision 3720fb8 took 5 min 42 s of wall time and 25.6 min of CPU, and `.ci/run` (`make whole`, then `make check`) on a fresh clone of 09b9fb1 with an empty HOME took 7 min 11 s of wall time and 31.3 min of CPU, with the same figures and SIGNOFF PASS on both configurations.
 
 ## Running it
 
