@@ -287,29 +287,13 @@ proc jolcg::balance_code {corner columns} {
 # the search of bench::calibrate, which also saves vds and vdsat of the search copies
 proc jolcg::search_with_copies {corner stop keep} {
     variable search_copies
-    lassign [bench::search_deck $corner search $stop] text saves
     set extra {}
     foreach {name type} $search_copies {
         foreach quantity {vds vdsat} {
             lappend extra @m.xdut.$name.msky130_fd_pr__${type}_01v8\[$quantity\]
         }
     }
-    set lines {}
-    set extended 0
-    foreach line [split $text \n] {
-        if {[regexp {^(save|wrdata search\.txt) } $line]} {
-            append line " " [join $extra]
-            incr extended
-        }
-        lappend lines $line
-    }
-    if {$extended != 2} {
-        bench::fail "the search deck has $extended of its save and wrdata lines"
-    }
-    bench::run_ngspice $corner search [join $lines \n]
-    set columns [measure::read_columns [file join [dict get $corner folder] search.txt] \
-        [concat $saves $extra] [concat $keep $extra]]
-    return [dict create columns $columns code [bench::held_code $corner $columns]]
+    bench::calibrate $corner search $stop "" [concat $keep $extra] $extra
 }
 
 # least vds - vdsat of the search copies over the strobes, as the device and its room

@@ -23,6 +23,13 @@ test core-form-missing {a netlist that is not there fails} -body {
     bench::core_form [file join $cases no_such_netlist.spice]
 } -returnCodes error -errorCode BENCH -match glob -result {cannot read*}
 
+test search-deck-extra {extra vectors are saved and written after the usual ones, and the flat core drops none of them} -body {
+    set corner [dict create name tt core extracted header h.spice netlist n.spice top jolcg.sp vdd 1.8 temp 27]
+    lassign [bench::search_deck $corner search 1e-6 "" {@m.xdut.xidac.xmrp.msky130_fd_pr__pfet_01v8[vds]}] text saves
+    list [lindex $saves end] [regexp -all -line {^(save|wrdata search\.txt) .*\[vds\]$} $text] \
+        [expr {[lsearch -glob $saves *.xcore.*] < 0}]
+} -result {{@m.xdut.xidac.xmrp.msky130_fd_pr__pfet_01v8[vds]} 2 1}
+
 test corner-unset {outside signoff the corner is not set, which fails} -setup {
     set saved [array get env SIGNOFF_*]
     foreach name [array names env SIGNOFF_*] {

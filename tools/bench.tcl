@@ -270,7 +270,8 @@ proc bench::tone {start} {
 }
 
 # the search deck from EN to stop, with the tone from tone_start where one is given, and its saved vectors
-proc bench::search_deck {corner stem stop {tone_start ""}} {
+# extra names further vectors to save.
+proc bench::search_deck {corner stem stop {tone_start ""} {extra ""}} {
     variable xr_node
     variable comparator_inp
     variable comparator_inn
@@ -300,6 +301,7 @@ proc bench::search_deck {corner stem stop {tone_start ""}} {
     if {[dict get $corner core] eq "extracted"} {
         set saves [lsearch -all -inline -not -glob $saves *.xcore.*]
     }
+    lappend saves {*}$extra
     lappend parts "
 .control
 save [join $saves]
@@ -323,16 +325,16 @@ proc bench::held_code {corner columns} {
 }
 
 # the whole circuit from EN to stop, as the columns of the run
-# keep names the vectors to read, by default every saved one.
-proc bench::search {corner stem stop {tone_start ""} {keep ""}} {
-    lassign [search_deck $corner $stem $stop $tone_start] text saves
+# keep names the vectors to read, by default every saved one, and extra the vectors to save beside the usual.
+proc bench::search {corner stem stop {tone_start ""} {keep ""} {extra ""}} {
+    lassign [search_deck $corner $stem $stop $tone_start $extra] text saves
     run_ngspice $corner $stem $text
     return [measure::read_columns [file join [dict get $corner folder] $stem.txt] $saves $keep]
 }
 
 # the search, as its columns and the held code, failing where DONE did not rise
 # keep must then include v(lg_done) and the code bits v(lg_code0) to v(lg_code4).
-proc bench::calibrate {corner stem stop {tone_start ""} {keep ""}} {
-    set columns [search $corner $stem $stop $tone_start $keep]
+proc bench::calibrate {corner stem stop {tone_start ""} {keep ""} {extra ""}} {
+    set columns [search $corner $stem $stop $tone_start $keep $extra]
     return [dict create columns $columns code [held_code $corner $columns]]
 }
