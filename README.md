@@ -44,7 +44,7 @@ All figures come from the run of `make signoff` (`signoff run signoff/core.toml`
 | settle: code final and pair current within 2% (us) | at most 3 | extracted | 2.34 | 2.35 | 2.09 | 2.34 | 2.09 |
 | startup: every bias current within 2% (us) | at most 3 | extracted | 2.38 | 2.37 | 2.38 | 2.37 | 2.38 |
 | power after calibration (mW) | at most 22 at tt | extracted | 16.08 | 14.05 | 17.14 | 15.00 | 18.41 |
-| p1db_transistors: input P1dB of the tone (dBm) | stretch, at least -18 | extracted | -16.41 | -19.04 | -16.92 | -15.97 | -16.27 |
+| p1db_transistors: input P1dB of the tone, from 20-cycle levels before the bias settles, above the settled point (dBm) | stretch, at least -18 | extracted | -16.41 | -19.04 | -16.92 | -15.97 | -16.27 |
 | s21: least S21, 3.2 to 4.2 GHz (dB) | at least 7 | extracted | 9.31 | 9.00 | 7.70 | 9.11 | 7.99 |
 | S21 at 3.7 GHz (dB) | | extracted | 13.72 | 14.53 | 13.65 | 13.27 | 12.02 |
 | S21 ripple, 3.2 to 4.2 GHz (dB) | aim at most 3 | extracted | 4.55 | 5.53 | 5.95 | 4.67 | 4.35 |
@@ -80,13 +80,13 @@ The logic and its flow are judged once (no_corners), in the same run.
 | setup_slack: worst over the slow and fast Liberty corners, 5% derate (ns) | at least 0 | ORFS, sky130hd | 9.294 (slow) |
 | hold_slack: worst, including removal of the reset release (ns) | at least 0 | ORFS, sky130hd | 0.085 (fast) |
 
-The model follows the extracted chain's S21 within 0.59 dB at every corner and its P1dB within 0.9 dB at tt and the slow corners, and is 2.1 to 4.1 dB optimistic at the fast corners, where the pair's drain swing, which it does not limit, compresses the chain first. doc/model.md gives its equations, how the bench takes its parameters, and its accuracy. The typical curves and the comparison with the source paper are in doc/datasheet.md.
+The model follows the extracted chain's S21 within 0.59 dB at every corner. Its P1dB follows the transistors' 20-cycle readings, to which its output-stage limit is fitted, within 0.9 dB at tt and the slow corners, and is 2.1 to 4.1 dB optimistic against them at the fast corners, where the pair's drain swing, which it does not limit, compresses the chain first. The model's P1dB therefore lies above the settled transistor figure. doc/model.md gives its equations, how the bench takes its parameters, and its accuracy. The typical curves and the comparison with the source paper are in doc/datasheet.md.
 
 Over 20 fixed-seed mismatch samples of the gm bench (schematic), the worst sample is 5.23% at tt (row gm_sum_mismatch) and 7.72% at ff_cold (project row gm_sum_mismatch_fast), against 10%. The gm rows stay on the schematic, as the specification says, so the gm bench holds its own code, one below the extracted circuit's at ss_cold and ss_hot. gm is read from the model's operating point (@m[gm]), which lies about 2% above the gm seen at the device terminals (doc/notes/cal-gm-intrinsic.md). The noise figure of this clocked circuit comes from .noise with the code held, since ngspice has no periodic noise analysis. The rf bench prints the noise shares on the extracted core by grouping its devices by the nets they join, and `make noise-shares` keeps them in doc/noise_shares.txt (the pair makes 67 to 71% of the output noise, the drain tanks 12 to 15% and the later stages 8 to 14%).
 
 The margins rest on two estimates, and each is bounded by a record. `make route-loads` (doc/route_loads.txt) gives the least S21 at ss_hot as 8.52, 7.70 and 5.31 dB with the routes to the coils at half, once and twice their estimate of 20 fF a net, so the routes of the drawn macro must stay within the estimate. `make rc-record` (doc/rc_record.txt) extracts the core with wire resistance, which joins each finger's lumped terminal through two or three diffusion contacts and so overstates the loss: core_s21 there is 3.97 to 6.90 dB, below its 7 dB aim at every corner (on signoff/pending with its attempts), while the gm ratio of pair to replica at a fixed bias is 2.0070 (2.0033 for the nfets, 2.0116 for the pfets), within 1% of 2.
 
-The input P1dB on transistors comes from a tone-level sweep after the -40 dBm tone in the whole bench (-26 to -13 dBm, 20 cycles a level). It reaches the -18 dBm aim at every corner but ss_cold (-19.0 dBm), where the gate drive of M3 and M4 limits it. The crossings of the specification's ranges (ss at 1.9 V and -40 C, ff at 1.7 V and 125 C, ss devices with low passives, ff devices with high passives, tt at 1.7 V and 125 C) are recorded in doc/crossings.txt by `make crossings` on revision 3720fb8: every row of the specification holds there (least S21 7.57 dB and largest NF 5.38 dB on the extracted core), the least bias headroom is 105 mV at the held code and 88 mV at the strobes, the codes run from 11 to 25, and at ff with 1.7 V and 125 C the held code is one above the nearest (gm error 0.82% against -0.74%), which stands on signoff/pending.
+The input P1dB on transistors comes from a tone-level sweep after the -40 dBm tone in the whole bench (-26 to -13 dBm, 20 cycles a level). A level lasts 5.4 ns, far shorter than the self-bias time constants of the gain stage and follower (R4 with C7, about 80 ns), so the gain is read before the bias has moved, and the figures in the table lie above the settled compression point. With each level held until the bias settles, the -18 dBm aim is missed at tt, ss_cold and ss_hot. The linearity bench that reads settled levels is not built yet (DR-27 on signoff/pending). The crossings of the specification's ranges (ss at 1.9 V and -40 C, ff at 1.7 V and 125 C, ss devices with low passives, ff devices with high passives, tt at 1.7 V and 125 C) are recorded in doc/crossings.txt by `make crossings` on revision 3720fb8: every row of the specification holds there (least S21 7.57 dB and largest NF 5.38 dB on the extracted core), the least bias headroom is 105 mV at the held code and 88 mV at the strobes, the codes run from 11 to 25, and at ff with 1.7 V and 125 C the held code is one above the nearest (gm error 0.82% against -0.74%), which stands on signoff/pending.
 
 The drawn core measures 249.5 um by 117.5 um (29316 um2, `signoff run signoff/core.toml`). Its layout and floorplan are described in doc/core_layout.md.
 
@@ -138,7 +138,7 @@ The project needs `signoff`, the sign-off command installed on this machine, as 
 | IREF | input | 20 uA into the pin from the bench |
 | RREF | analog | precision resistor to VSS, 101.6 ohm (0.1%) |
 | CLK | input | 16 MHz calibration clock |
-| EN | input | enable, asynchronous to CLK, low is power-down and reset |
+| EN | input | enable, asynchronous to CLK, low is power-down and reset. EN must stay low until VDD is within 1.7 to 1.9 V and IREF is applied. |
 | OVR, TRIM[4:0] | input | trim override and its code |
 | DONE, CODE[4:0] | output | calibration finished, code in use |
 
@@ -181,4 +181,4 @@ Over the 20 mismatch samples at ff_cold (row gm_sum_mismatch_fast, run of `make 
 
 Every row of the specification is built and every binding row is met: the transistor rows at all five corners, on the extracted core where the specification asks for it and with the estimated routes to the coils in every run, over the 20 mismatch samples at tt and at ff_cold, the model's S21 at every corner, the logic bench and its reset test, and the flow. The project's own rows gm_rounding, gm_sum_mismatch_fast, bias_headroom and follower_loop_pm are met at every corner. The core is clean in DRC and LVS. Four planted faults are caught: Istep reversed (gm_sum), the gain-stage capacitor entered in millimetres (model_s21, and LVS in signoff/core.toml), a replica finger left open (LVS) and the comparator's polarity reversed in cal_fsm (logic_selfcheck). The capacitor slip lies in the schematic alone, so the extracted rows do not see it, and the model bench on the patched copy shows its S21 falling by 5.9 dB, from 13.93 to 8.04 dB (doc/fault_gain_stage_cap_unit.txt, `make fault-record` on revision 3720fb8).
 
-signoff/pending holds the aims that stay missed, each with its best figure and the attempts made (doc/notes/open-rows.md): the P1dB stretch aim at ss_cold on transistors and on the model, the S21 ripple on the extracted core, the 1 fF drain-source coupling of the pair, core_s21 on the resistance extraction, and the held code at one crossing, which is one above the nearest. It also lists what is not built yet: the drawn calibration blocks with signoff/calibration.toml, the macro with signoff/macro.toml, and the findings DR-27 to DR-35 of the design review, which the linearity bench, the gain step and the views at the pins take up. None of these is a row of the locked limits (the P1dB aim is a stretch row there), so both `signoff run signoff/core.toml` and `signoff run signoff/jolcg.toml` end SIGNOFF PASS (`make signoff` on revision 3720fb8), and CI prints the list.
+signoff/pending holds the aims that stay missed, each with its best figure and the attempts made (doc/notes/open-rows.md): the P1dB stretch aim on transistors, missed at tt, ss_cold and ss_hot with settled levels, and on the model at ss_cold, the S21 ripple on the extracted core, the 1 fF drain-source coupling of the pair, core_s21 on the resistance extraction, and the held code at one crossing, which is one above the nearest. It also lists what is not built yet: the drawn calibration blocks with signoff/calibration.toml, the macro with signoff/macro.toml, and the findings DR-27 to DR-35 of the design review, which the linearity bench, the gain step and the views at the pins take up. None of these is a row of the locked limits (the P1dB aim is a stretch row there), so both `signoff run signoff/core.toml` and `signoff run signoff/jolcg.toml` end SIGNOFF PASS (`make signoff` on revision 3720fb8), and CI prints the list.

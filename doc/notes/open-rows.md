@@ -4,7 +4,7 @@ These items stay on signoff/pending with their best figures from the run of `mak
 
 ## P1dB at ss_cold (p1db_transistors, p1db_model)
 
-The transistors reach -19.04 dBm and the model -18.82 dBm at ss_cold, against the -18 dBm stretch aim. Every other corner holds it. At -18 dBm the gates of M3 and M4 swing about their overdrive, so the gain stage's current clips while Y is well inside its swing, and ss_cold has the least overdrive (rf-gain-linearity-trade.md, Limiting node). Three variants were run against it there and at tt, all recorded in rf-gain-linearity-trade.md:
+The transistors reach -19.04 dBm and the model -18.82 dBm at ss_cold, against the -18 dBm stretch aim, on levels of 20 cycles read before the self-bias of the gain stage and follower settles. Those readings lie above the settled compression point, and with each level held until the bias settles the transistors miss the aim at tt and ss_hot as well. At -18 dBm the gates of M3 and M4 swing about their overdrive, so the gain stage's current clips while Y is well inside its swing, and ss_cold has the least overdrive (rf-gain-linearity-trade.md, Limiting node). Three variants were run against it there and at tt, all recorded in rf-gain-linearity-trade.md:
 
 1. A load capacitor at Y with the full-width gain stage and a plain follower of 6.2 mA: -20.43 dBm at tt.
 2. Y's bias raised by 0.11 to 0.15 V with a divider in M4's self-bias: no change of P1dB at tt or ss_cold.
