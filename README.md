@@ -86,7 +86,7 @@ Over 20 fixed-seed mismatch samples of the gm bench (schematic), the worst sampl
 
 The margins rest on two estimates, and each is bounded by a record. `make route-loads` (doc/route_loads.txt) gives the least S21 at ss_hot as 8.52, 7.70 and 5.31 dB with the routes to the coils at half, once and twice their estimate of 20 fF a net, so the routes of the drawn macro must stay within the estimate. `make rc-record` (doc/rc_record.txt) extracts the core with wire resistance, which joins each finger's lumped terminal through two or three diffusion contacts and so overstates the loss: core_s21 there is 3.97 to 6.90 dB, below its 7 dB aim at every corner (on signoff/pending with its attempts), while the gm ratio of pair to replica at a fixed bias is 2.0070 (2.0033 for the nfets, 2.0116 for the pfets), within 1% of 2.
 
-The input P1dB on transistors comes from a tone-level sweep after the -40 dBm tone in the whole bench (-26 to -13 dBm, 20 cycles a level). A level lasts 5.4 ns, far shorter than the self-bias time constants of the gain stage and follower (R4 with C7, about 80 ns), so the gain is read before the bias has moved, and the figures in the table lie above the settled compression point. With each level held until the bias settles, the -18 dBm aim is missed at tt, ss_cold and ss_hot. The linearity bench that reads settled levels is not built yet (DR-27 on signoff/pending). The crossings of the specification's ranges (ss at 1.9 V and -40 C, ff at 1.7 V and 125 C, ss devices with low passives, ff devices with high passives, tt at 1.7 V and 125 C) are recorded in doc/crossings.txt by `make crossings` on revision 3720fb8: every row of the specification holds there (least S21 7.57 dB and largest NF 5.38 dB on the extracted core), the least bias headroom is 105 mV at the held code and 88 mV at the strobes, the codes run from 11 to 25, and at ff with 1.7 V and 125 C the held code is one above the nearest (gm error 0.82% against -0.74%), which stands on signoff/pending.
+The input P1dB on transistors comes from a tone-level sweep after the -40 dBm tone in the whole bench (-26 to -13 dBm, 20 cycles a level). A level lasts 5.4 ns, far shorter than the self-bias time constants of the gain stage and follower (R4 with C7, about 80 ns by hand from their sizes in ip/gain_stage.sp), so the gain is read before the bias has moved, and the figures in the table lie above the settled compression point. With each level held until the bias settles, the -18 dBm aim is missed at tt, ss_cold and ss_hot. The linearity bench that reads settled levels is not built yet (DR-27 on signoff/pending). The crossings of the specification's ranges (ss at 1.9 V and -40 C, ff at 1.7 V and 125 C, ss devices with low passives, ff devices with high passives, tt at 1.7 V and 125 C) are recorded in doc/crossings.txt by `make crossings` on revision 3720fb8: every row of the specification holds there (least S21 7.57 dB and largest NF 5.38 dB on the extracted core), the least bias headroom is 105 mV at the held code and 88 mV at the strobes, the codes run from 11 to 25, and at ff with 1.7 V and 125 C the held code is one above the nearest (gm error 0.82% against -0.74%), which stands on signoff/pending.
 
 The drawn core measures 249.5 um by 117.5 um (29316 um2, `signoff run signoff/core.toml`). Its layout and floorplan are described in doc/core_layout.md.
 

@@ -79,9 +79,9 @@ The search runs once after EN rises. EN must stay low until VDD is within 1.7 to
 
 Each bit takes six clock cycles: three of tracking with the replica gates on VB1 and X_r, one of hold, and two of step, in which Istep (6 DAC output units) flows into RREF and an equal copy into X_r. The StrongARM is strobed in the second step cycle. It returns 1 while the replica's gm is below target, and the bit is then kept. The half-step cell of the DAC is off during the trials and on whenever a code is held, so the search ends within half a step of the target. The balance that it finds is gm1r + gm2r = 1 / (k RREF), where k = 0.98 is the share of the RREF step that the coupling capacitors carry to the replica gates.
 
-DONE rises on edge 38, which lies 2.31 to 2.38 us after EN at 16 MHz depending on the phase of EN, or one cycle later when EN rises inside the recovery window. The code and the pair current are final within 3 us of EN at every corner (settle row below). To calibrate again, EN is taken low and high again. The code suits the temperature and supply at which the search ran, and it is held while EN stays high. After either moves, EN is taken low and high again. With OVR high the logic loads TRIM[4:0] on release, keeps the calibration path off and asserts DONE on edge 7. OVR and TRIM[4:0] pass through two synchronizing flops and must be stable before EN rises.
+DONE rises on edge 38, which lies 2.31 to 2.38 us after EN at 16 MHz depending on the phase of EN, or one cycle later when EN rises inside the recovery window. The code and the pair current are final within 3 us of EN at every corner (settle row below). The code suits the temperature and supply at which the search ran, and it is held while EN stays high. To calibrate again, after either moves, EN is taken low and high again. With OVR high the logic loads TRIM[4:0] on release, keeps the calibration path off and asserts DONE on edge 7. OVR and TRIM[4:0] pass through two synchronizing flops and must be stable before EN rises.
 
-With EN low the macro is powered down and draws at most 1.21 uA from VDD at 125 C (pd_current row). The reference diode stays connected, so a reference that is left on keeps sinking its 20 uA from IREF to VSS. doc/cal_fsm.md describes the logic, its ports and its testbench.
+With EN low the macro is powered down and draws at most 1.21 uA from VDD at 125 C (pd_current row, extracted core, run of `make signoff` on revision 3720fb8). The reference diode stays connected, so a reference that is left on keeps sinking its 20 uA from IREF to VSS. doc/cal_fsm.md describes the logic, its ports and its testbench.
 
 ## Electrical characteristics
 
@@ -131,7 +131,7 @@ The logic and its flow are judged once, not per corner.
 | worst hold slack, including removal of the reset release (ns) | at least 0 | flow, sky130hd | 0.085 (fast) |
 
 
-The noise figure is taken from .noise with the code held, since ngspice has no periodic noise analysis for this clocked circuit. gm is read from the model's operating point, which lies about 2% above the gm seen at the device terminals. The input P1dB on transistors comes from a tone-level sweep (-26 to -13 dBm, 20 cycles or 5.4 ns a level) after the -40 dBm tone in the whole bench. The levels are far shorter than the self-bias time constants of the gain stage and follower (R4 with C7, about 80 ns), so the gain is read before the bias has moved, and the table's figures lie above the settled compression point. With each level held until the bias settles, the -18 dBm aim is missed at tt, ss_cold and ss_hot. The model's output-stage limit is fitted to the same 20-cycle levels, so the model's P1dB also lies above the settled transistor figure; it misses the aim at ss_cold by 0.8 dB. The model's parameters come from runs of the schematic blocks at each corner's code with the extracted wiring, and doc/model.md gives its equations and accuracy. The logic bench and the flow are described in doc/cal_fsm.md and doc/flow.md. The S21 ripple misses its 3 dB aim at every corner on the extracted core, because the coils are chosen for the least S21 in the band and for the noise figure at the worst corner. The least S21 at ss_hot is 8.52 and 5.31 dB with the routes to the coils at half and twice their estimate (`make route-loads`, doc/route_loads.txt), so the routes to the coils must stay within about 20 fF a net.
+The noise figure is taken from .noise with the code held, since ngspice has no periodic noise analysis for this clocked circuit. gm is read from the model's operating point, which lies about 2% above the gm seen at the device terminals. The input P1dB on transistors comes from a tone-level sweep (-26 to -13 dBm, 20 cycles or 5.4 ns a level) after the -40 dBm tone in the whole bench. The levels are far shorter than the self-bias time constants of the gain stage and follower (R4 with C7, about 80 ns by hand from their sizes in ip/gain_stage.sp), so the gain is read before the bias has moved, and the table's figures lie above the settled compression point. With each level held until the bias settles, the -18 dBm aim is missed at tt, ss_cold and ss_hot. The model's output-stage limit is fitted to the same 20-cycle levels, so the model's P1dB also lies above the settled transistor figure; it misses the aim at ss_cold by 0.8 dB. The model's parameters come from runs of the schematic blocks at each corner's code with the extracted wiring, and doc/model.md gives its equations and accuracy. The logic bench and the flow are described in doc/cal_fsm.md and doc/flow.md. The S21 ripple misses its 3 dB aim at every corner on the extracted core, because the coils are chosen for the least S21 in the band and for the noise figure at the worst corner. The least S21 at ss_hot is 8.52 and 5.31 dB with the routes to the coils at half and twice their estimate (`make route-loads`, doc/route_loads.txt), so the routes to the coils must stay within about 20 fF a net.
 
 ## Crossings and mismatch
 

@@ -41,7 +41,7 @@ Run of `make signoff` on revision 3720fb8, with the routes to the coils in the c
 | ff_cold | 6 | 12.39 | 12.73 | 13.27 | 0.54 | -11.95 | -16.01 | -2.89 | 19.9 |
 | ff_hot | 16 | 11.41 | 11.89 | 12.02 | 0.14 | -14.29 | -16.39 | -5.19 | 12.6 |
 
-The model stays within 0.59 dB of the extracted chain's S21 (row model_s21, at most 1 dB). It lies 0.5 to 0.9 dB above the blocks' chain whose parameters it takes, because it leaves out the transcapacitances of the BSIM4 devices. Its P1dB follows the transistors within 0.9 dB at tt and at the slow corners against the 20-cycle readings of step 4 and of the chain's sweep, to which its output-stage limit is fitted. At the fast corners it is 2.1 to 4.1 dB optimistic against them, because the drain swing of the pair, which the model does not limit, compresses the chain first there. Those readings are taken before the self-bias of the gain stage and follower settles (R4 with C7, about 80 ns) and lie above the settled compression point, so the model's P1dB lies above the settled transistor figure too. The stretch row p1db (-18 dBm) is missed at ss_cold only. The transistors miss that aim at tt, ss_cold and ss_hot with each level held until the bias settles. iip3 holds its -11 dBm at every corner.
+The model stays within 0.59 dB of the extracted chain's S21 (row model_s21, at most 1 dB). It lies 0.5 to 0.9 dB above the blocks' chain whose parameters it takes, because it leaves out the transcapacitances of the BSIM4 devices. Its P1dB follows the transistors within 0.9 dB at tt and at the slow corners against the 20-cycle readings of step 4 and of the chain's sweep, to which its output-stage limit is fitted. At the fast corners it is 2.1 to 4.1 dB optimistic against them, because the drain swing of the pair, which the model does not limit, compresses the chain first there. Those readings are taken before the self-bias of the gain stage and follower settles (R4 with C7, about 80 ns by hand from their sizes in ip/gain_stage.sp) and lie above the settled compression point, so the model's P1dB lies above the settled transistor figure too. The stretch row p1db (-18 dBm) is missed at ss_cold only. The transistors miss that aim at tt, ss_cold and ss_hot with each level held until the bias settles. iip3 holds its -11 dBm at every corner.
 
 The model bench takes 53 s of CPU at tt (`signoff sim signoff/jolcg.toml model --corner tt --samples 0`), of which the calibration search and the extracted chain's tone sweep take most.
 
